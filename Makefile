@@ -1,0 +1,62 @@
+#======================================================================
+# Makefile    Build and sign-off of the Scaddle cell library
+#======================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# Central cells first, so that their faults show first
+CELLS = scaddle_xor2_2
+
+GDS     = $(CELLS:%=build/gds/%.gds)
+CDL     = $(CELLS:%=build/cdl/%.cdl)
+RAW_LEF = $(CELLS:%=build/lef/raw/%.lef)
+
+.PHONY: all cdl layout lef signoff test kit-edges clean
+
+all: signoff
+
+#----------------------------------------------------------------------
+# Views
+#----------------------------------------------------------------------
+
+cdl: $(CDL)
+
+$(CDL) &: $(wildcard cells/*/*.sch cells/*/*.sym) cells/netlist.tcl
+	tclsh cells/netlist.tcl
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl layout/row.tcl layout/kit_edges.tcl
+	@mkdir -p build/gds
+	$(MAGIC) $< > build/$*.magic.log 2>&1 || { tail -20 build/$*.magic.log; exit 1; }
+	test -s $@
+
+lef: build/lef/scaddle.lef
+
+build/lef/raw/%.lef: build/gds/%.gds build/cdl/%.cdl layout/write_lef.tcl
+	@mkdir -p build/lef/raw
+	SCADDLE_CELLS=$* $(MAGIC) layout/write_lef.tcl > build/lef/$*.magic.log 2>&1 || { tail -20 build/lef/$*.magic.log; exit 1; }
+	test -s $@
+
+build/lef/scaddle.lef: $(RAW_LEF) layout/lef_filter.tcl layout/kit_edges.tcl
+	tclsh layout/lef_filter.tcl -out $@ $(RAW_LEF)
+
+#----------------------------------------------------------------------
+# Checks
+#----------------------------------------------------------------------
+
+signoff: cdl layout lef
+	signoff run signoff/scaddle.toml
+
+test:
+	tclsh tests/all.tcl
+
+# The committed record is regenerated only when the kit changes
+kit-edges:
+	tclsh layout/measure_kit.tcl
+
+clean:
+	rm -rf build

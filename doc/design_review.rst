@@ -1,0 +1,255 @@
+===========================
+Scaddle Design Review Table
+===========================
+
+Scaddle is an arithmetic add-on library for the IHP SG13G2 process, as
+planned in Scaddle Architecture. Its ten first-release cells (xor2_2, xor2_4,
+xnor2_2, xor3_1, ha_1, maj3_1, maji3_1, fa_1, fa_2 and cmpr42_1) are static
+CMOS on the kit's low-voltage devices at 1.2 V and abut sg13g2_stdcell in its
+3.78 um rows on the 0.48 um site. Each cell is drawn from an xschem schematic
+and a Magic Tcl script, extracted with ``signoff extract`` and characterised
+by the project's own ngspice drivers at 27 C typical and 125 C slow in CI,
+with the other corners run through ``make corners``. A test block of an 8-bit
+ripple adder and a 4 by 4 multiplier is synthesised with Yosys, placed and
+routed with OpenROAD and run at gate level in Icarus. The first review of
+this plan came before any design work, and Scaddle Architecture now carries
+each of its fixes. The second review gave four more cases and the rules
+adopted for them. The steps named here are those of the order of work in
+Scaddle Architecture, section 9.
+
+
+1. Findings of the first review
+===============================
+
+The first review worked concrete cases with ngspice, Magic, signoff and ORFS
+runs on this machine. The table below gives each finding of Scaddle Design
+Review, section 1, with its failing case, severity, fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Running every side state over the full 7 by 7 grid takes about 10,000
+       transients per corner. cmpr42_1 alone needs 6,174 transients at 0.8 s
+       (82 minutes), and the whole library about 96 minutes on 2 cores, which
+       breaks the 60-minute CI limit of Scaddle Specification.
+     - serious
+     - Side states are screened at the four corner points of the grid, and
+       only the slowest state of each arc and edge (with any state within
+       5%) gets the full grid. That is about 4,900 transients per corner in a
+       budget of 25 minutes on 2 cores, and CI prints the time of each step.
+     - The characterisation drivers and the timed CI run on 2 cores. Not
+       built yet. They land with the characterisation step (step 4), and the
+       Liberty and characterisation rows are listed in signoff/pending.
+   * - R2
+     - One ngspice session for cmpr42_1 at one corner runs 82 minutes, however
+       many cores the machine has.
+     - serious
+     - A job is one cell at one corner for one related pin, in its own
+       single-thread session. The worker pool starts the longest jobs first.
+     - The characterisation drivers. Not built yet. They land with the
+       characterisation step (step 4), listed in signoff/pending.
+   * - R3
+     - With maj3 at the even bits of the alternating chain, a = 2, b = 0 and
+       cin = 0 give a sum of 6. The carry-out is wrong on 52,224 of the
+       131,072 vectors of the 8-bit adder.
+     - serious
+     - maji3_1 sits at every bit of that chain, with inverted operands at the
+       odd bits. maj3_1 is used in the multiplier instead.
+     - The gate-level Icarus run of the block over all 2^17 adder vectors.
+       Not built yet. It lands with the block (step 5) and covers the
+       maji3_1 chain once that cell joins the block (step 7).
+   * - R4
+     - Once the remaining cells land, the block instantiates cells whose GDS
+       is built only after the block step, so the routed check fails on every
+       landing.
+     - serious
+     - CI builds every cell before the block, central cells first. The block is
+       routed from the committed LEF and Liberty while characterisation runs,
+       and ``[[rebuilt]]`` holds those views to the fresh ones.
+     - .ci/run, which builds every cell from source with the central cells
+       first. Today it builds scaddle_xor2_2 before signoff runs. The block
+       part lands with the block step (step 5).
+   * - R5
+     - The extracted netlist of the kit's inv_1 holds 0.83 fF of wiring on A
+       and Y, against 2.87 fF of pin capacitance in the kit's Liberty. The
+       stage-delay estimate of its fall came out at 1.8 ps against 24.0 ps in
+       transient, 8 times short.
+     - serious
+     - C(V) is the total node capacitance found by simulating the extracted
+       netlist. Its input share is checked against the Liberty pin
+       capacitance.
+     - The stage-delay driver of the study and its comparison with transient
+       delay. Not built yet. It lands with the study (step 6).
+   * - R6
+     - The same behavioural RTL came to 1,058 um2 under ``abc -liberty`` and
+       2,016 um2 under the stock ORFS speed script, a factor of 1.91. ABC also
+       chose a lookahead adder about 1 ns faster than a ripple chain, for
+       reasons unrelated to the cells.
+     - serious
+     - The same structural netlist is mapped a second time with kit-only
+       modules of the same functions, under the same script and SDC. Both
+       scripts are reported, and the behavioural run is reported apart.
+     - The like-for-like comparison of the block. Not built yet. It lands
+       with the block step (step 5).
+   * - R7
+     - Step 1 held the record, the row template, four layouts of about 66
+       transistors in 55 sites, the LEF writer, the Makefile, the signoff
+       configuration, CI and a fault. fa_1 alone is the size of the kit's
+       mux4_1.
+     - serious
+     - Step 1 is split into three issues (record, template and xor2_2, then
+       ha_1 and maj3_1, then fa_1 with its fault). The remaining cells land
+       one or two at a time, with cmpr42_1 last.
+     - The order of work itself. This landing holds the measured record, the
+       row template and scaddle_xor2_2 only.
+   * - R8
+     - With lib/\*.lib compared against build/lib/\*.lib, signoff counted 2
+       committed files against 1 built and failed. With the files named one
+       by one, the other corners were never compared or re-simulated.
+     - serious
+     - ``[[rebuilt]]`` names the two CI Liberty files. scaddle_corners.toml
+       checks the other corners, whose Liberty lies in lib/corners/.
+     - ``make corners`` on scaddle_corners.toml. Not built yet. It lands with
+       the corners step (step 8).
+   * - R9
+     - A load of 50 pF in a 5 ns window made ngspice print "meas failed" with
+       an empty value and still exit with status 0. A slowest-state pick
+       would then take the next state without notice.
+     - serious
+     - The driver counts every value it expects and fails the job, naming
+       the cell, corner, grid point and side state. A test with too short a
+       window must fail.
+     - The characterisation drivers and that test. Not built yet. They land
+       with the characterisation step (step 4), listed in signoff/pending.
+   * - R10
+     - The kit's .spiceinit builds its OSDI paths from $PDK, which is sky130A
+       on this machine, so a run in a fresh folder stopped with no definition
+       of sg13g2_lv_nmos_psp.
+     - serious
+     - Every run folder gets a .spiceinit that loads the OSDI modules by
+       absolute paths under $PDK_ROOT/ihp-sg13g2. A test runs a driver with
+       PDK=nokit and an empty HOME.
+     - The characterisation drivers and that test. Not built yet. They land
+       with the characterisation step (step 4), listed in signoff/pending.
+   * - R11
+     - xor3_1 as first planned chained two XNOR cores and an inverter. Two
+       XNOR cores already give XOR3, so the cell computed XNOR3 and was wrong
+       on all 8 vectors.
+     - minor
+     - An XNOR core is followed by an XOR-output core.
+     - The checks of xor3_1 when the cell lands. Not built yet. It lands with
+       the remaining cells (step 7).
+   * - R12
+     - The extracted kit inv_1 has its lowest noise margins at sf and fs (474
+       and 478 mV at 125 C), corners that the plan never ran.
+     - minor
+     - scaddle_corners.toml carries the noise rows at ff, sf and fs.
+     - The noise-margin benches of the study at tt and ss (step 6) and at ff,
+       sf and fs through ``make corners`` (step 8). Not built yet.
+   * - R13
+     - Magic's GDS input keeps no pSD extent of the kit's cells, so the
+       measured record would hold wrong numbers or none.
+     - minor
+     - layout/measure_kit.tcl reads the kit's GDS records in plain Tcl.
+     - tests/measure_kit.test checks that the committed record equals a fresh
+       measurement and that the inv_1 values equal those of Scaddle
+       Architecture, section 2. Fixed now.
+   * - R14
+     - boothenc_1 and the 150 C corner stay in signoff/pending, and no release
+       is cut while that list holds a row, so the first release would wait on
+       the second.
+     - minor
+     - The first tagged release is cut after step 9.
+     - signoff/pending holds the second-release rows, so no release is cut
+       before step 9.
+   * - R15
+     - At ss and 1.08 V with an input slew of 2.5 ns, the mirror adder's A to
+       S delay at 1 fF is 1.07 ns at -40 C and 0.79 ns at 125 C. The cold
+       corner is 36% slower.
+     - minor
+     - slow_1p08V_m40C is a required corner of ``make corners``, and the
+       datasheet states the inversion.
+     - ``make corners``. Not built yet. It lands with the corners step
+       (step 8).
+   * - R16
+     - Four-bit chains at ss, 1.08 V and 125 C took 911 and 948 ps with maji3
+       at every bit, and 910 and 949 ps with the inverter of maj3 on every
+       other bit. Dropping the carry inverter gains nothing at drive 1.
+     - minor
+     - The study reports the maji3_1, maj3_1 and fa_1 chains side by side,
+       and maji3_1 is sized for its real load.
+     - The stage-delay report of the study. Not built yet. It lands with the
+       study (step 6).
+
+
+2. Cases from the second review
+===============================
+
+The second review found its cases by reading the plan, and nothing was
+simulated for it. The table below gives each case with the rule now adopted
+and its status in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - The A to S path of fa_1 is two stages with B = C = 0 and three stages
+       with B = 1 and C = 0. A table that holds only the slowest state gives
+       OpenSTA the slow value as the minimum delay too, so a hold violation
+       through the short path stays hidden.
+     - serious
+     - Arcs whose side states take different internal paths get separate
+       Liberty arcs with ``when`` conditions, each holding its own slowest
+       state. The minimum A to S delay of fa_1 is checked against a
+       simulation with B = C.
+     - The characterisation drivers and the fa_1 Liberty.
+     - Not built yet. fa_1 and its Liberty land in steps 3 and 4, listed in
+       signoff/pending.
+   * - S2
+     - Nothing exercises yosys/scaddle_map.v. A map that joined the carry
+       output X of ``$fa`` to S and its sum output Y to CO would pass every
+       check.
+     - serious
+     - CI also synthesises a behavioural adder and multiplier through the
+       map, requires every targeted cell to appear in the netlist, and runs
+       the exhaustive vectors on that netlist.
+     - The map synthesis run of the block.
+     - Not built yet. It lands with the block (step 5), listed in
+       signoff/pending.
+   * - S3
+     - Only the two CI Liberty files are compared as rebuilt, so the
+       committed corner Liberty can go stale after a cell changes while CI
+       still passes.
+     - serious
+     - Each corner Liberty file stores a digest of the extracted netlist of
+       each cell, and CI fails when it differs from the fresh netlist. A
+       passing ``make corners`` is required before each release tag.
+     - The digest check in CI and ``make corners``.
+     - Not built yet. It lands with the corners step (step 8), listed in
+       signoff/pending.
+   * - S4
+     - No step compares each extracted cell with its nearest kit cell, as
+       Scaddle Specification asks.
+     - minor
+     - The study gets a report for each cell that compares area, rise and
+       fall delay and energy at equal slew and load with the nearest kit cell
+       or its kit mapping, extracted the same way.
+     - The datasheet and the comparison report of the study.
+     - Partly handled. The datasheet gives the width of scaddle_xor2_2 in
+       sites against sg13g2_xor2_1 now. The delay and energy comparison is
+       not built yet (step 6), listed in signoff/pending.

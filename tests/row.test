@@ -1,0 +1,101 @@
+#======================================================================
+# row.test    Template bands and painting of layout/row.tcl
+#======================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Magic's box and paint commands, recorded instead of drawn
+set painted {}
+proc box {args} {
+    set ::last_box [lmap value $args {string map {um {}} $value}]
+}
+proc paint {type} {
+    lappend ::painted [list $type {*}$::last_box]
+}
+
+source [file join $root layout row.tcl]
+row::load_rules
+
+proc bands {nmos pmos} {
+    array set band [row::set_bands $nmos $pmos]
+    return [array get band]
+}
+
+#----------------------------------------------------------------------
+# Bands from the kit's edges and rules
+#----------------------------------------------------------------------
+
+# Tie pSD top 0.18 plus pSD.j 0.30, and PMOS pSD top 3.60 less pSD.i 0.30
+test bands-edges {islands keep a gate 0.30 um from the pSD edges} -body {
+    array set band [bands 0.64 1.00]
+    list $band(nmos_bottom) $band(pmos_top) $band(nmos_top) $band(pmos_bottom)
+} -result {0.480 3.300 1.120 2.300}
+
+test bands-rows {contact rows as cut centres} -body {
+    array set band [bands 0.64 1.00]
+    list $band(nmos_low) $band(nmos_high) $band(pmos_low) $band(pmos_high) \
+        $band(poly_low) $band(poly_mid) $band(poly_high) $band(pmos_track)
+} -result {0.630 0.970 2.450 3.150 1.340 1.710 2.080 2.800}
+
+test bands-channel-limit {widths adding to 1.70 um leave three poly rows} -body {
+    array set band [bands 0.64 1.06]
+    list $band(poly_low) $band(poly_mid) $band(poly_high)
+} -result {1.340 1.680 2.020}
+
+test bands-channel-past {widths 5 nm past the limit fail} -body {
+    bands 0.645 1.06
+} -returnCodes error -result {row.tcl: channel too short for three contact rows}
+
+test bands-track-past {a PMOS 5 nm too narrow for its Metal1 track fails} -body {
+    bands 0.64 0.975
+} -returnCodes error -result {row.tcl: PMOS too narrow for a Metal1 track between its contacts}
+
+test bands-nwell-limit {a PMOS of 1.24 um keeps NW.c} -body {
+    row::pmos_bottom 1.24
+} -result 2.060
+
+test bands-nwell-past {a PMOS of 1.245 um breaks NW.c} -body {
+    row::pmos_bottom 1.245
+} -returnCodes error -result {row.tcl: PMOS of 1.245 um leaves too little NWell enclosure}
+
+test rules-missing-deck {a kit without the rule deck fails} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) /nokit
+    try {
+        row::load_rules
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {row.tcl: kit rule deck not found at /nokit/*}
+
+#----------------------------------------------------------------------
+# Painting
+#----------------------------------------------------------------------
+
+test paint-off-grid {an edge off the 5 nm grid fails} -body {
+    row::paint_box metal1 0.0 0.0 0.1025 0.2
+} -returnCodes error -result {row.tcl: metal1 edge 0.1025 is off the 5 nm grid}
+
+test wire-square-ends {a wire reaches half its width past both ends} -body {
+    set ::painted {}
+    row::wire 1.0 0.5 2.0 0.5
+    lindex $::painted 0
+} -result {metal1 0.920 0.420 2.080 0.580}
+
+test wire-either-order {the same wire drawn from either end} -body {
+    set ::painted {}
+    row::wire 2.0 0.5 1.0 0.5
+    row::wire 1.0 0.5 2.0 0.5
+    expr {[lindex $::painted 0] eq [lindex $::painted 1]}
+} -result 1
+
+test contact-caps {a contact's Metal1 reaches 0.05 um past the cut along its caps} -body {
+    set ::painted {}
+    row::diffusion_contact n 1.0 1.0 horizontal
+    lrange $::painted 0 1
+} -result {{ndiffc 0.920 0.920 1.080 1.080} {metal1 0.870 0.920 1.130 1.080}}
+
+cleanupTests

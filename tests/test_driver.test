@@ -1,0 +1,206 @@
+#======================================================================
+# test_driver.test    Tests of the test driver all.tcl
+#======================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set driver  [file join $root tests all.tcl]
+set scratch [file join /tmp test_driver_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+#----------------------------------------------------------------------
+# Helpers
+#----------------------------------------------------------------------
+
+# Exit code and output of one all.tcl run
+proc run_driver {args} {
+    global driver
+    set status 0
+    if {[catch {exec [info nameofexecutable] $driver {*}$args < /dev/null 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            set status crash
+        }
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    list $status [string trim $output]
+}
+
+proc last_line {output} {
+    lindex [split $output \n] end
+}
+
+proc spill {path data} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $data
+    close $handle
+}
+
+# A tcltest file with the given numbers of passing, failing and skipped tests
+proc fake_test {path passed failed {skipped 0} {tail {}}} {
+    set lines {{package require tcltest 2} {namespace import ::tcltest::*}}
+    for {set i 1} {$i <= $passed} {incr i} {
+        lappend lines "test pass-$i {passes} -body {expr 1} -result 1"
+    }
+    for {set i 1} {$i <= $failed} {incr i} {
+        lappend lines "test fail-$i {fails} -body {expr 1} -result 2"
+    }
+    for {set i 1} {$i <= $skipped} {incr i} {
+        lappend lines "test skip-$i {skipped} -constraints nokit -body {expr 1} -result 1"
+    }
+    lappend lines cleanupTests {*}$tail
+    spill $path [join $lines \n]\n
+}
+
+proc folder {name} {
+    global scratch
+    set path [file join $scratch $name]
+    file mkdir $path
+    return $path
+}
+
+#----------------------------------------------------------------------
+# Counts
+#----------------------------------------------------------------------
+
+test counts-1.1 {one passing and one failing file fail with both counts} -body {
+    set dir [folder mixed]
+    fake_test [file join $dir good.test] 1 0
+    fake_test [file join $dir bad.test] 0 1
+    lassign [run_driver $dir] status output
+    list $status [last_line $output]
+} -result {1 {1 passed, 1 failed}}
+
+test counts-1.2 {failing file gets its own line and its failure printed} -body {
+    lassign [run_driver [file join $scratch mixed]] status output
+    list [regexp -line {^bad\.test +0 passed, 1 failed$} $output] \
+        [regexp -line {^good\.test +1 passed, 0 failed$} $output] \
+        [regexp -line {^==== fail-1 fails FAILED$} $output]
+} -result {1 1 1}
+
+test counts-1.3 {passing files pass with one closing line} -body {
+    set dir [folder passing]
+    fake_test [file join $dir first.test] 2 0
+    fake_test [file join $dir second.test] 3 0
+    lassign [run_driver $dir] status output
+    list $status [llength [lsearch -all -regexp [split $output \n] {^\d+ passed, \d+ failed}]] \
+        [last_line $output]
+} -result {0 1 {5 passed, 0 failed}}
+
+test counts-1.4 {counts summed with the larger failure count first} -body {
+    set dir [folder order_a]
+    fake_test [file join $dir a.test] 3 2
+    fake_test [file join $dir b.test] 1 1
+    lassign [run_driver $dir] status output
+    list $status [last_line $output]
+} -result {1 {4 passed, 3 failed}}
+
+test counts-1.5 {counts summed with the larger failure count last} -body {
+    set dir [folder order_b]
+    fake_test [file join $dir a.test] 1 1
+    fake_test [file join $dir b.test] 3 2
+    lassign [run_driver $dir] status output
+    list $status [last_line $output]
+} -result {1 {4 passed, 3 failed}}
+
+#----------------------------------------------------------------------
+# Skipped tests
+#----------------------------------------------------------------------
+
+test skip-2.1 {one skipped test fails the run and is counted} -body {
+    set dir [folder skipped]
+    fake_test [file join $dir some.test] 1 0 1
+    lassign [run_driver $dir] status output
+    list $status [last_line $output]
+} -result {1 {1 passed, 0 failed, 1 skipped}}
+
+test skip-2.2 {closing line names no skipped count when none was skipped} -body {
+    lassign [run_driver [file join $scratch passing]] status output
+    string match *skipped* $output
+} -result 0
+
+#----------------------------------------------------------------------
+# Files that give no trusted summary
+#----------------------------------------------------------------------
+
+test broken-3.1 {file crashing before its summary fails and is named} -body {
+    set dir [folder crash]
+    fake_test [file join $dir good.test] 2 0
+    spill [file join $dir crash.test] "package require tcltest 2\nerror {nokit is not a kit}\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] \
+        [regexp -line {^crash\.test +crashed \(exit status 1\) before its summary line, counted as 1 failed$} $output] \
+        [string match "*nokit is not a kit*" $output]
+} -result {1 {2 passed, 1 failed} 1 1}
+
+test broken-3.2 {file exiting cleanly without a summary fails and is named} -body {
+    set dir [folder silent]
+    spill [file join $dir silent.test] "package require tcltest 2\nexit 0\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] \
+        [regexp -line {^silent\.test +printed no summary line, counted as 1 failed$} $output]
+} -result {1 {0 passed, 1 failed} 1}
+
+test broken-3.3 {file exiting with status 1 after a passing summary fails} -body {
+    set dir [folder late]
+    fake_test [file join $dir late.test] 1 0 0 {{exit 1}}
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] \
+        [regexp -line {^late\.test +1 passed, 0 failed \(the file crashed \(exit status 1\) after its summary line, counted as 1 failed\)$} $output]
+} -result {1 {1 passed, 1 failed} 1}
+
+test broken-3.4 {file running no test fails} -body {
+    set dir [folder none]
+    fake_test [file join $dir none.test] 0 0
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] [string match "*ran no tests*" $output]
+} -result {1 {0 passed, 1 failed} 1}
+
+test broken-3.5 {summary whose counts miss its total fails} -body {
+    set dir [folder garbled]
+    spill [file join $dir garbled.test] "puts \"garbled.test:\\tTotal\\t3\\tPassed\\t1\\tSkipped\\t0\\tFailed\\t0\"\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] [string match "*do not add up*" $output]
+} -result {1 {1 passed, 1 failed} 1}
+
+test broken-3.6 {summary naming another file is not taken} -body {
+    set dir [folder other]
+    spill [file join $dir other.test] "puts \"nokit.test:\\tTotal\\t1\\tPassed\\t1\\tSkipped\\t0\\tFailed\\t0\"\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output]
+} -result {1 {0 passed, 1 failed}}
+
+#----------------------------------------------------------------------
+# Folders
+#----------------------------------------------------------------------
+
+test folder-4.1 {empty folder fails} -body {
+    lassign [run_driver [folder empty]] status output
+    list $status $output
+} -match glob -result {1 {all.tcl: no .test file in */empty
+0 passed, 0 failed}}
+
+test folder-4.2 {test files under cases and faults are not run} -body {
+    set dir [folder nested]
+    fake_test [file join $dir cases good.test] 1 0
+    fake_test [file join $dir faults bad.test] 0 1
+    spill [file join $dir notes.txt] "not a test\n"
+    lassign [run_driver $dir] status output
+    list $status [string match "all.tcl: no .test file in *" $output]
+} -result {1 1}
+
+test folder-4.3 {missing folder fails} -body {
+    run_driver [file join $scratch absent]
+} -match glob -result {1 {all.tcl: test folder */absent not found
+0 passed, 0 failed}}
+
+test folder-4.4 {two folder arguments fail} -body {
+    run_driver [file join $scratch passing] [file join $scratch mixed]
+} -result {2 {usage: tclsh tests/all.tcl ?FOLDER?}}
+
+file delete -force $scratch
+cleanupTests
