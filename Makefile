@@ -38,7 +38,7 @@ lef: build/lef/scaddle.lef
 
 build/lef/raw/%.lef: build/gds/%.gds build/cdl/%.cdl layout/write_lef.tcl
 	@mkdir -p build/lef/raw
-	SCADDLE_CELLS=$* $(MAGIC) layout/write_lef.tcl > build/lef/$*.magic.log 2>&1 || { tail -20 build/lef/$*.magic.log; exit 1; }
+	$(MAGIC) layout/write_lef.tcl $* > build/lef/$*.magic.log 2>&1 || { tail -20 build/lef/$*.magic.log; exit 1; }
 	test -s $@
 
 build/lef/scaddle.lef: $(RAW_LEF) layout/lef_filter.tcl layout/kit_edges.tcl

@@ -1,7 +1,7 @@
 #======================================================================
 # write_lef.tcl    Raw LEF of each cell from its GDS
 #======================================================================
-# Cells are the words after this script's name in Magic's argv, or else SCADDLE_CELLS.
+# Cells are the words after this script's name on Magic's command line.
 
 namespace eval write_lef {
     variable root   [file dirname [file dirname [file normalize [info script]]]]
@@ -31,11 +31,8 @@ proc write_lef::cells {words} {
         error "script name [file tail $script] not found on the magic command line"
     }
     set names [lrange $words [expr {$index + 1}] end]
-    if {![llength $names] && [info exists ::env(SCADDLE_CELLS)]} {
-        set names [regexp -all -inline {\S+} $::env(SCADDLE_CELLS)]
-    }
     if {![llength $names]} {
-        error "no cell given: usage magic -dnull -noconsole -rcfile <kit magicrc> layout/write_lef.tcl CELL ..., or SCADDLE_CELLS=\"CELL ...\""
+        error "no cell given: usage magic -dnull -noconsole -rcfile <kit magicrc> layout/write_lef.tcl CELL ..."
     }
     foreach name $names {
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
