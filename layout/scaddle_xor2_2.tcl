@@ -71,14 +71,17 @@ foreach x [list $column(vss) $column(supply) $column(right)] {
 row::diffusion_contact n $column(right) $inverter_low horizontal
 row::wire $column(right) 0 $column(right) $inverter_low
 
-foreach x [list $column(left) $column(vss) $column(supply) $column(right)] {
+foreach x [list $column(left) $column(vss) $column(right)] {
     row::diffusion_contact p $x $band(pmos_high) horizontal
     row::wire $x $band(pmos_high) $x 3.780
 }
-foreach x [list $column(supply) $column(right)] {
-    row::diffusion_contact p $x $inverter_high horizontal
-    row::wire $x $inverter_high $x 3.780
-}
+row::diffusion_contact p $column(right) $inverter_high horizontal
+row::wire $column(right) $inverter_high $column(right) 3.780
+
+# Narrow caps beside the output leave room for its Via1 landing
+row::diffusion_contact p $column(supply) $band(pmos_high)
+row::diffusion_contact p $column(supply) $inverter_high
+row::wire $column(supply) $inverter_high $column(supply) 3.780
 
 #----------------------------------------------------------------------
 # Output
@@ -89,6 +92,7 @@ foreach y [list $band(nmos_low) $inverter_low $inverter_high $band(pmos_high)] {
     row::diffusion_contact $polarity $column(out) $y
 }
 set output_box [list 3.800 [expr {$band(nmos_low) - 0.130}] 4.070 [expr {$band(pmos_high) + 0.130}]]
+row::metal 3.735 1.750 4.070 2.700
 
 #----------------------------------------------------------------------
 # OAI pull-down stack node
@@ -135,12 +139,15 @@ row::poly_contact 0.680 $band(poly_mid)
 row::poly_contact 2.040 $band(poly_mid)
 set a_box [list 0.550 [expr {$band(poly_mid) - 0.110}] 2.170 [expr {$band(poly_mid) + 0.110}]]
 
+# Room for a whole Via1 landing on the pin at the track crossing (0.96, 1.68)
+row::metal 0.550 1.575 1.240 1.820
+
 row::poly_contact 1.200 $band(poly_high)
 row::poly_contact 2.850 $band(poly_high)
 row::wire $column(vss) $band(poly_high) $column(vss) $band(pmos_track)
 row::wire $column(vss) $band(pmos_track) $column(stack_2) $band(pmos_track)
 row::wire $column(stack_2) $band(pmos_track) $column(stack_2) $band(poly_high)
-set b_box [list 2.720 [expr {$band(poly_high) - 0.080}] 3.035 [expr {$band(poly_high) + 0.080}]]
+set b_box [list 2.720 1.995 3.035 2.205]
 
 #----------------------------------------------------------------------
 # Ports

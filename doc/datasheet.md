@@ -65,6 +65,14 @@ The devices are listed below as the schematic holds them. All have l = 0.13 um.
 
 The layout is 10 sites wide (4.80 um) and uses Metal1 alone. The NAND2 and the OAI21 share one NMOS island and the output inverter has its own, while one PMOS island runs the full cell and is wider under the inverter. The A pin is a bar in the middle contact row of the channel, the B net crosses the xnor connection on a Metal1 track over the PMOS, and the X pin is a vertical strip over the inverter's shared drain.
 
+Each signal pin holds the whole Metal1 landing of one of the kit's Via1 definitions at a crossing of the 0.48 um by 0.42 um routing grid, measured from the cell origin. The table lists these crossings as they are drawn in layout/scaddle_xor2_2.tcl. No block has been routed with the cell yet, so pin access by the router is not yet shown.
+
+| Pin | Crossing (um) | Via1 landing |
+|---|---|---|
+| A | (0.96, 1.68) | Via1_XX |
+| B | (2.88, 2.10) | Via1_XX |
+| X | (3.84, 2.10) and (3.84, 2.52) | Via1_YX |
+
 ## 5. Sign-off
 
 `make` builds the CDL, GDS and LEF of every cell and runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
