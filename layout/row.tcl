@@ -78,7 +78,7 @@ proc row::set_bands {nmos_width pmos_width} {
     set band(pmos_high) [grid [expr {$band(pmos_top) - $rule(Cnt_c) - $cut / 2.0}]]
 
     # Poly contact rows in the channel
-    set band(poly_low)  [grid [expr {$band(nmos_top) + $rule(Cnt_e) + $cut / 2.0}]]
+    set band(poly_low)  [poly_low $nmos_width]
     set band(poly_high) [grid [expr {$band(pmos_bottom) - $rule(Cnt_e) - $cut / 2.0}]]
     set band(poly_mid)  [grid [expr {($band(poly_low) + $band(poly_high)) / 2.0}]]
     if {![fits_between $band(poly_low) $band(poly_mid) $band(poly_high)]} {
@@ -113,6 +113,12 @@ proc row::pmos_bottom {width} {
 proc row::nmos_high {width} {
     variable rule
     return [grid [expr {[nmos_top $width] - $rule(Cnt_c) - $rule(Cnt_a) / 2.0}]]
+}
+
+# Lowest poly contact row above an NMOS island
+proc row::poly_low {width} {
+    variable rule
+    return [grid [expr {[nmos_top $width] + $rule(Cnt_e) + $rule(Cnt_a) / 2.0}]]
 }
 
 proc row::pmos_low {width} {

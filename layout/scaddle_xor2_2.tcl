@@ -15,6 +15,7 @@ row::frame
 
 set inverter_nmos 0.74
 set inverter_pmos 1.12
+set top           $kit_edges(cell_height)
 
 #----------------------------------------------------------------------
 # Columns
@@ -41,8 +42,8 @@ set column(out)      3.990
 set column(right)    4.530
 
 # Inverter contact rows
-set inverter_low  [row::nmos_high $inverter_nmos]
-set inverter_high [row::pmos_low $inverter_pmos]
+set inverter_nmos_high [row::nmos_high $inverter_nmos]
+set inverter_pmos_low  [row::pmos_low $inverter_pmos]
 
 #----------------------------------------------------------------------
 # Devices
@@ -68,27 +69,26 @@ foreach x [list $column(vss) $column(supply) $column(right)] {
     row::diffusion_contact n $x $band(nmos_low) horizontal
     row::wire $x 0 $x $band(nmos_low)
 }
-row::diffusion_contact n $column(right) $inverter_low horizontal
-row::wire $column(right) 0 $column(right) $inverter_low
+row::diffusion_contact n $column(right) $inverter_nmos_high horizontal
+row::wire $column(right) 0 $column(right) $inverter_nmos_high
 
 foreach x [list $column(left) $column(vss) $column(right)] {
     row::diffusion_contact p $x $band(pmos_high) horizontal
-    row::wire $x $band(pmos_high) $x 3.780
+    row::wire $x $band(pmos_high) $x $top
 }
-row::diffusion_contact p $column(right) $inverter_high horizontal
-row::wire $column(right) $inverter_high $column(right) 3.780
+row::diffusion_contact p $column(right) $inverter_pmos_low horizontal
+row::wire $column(right) $inverter_pmos_low $column(right) $top
 
 # Narrow caps beside the output leave room for its Via1 landing
 row::diffusion_contact p $column(supply) $band(pmos_high)
-row::diffusion_contact p $column(supply) $inverter_high
-row::wire $column(supply) $inverter_high $column(supply) 3.780
+row::diffusion_contact p $column(supply) $inverter_pmos_low
+row::wire $column(supply) $inverter_pmos_low $column(supply) $top
 
 #----------------------------------------------------------------------
 # Output
 #----------------------------------------------------------------------
 
-foreach y [list $band(nmos_low) $inverter_low $inverter_high $band(pmos_high)] {
-    set polarity [expr {$y < 1.89 ? "n" : "p"}]
+foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
     row::diffusion_contact $polarity $column(out) $y
 }
 set output_box [list 3.800 [expr {$band(nmos_low) - 0.130}] 4.070 [expr {$band(pmos_high) + 0.130}]]
@@ -120,7 +120,7 @@ row::wire $column(nand) $band(poly_high) $column(nand) $band(pmos_low)
 # xnor
 #----------------------------------------------------------------------
 
-set xnor_gate_y [expr {[row::nmos_top $inverter_nmos] + 0.220}]
+set xnor_gate_y [row::poly_low $inverter_nmos]
 row::diffusion_contact n $column(xnor) $band(nmos_high) horizontal
 row::diffusion_contact p $column(stack_1) $band(pmos_low) horizontal
 row::poly_contact 3.540 $xnor_gate_y vertical

@@ -53,6 +53,11 @@ test bands-track-past {a PMOS 5 nm too narrow for its Metal1 track fails} -body 
     bands 0.64 0.975
 } -returnCodes error -result {row.tcl: PMOS too narrow for a Metal1 track between its contacts}
 
+test bands-poly-row {an island of 0.74 um puts its poly row 0.22 um above its top} -body {
+    bands 0.64 1.00
+    row::poly_low 0.74
+} -result 1.440
+
 test bands-nwell-limit {a PMOS of 1.24 um keeps NW.c} -body {
     row::pmos_bottom 1.24
 } -result 2.060
