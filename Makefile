@@ -14,7 +14,7 @@ GDS     = $(CELLS:%=build/gds/%.gds)
 CDL     = $(CELLS:%=build/cdl/%.cdl)
 RAW_LEF = $(CELLS:%=build/lef/raw/%.lef)
 
-.PHONY: all cdl layout lef signoff test kit-edges clean
+.PHONY: all cdl layout lef edges signoff test kit-edges clean
 
 all: signoff
 
@@ -36,19 +36,24 @@ build/gds/%.gds: layout/%.tcl layout/row.tcl layout/kit_edges.tcl
 
 lef: build/lef/scaddle.lef
 
-build/lef/raw/%.lef: build/gds/%.gds build/cdl/%.cdl layout/write_lef.tcl
+build/lef/raw/%.lef: build/gds/%.gds build/cdl/%.cdl layout/write_lef.tcl layout/pininfo.tcl
 	@mkdir -p build/lef/raw
 	$(MAGIC) layout/write_lef.tcl $* > build/lef/$*.magic.log 2>&1 || { tail -20 build/lef/$*.magic.log; exit 1; }
 	test -s $@
 
-build/lef/scaddle.lef: $(RAW_LEF) layout/lef_filter.tcl layout/kit_edges.tcl
+build/lef/scaddle.lef: $(RAW_LEF) layout/lef_filter.tcl
 	tclsh layout/lef_filter.tcl -out $@ $(RAW_LEF)
+
+# A fresh measurement of the kit, which [[rebuilt]] holds to the record
+edges:
+	@mkdir -p build
+	tclsh layout/measure_kit.tcl -out build/kit_edges.tcl
 
 #----------------------------------------------------------------------
 # Checks
 #----------------------------------------------------------------------
 
-signoff: cdl layout lef
+signoff: cdl layout lef edges
 	signoff run signoff/scaddle.toml
 
 test:
