@@ -3,32 +3,16 @@
 #======================================================================
 
 namespace eval lef_filter {
-    variable here        [file dirname [file normalize [info script]]]
-    variable cdl_folder  [file join [file dirname $here] build cdl]
 
-    # Layers kept, in the order written, and layers dropped as the kit's
-    # LEF never carries them. Any other layer stops the filter.
-    variable pin_layers  {Metal1}
-    variable obs_layers  {Metal1 Via1 Metal2}
-    variable drop_layers {GatPoly LOCKED LOCKED1 LOCKED2 Cont}
-
-    # .PININFO code and LEF direction
-    variable directions {
-        I INPUT
-        O OUTPUT
-        B INOUT
+    # Routing layers of the kit, in the order they are written
+    variable layer_order {
+        Metal1 Via1 Metal2 Via2 Metal3 Via3 Metal4 Via4 Metal5
+        TopVia1 TopMetal1 TopVia2 TopMetal2
     }
 
-    # Supply pin name and LEF use; other pins are signals
-    variable supplies {
-        VDD POWER
-        VSS GROUND
-    }
-
-    variable site        CoreSite
-    variable class       CORE
-    variable symmetry    {X Y}
-    variable tolerance   1e-6
+    # Coordinates are rounded to 1 nm, and a value further than this
+    # from that grid (in um) is taken as a misread number
+    variable tolerance 1e-6
 }
 
 proc lef_filter::fail {path line message} {
@@ -70,78 +54,6 @@ proc lef_filter::area {path line text} {
 }
 
 #----------------------------------------------------------------------
-# Kit row
-#----------------------------------------------------------------------
-
-proc lef_filter::kit_row {} {
-    variable here
-    set record [file join $here kit_edges.tcl]
-    if {![file isfile $record]} {
-        error "$record not found"
-    }
-    source $record
-    foreach key {site_width cell_height} {
-        if {![info exists kit_edges($key)] || ![string is double -strict $kit_edges($key)]
-                || $kit_edges($key) <= 0} {
-            error "$record: kit_edges($key) is missing or not a positive number"
-        }
-    }
-    list $kit_edges(site_width) $kit_edges(cell_height)
-}
-
-#----------------------------------------------------------------------
-# CDL pin directions
-#----------------------------------------------------------------------
-
-# Pin name -> LEF direction
-proc lef_filter::pin_directions {folder cell} {
-    variable directions
-    set path [file join $folder $cell.cdl]
-    if {![file isfile $path]} {
-        error "$path not found; pin directions come from its .PININFO line"
-    }
-    set handle [open $path r]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set inside 0
-    set found  0
-    set result [dict create]
-    set number 0
-    foreach text $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $text]
-        set first [string toupper [lindex $words 0]]
-        if {$first eq ".SUBCKT"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
-        } elseif {$first eq ".ENDS"} {
-            set inside 0
-        } elseif {$inside && $first eq "*.PININFO"} {
-            set found 1
-            foreach entry [lrange $words 1 end] {
-                if {![regexp {^([^:]+):(.)$} $entry - pin code]
-                        || ![dict exists $directions [string toupper $code]]} {
-                    fail $path $number "pin entry \"$entry\" is not NAME:I, NAME:O or NAME:B"
-                }
-                dict set result $pin [dict get $directions [string toupper $code]]
-            }
-        }
-    }
-    if {!$found} {
-        fail $path {} "no .PININFO line in subcircuit $cell"
-    }
-    return $result
-}
-
-proc lef_filter::pin_use {name} {
-    variable supplies
-    if {[dict exists $supplies $name]} {
-        return [dict get $supplies $name]
-    }
-    return SIGNAL
-}
-
-#----------------------------------------------------------------------
 # Raw LEF
 #----------------------------------------------------------------------
 
@@ -151,30 +63,41 @@ proc lef_filter::statement {path line words count} {
     }
 }
 
-proc lef_filter::rectangle {path line words} {
-    statement $path $line $words 6
-    lmap text [lrange $words 1 4] {number $path $line $text}
-}
-
-# LAYER or RECT inside PORT and OBS, 0 for any other statement
+# LAYER or RECT inside PORT or OBS, 0 for any other statement
 proc lef_filter::add_geometry {path line words layerName shapesName} {
+    variable layer_order
     upvar 1 $layerName layer $shapesName shapes
     switch -- [lindex $words 0] {
         LAYER {
             statement $path $line $words 3
-            set layer [list [lindex $words 1] $line]
+            set layer [lindex $words 1]
+            if {$layer ni $layer_order} {
+                fail $path $line "layer $layer is not a routing layer of the kit"
+            }
         }
         RECT {
             if {$layer eq {}} {
                 fail $path $line "RECT before any LAYER"
             }
-            dict lappend shapes [lindex $layer 0] [list [rectangle $path $line $words] [lindex $layer 1]]
+            statement $path $line $words 6
+            dict lappend shapes $layer [lmap text [lrange $words 1 4] {number $path $line $text}]
         }
         default {
             return 0
         }
     }
     return 1
+}
+
+# The kit states antenna areas on the pin's layer, so a pin with an
+# antenna area must lie on one layer
+proc lef_filter::antenna_layer {path pin} {
+    set layers [lsort -unique [concat {*}[lmap shapes [dict get $pin ports] {dict keys $shapes}]]]
+    if {[llength $layers] != 1} {
+        fail $path [dict get $pin line] "PIN [dict get $pin name] has an antenna area and\
+            [llength $layers] layers ([join $layers {, }]), so no one layer to state it on"
+    }
+    lindex $layers 0
 }
 
 # Macros as dictionaries, in file order
@@ -199,6 +122,7 @@ proc lef_filter::read_raw {path} {
             continue
         }
         set keyword [lindex $words 0]
+        set unread "cannot parse \"[join $words]\""
         switch -- $state {
             top {
                 switch -- $keyword {
@@ -207,68 +131,48 @@ proc lef_filter::read_raw {path} {
                     }
                     MACRO {
                         if {[llength $words] != 2} {
-                            fail $path $number "cannot parse \"[join $words]\""
+                            fail $path $number $unread
                         }
                         set macro [dict create name [lindex $words 1] line $number pins {} obs {}]
                         set state macro
                     }
                     END {
                         if {$words ne {END LIBRARY}} {
-                            fail $path $number "cannot parse \"[join $words]\""
+                            fail $path $number $unread
                         }
                         set state done
                     }
                     default {
-                        fail $path $number "cannot parse \"[join $words]\""
+                        fail $path $number $unread
                     }
                 }
             }
             macro {
+                set inside "$unread inside MACRO [dict get $macro name]"
                 switch -- $keyword {
-                    CLASS - SITE {
-                        statement $path $number $words 3
-                        dict set macro [string tolower $keyword] [list [lindex $words 1] $number]
-                    }
-                    FOREIGN {
-                        if {[llength $words] ni {3 5} || [lindex $words end] ne ";"} {
-                            fail $path $number "cannot parse \"[join $words]\""
-                        }
-                        set point {}
-                        if {[llength $words] == 5} {
-                            set point [lmap text [lrange $words 2 3] {number $path $number $text}]
-                        }
-                        dict set macro foreign [list [lindex $words 1] $point $number]
-                    }
-                    ORIGIN {
-                        statement $path $number $words 4
-                        set point [lmap text [lrange $words 1 2] {number $path $number $text}]
-                        dict set macro origin [list $point $number]
-                    }
-                    SIZE {
-                        statement $path $number $words 5
-                        if {[lindex $words 2] ne "BY"} {
-                            fail $path $number "cannot parse \"[join $words]\""
-                        }
-                        set width  [number $path $number [lindex $words 1]]
-                        set height [number $path $number [lindex $words 3]]
-                        dict set macro size [list $width $height $number]
-                    }
-                    SYMMETRY {
+                    CLASS - SITE - SYMMETRY - FOREIGN - ORIGIN - SIZE {
                         if {[llength $words] < 3 || [lindex $words end] ne ";"} {
-                            fail $path $number "cannot parse \"[join $words]\""
+                            fail $path $number $inside
                         }
-                        dict set macro symmetry [list [lrange $words 1 end-1] $number]
+                        set values [lmap word [lrange $words 1 end-1] {
+                            if {[string is double -strict $word]} {
+                                um [number $path $number $word]
+                            } else {
+                                set word
+                            }
+                        }]
+                        dict set macro [string tolower $keyword] $values
                     }
                     PIN {
                         if {[llength $words] != 2} {
-                            fail $path $number "cannot parse \"[join $words]\""
+                            fail $path $number $inside
                         }
                         set pin [dict create name [lindex $words 1] line $number ports {}]
                         set state pin
                     }
                     OBS {
                         if {[llength $words] != 1} {
-                            fail $path $number "cannot parse \"[join $words]\""
+                            fail $path $number $inside
                         }
                         set layer  {}
                         set shapes [dict get $macro obs]
@@ -276,37 +180,31 @@ proc lef_filter::read_raw {path} {
                     }
                     END {
                         if {$words ne [list END [dict get $macro name]]} {
-                            fail $path $number "cannot parse \"[join $words]\" inside MACRO [dict get $macro name]"
+                            fail $path $number $inside
+                        }
+                        foreach key {class foreign origin size symmetry site} {
+                            if {![dict exists $macro $key]} {
+                                fail $path [dict get $macro line] \
+                                    "MACRO [dict get $macro name] has no [string toupper $key] to write"
+                            }
                         }
                         lappend macros $macro
                         set state top
                     }
                     default {
-                        fail $path $number "cannot parse \"[join $words]\" inside MACRO [dict get $macro name]"
+                        fail $path $number $inside
                     }
                 }
             }
             pin {
+                set inside "$unread inside PIN [dict get $pin name]"
                 switch -- $keyword {
                     DIRECTION - USE - SHAPE {
                         statement $path $number $words 3
-                        dict set pin [string tolower $keyword] [list [lindex $words 1] $number]
-                    }
-                    ANTENNAMODEL {
-                        statement $path $number $words 3
-                        if {[lindex $words 1] ne "OXIDE1"} {
-                            fail $path $number "antenna model [lindex $words 1] is not OXIDE1"
-                        }
+                        dict set pin [string tolower $keyword] [lindex $words 1]
                     }
                     ANTENNAGATEAREA - ANTENNADIFFAREA {
-                        if {[llength $words] == 5 && [lindex $words 2] eq "LAYER"} {
-                            statement $path $number $words 5
-                            if {[lindex $words 3] ne "Metal1"} {
-                                fail $path $number "$keyword on [lindex $words 3]; pins are Metal1 only"
-                            }
-                        } else {
-                            statement $path $number $words 3
-                        }
+                        statement $path $number $words 3
                         set key [string tolower [string range $keyword 7 end]]
                         if {[dict exists $pin $key]} {
                             fail $path $number "second $keyword in PIN [dict get $pin name]"
@@ -315,7 +213,7 @@ proc lef_filter::read_raw {path} {
                     }
                     PORT {
                         if {[llength $words] != 1} {
-                            fail $path $number "cannot parse \"[join $words]\""
+                            fail $path $number $inside
                         }
                         set layer  {}
                         set shapes [dict create]
@@ -323,13 +221,16 @@ proc lef_filter::read_raw {path} {
                     }
                     END {
                         if {$words ne [list END [dict get $pin name]]} {
-                            fail $path $number "cannot parse \"[join $words]\" inside PIN [dict get $pin name]"
+                            fail $path $number $inside
+                        }
+                        if {[dict exists $pin gatearea] || [dict exists $pin diffarea]} {
+                            dict set pin layer [antenna_layer $path $pin]
                         }
                         dict lappend macro pins $pin
                         set state macro
                     }
                     default {
-                        fail $path $number "cannot parse \"[join $words]\" inside PIN [dict get $pin name]"
+                        fail $path $number $inside
                     }
                 }
             }
@@ -338,7 +239,7 @@ proc lef_filter::read_raw {path} {
                     dict lappend pin ports $shapes
                     set state pin
                 } elseif {![add_geometry $path $number $words layer shapes]} {
-                    fail $path $number "cannot parse \"[join $words]\" inside PORT of PIN [dict get $pin name]"
+                    fail $path $number "$unread inside PORT of PIN [dict get $pin name]"
                 }
             }
             obs {
@@ -346,11 +247,11 @@ proc lef_filter::read_raw {path} {
                     dict set macro obs $shapes
                     set state macro
                 } elseif {![add_geometry $path $number $words layer shapes]} {
-                    fail $path $number "cannot parse \"[join $words]\" inside OBS"
+                    fail $path $number "$unread inside OBS"
                 }
             }
             done {
-                fail $path $number "cannot parse \"[join $words]\" after END LIBRARY"
+                fail $path $number "$unread after END LIBRARY"
             }
         }
     }
@@ -371,130 +272,19 @@ proc lef_filter::read_raw {path} {
 }
 
 #----------------------------------------------------------------------
-# Checks and layer filter
-#----------------------------------------------------------------------
-
-# Rectangles of the kept layers, layer by layer in the given order,
-# each list sorted. A layer outside kept and dropped stops the filter.
-proc lef_filter::keep_layers {path shapes kept where} {
-    variable drop_layers
-    dict for {layer rectangles} $shapes {
-        if {$layer ni $kept && $layer ni $drop_layers} {
-            fail $path [lindex $rectangles 0 1] "layer $layer in $where; only [join $kept {, }] may stay"
-        }
-    }
-    set result {}
-    foreach layer $kept {
-        if {![dict exists $shapes $layer]} continue
-        set rectangles [lsort -unique [lmap entry [dict get $shapes $layer] {lindex $entry 0}]]
-        foreach index {3 2 1 0} {
-            set rectangles [lsort -real -index $index $rectangles]
-        }
-        lappend result $layer $rectangles
-    }
-    return $result
-}
-
-proc lef_filter::check_macro {path macro site_width cell_height cdl_folder} {
-    variable site
-    variable class
-    variable symmetry
-    variable tolerance
-    variable pin_layers
-    variable obs_layers
-    set name [dict get $macro name]
-    set line [dict get $macro line]
-
-    foreach key {class foreign origin size symmetry site} {
-        if {![dict exists $macro $key]} {
-            fail $path $line "MACRO $name has no [string toupper $key]"
-        }
-    }
-    lassign [dict get $macro class] value number
-    if {$value ne $class} {
-        fail $path $number "MACRO $name has CLASS $value, not $class"
-    }
-    lassign [dict get $macro site] value number
-    if {$value ne $site} {
-        fail $path $number "MACRO $name has SITE $value, not $site"
-    }
-    lassign [dict get $macro symmetry] value number
-    if {$value ne $symmetry} {
-        fail $path $number "MACRO $name has SYMMETRY [join $value], not [join $symmetry]"
-    }
-    lassign [dict get $macro foreign] value - number
-    if {$value ne $name} {
-        fail $path $number "MACRO $name has FOREIGN $value"
-    }
-
-    # Row fit
-    lassign [dict get $macro size] width height number
-    set sites [expr {round($width / $site_width)}]
-    if {$sites < 1 || abs($width - $sites * $site_width) > $tolerance} {
-        fail $path $number "MACRO $name width [um $width] is not a whole number of [um $site_width] sites"
-    }
-    if {abs($height - $cell_height) > $tolerance} {
-        fail $path $number "MACRO $name height [um $height] is not the row height [um $cell_height]"
-    }
-
-    # Pins against the CDL
-    set directions [pin_directions $cdl_folder $name]
-    set names {}
-    set pins {}
-    foreach pin [dict get $macro pins] {
-        set pin_name [dict get $pin name]
-        set pin_line [dict get $pin line]
-        if {$pin_name in $names} {
-            fail $path $pin_line "second PIN $pin_name in MACRO $name"
-        }
-        lappend names $pin_name
-        if {![dict exists $directions $pin_name]} {
-            fail $path $pin_line "PIN $pin_name of MACRO $name is not in the .PININFO of $name.cdl"
-        }
-        set direction [dict get $directions $pin_name]
-        set use [pin_use $pin_name]
-        foreach {key value} [list direction $direction use $use] {
-            if {[dict exists $pin $key] && [lindex [dict get $pin $key] 0] ne $value} {
-                lassign [dict get $pin $key] found number
-                fail $path $number "PIN $pin_name has [string toupper $key] $found where the CDL and supply names give $value"
-            }
-        }
-
-        set ports {}
-        foreach shapes [dict get $pin ports] {
-            set kept [keep_layers $path $shapes $pin_layers "PIN $pin_name"]
-            if {[llength $kept]} {
-                lappend ports $kept
-            }
-        }
-        if {![llength $ports]} {
-            fail $path $pin_line "PIN $pin_name of MACRO $name has no Metal1 geometry"
-        }
-        dict set pin direction $direction
-        dict set pin use $use
-        dict set pin ports $ports
-        lappend pins $pin
-    }
-    set missing [lmap pin_name [dict keys $directions] {
-        if {$pin_name in $names} continue
-        set pin_name
-    }]
-    if {[llength $missing]} {
-        fail $path $line "MACRO $name lacks the .PININFO pins [join $missing {, }]"
-    }
-
-    dict set macro pins $pins
-    dict set macro obs [keep_layers $path [dict get $macro obs] $obs_layers OBS]
-    return $macro
-}
-
-#----------------------------------------------------------------------
 # Library LEF
 #----------------------------------------------------------------------
 
-proc lef_filter::format_geometry {layers indent} {
+# Layers in the kit's order, rectangles sorted and without repeats
+proc lef_filter::format_geometry {shapes indent} {
+    variable layer_order
     set lines {}
-    foreach {layer rectangles} $layers {
+    foreach layer $layer_order {
+        if {![dict exists $shapes $layer]} continue
+        set rectangles [lsort -unique [dict get $shapes $layer]]
+        foreach index {3 2 1 0} {
+            set rectangles [lsort -real -index $index $rectangles]
+        }
         lappend lines "${indent}LAYER $layer ;"
         foreach rectangle $rectangles {
             lappend lines "${indent}  RECT [join [lmap value $rectangle {um $value}]] ;"
@@ -503,52 +293,40 @@ proc lef_filter::format_geometry {layers indent} {
     return $lines
 }
 
+proc lef_filter::format_pin {pin} {
+    set lines [list "  PIN [dict get $pin name]"]
+    foreach key {direction use shape} {
+        if {[dict exists $pin $key]} {
+            lappend lines "    [string toupper $key] [dict get $pin $key] ;"
+        }
+    }
+    if {[dict exists $pin diffarea]} {
+        lappend lines "    ANTENNADIFFAREA [dict get $pin diffarea] LAYER [dict get $pin layer] ;"
+    }
+    if {[dict exists $pin gatearea]} {
+        lappend lines "    ANTENNAMODEL OXIDE1 ;" \
+            "      ANTENNAGATEAREA [dict get $pin gatearea] LAYER [dict get $pin layer] ;"
+    }
+    foreach port [dict get $pin ports] {
+        lappend lines "    PORT" {*}[format_geometry $port "      "] "    END"
+    }
+    lappend lines "  END [dict get $pin name]"
+}
+
 proc lef_filter::format_macro {macro} {
     set name [dict get $macro name]
-    lassign [dict get $macro foreign] - point
-    lassign [dict get $macro origin] origin
-    lassign [dict get $macro size] width height
-
-    set lines [list "MACRO $name" "  CLASS [lindex [dict get $macro class] 0] ;"]
-    if {[llength $point]} {
-        lappend lines "  FOREIGN $name [um [lindex $point 0]] [um [lindex $point 1]] ;"
-    } else {
-        lappend lines "  FOREIGN $name ;"
+    set lines [list "MACRO $name"]
+    foreach key {class foreign origin size symmetry site} {
+        lappend lines "  [string toupper $key] [join [dict get $macro $key]] ;"
     }
-    lappend lines \
-        "  ORIGIN [um [lindex $origin 0]] [um [lindex $origin 1]] ;" \
-        "  SIZE [um $width] BY [um $height] ;" \
-        "  SYMMETRY [join [lindex [dict get $macro symmetry] 0]] ;" \
-        "  SITE [lindex [dict get $macro site] 0] ;"
-
     foreach pin [dict get $macro pins] {
-        set use [dict get $pin use]
-        lappend lines "  PIN [dict get $pin name]" \
-            "    DIRECTION [dict get $pin direction] ;" \
-            "    USE $use ;"
-        if {$use in {POWER GROUND}} {
-            lappend lines "    SHAPE ABUTMENT ;"
-        }
-        # Antenna lines in the kit's form, the pins being Metal1 only
-        if {[dict exists $pin diffarea]} {
-            lappend lines "    ANTENNADIFFAREA [dict get $pin diffarea] LAYER Metal1 ;"
-        }
-        if {[dict exists $pin gatearea]} {
-            lappend lines "    ANTENNAMODEL OXIDE1 ;" \
-                "      ANTENNAGATEAREA [dict get $pin gatearea] LAYER Metal1 ;"
-        }
-        foreach port [dict get $pin ports] {
-            lappend lines "    PORT" {*}[format_geometry $port "      "] "    END"
-        }
-        lappend lines "  END [dict get $pin name]"
+        lappend lines {*}[format_pin $pin]
     }
-
     set obs [dict get $macro obs]
-    if {[llength $obs]} {
+    if {[dict size $obs]} {
         lappend lines "  OBS" {*}[format_geometry $obs "    "] "  END"
     }
     lappend lines "END $name"
-    return $lines
 }
 
 proc lef_filter::format_library {macros name} {
@@ -573,39 +351,25 @@ proc lef_filter::format_library {macros name} {
 #----------------------------------------------------------------------
 
 proc lef_filter::main {arguments} {
-    variable cdl_folder
-    set usage "usage: tclsh layout/lef_filter.tcl -out FILE ?-cdl FOLDER? RAW.lef ..."
-    set out {}
-    set folder $cdl_folder
-    while {[string match -* [lindex $arguments 0]]} {
-        set arguments [lassign $arguments option value]
-        if {$value eq {}} {
-            error $usage
-        }
-        switch -- $option {
-            -out    { set out $value }
-            -cdl    { set folder $value }
-            default { error $usage }
-        }
-    }
-    if {$out eq {} || ![llength $arguments]} {
+    set usage "usage: tclsh layout/lef_filter.tcl -out FILE RAW.lef ..."
+    if {[lindex $arguments 0] ne "-out" || [llength $arguments] < 3} {
         error $usage
     }
+    set paths [lassign $arguments - out]
 
     # A failed run leaves no library behind to be taken for a fresh one
     file delete $out
 
-    lassign [kit_row] site_width cell_height
     set macros {}
     set seen [dict create]
-    foreach path $arguments {
+    foreach path $paths {
         foreach macro [read_raw $path] {
             set name [dict get $macro name]
             if {[dict exists $seen $name]} {
                 fail $path [dict get $macro line] "MACRO $name is also in [dict get $seen $name]"
             }
             dict set seen $name $path
-            lappend macros [check_macro $path $macro $site_width $cell_height $folder]
+            lappend macros $macro
         }
     }
 

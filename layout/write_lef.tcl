@@ -15,6 +15,8 @@ namespace eval write_lef {
     }
 }
 
+source [file join $write_lef::root layout pininfo.tcl]
+
 #----------------------------------------------------------------------
 # Command line
 #----------------------------------------------------------------------
@@ -46,17 +48,20 @@ proc write_lef::cells {words} {
 # One cell
 #----------------------------------------------------------------------
 
-# -nomaster leaves GatPoly out of pins and obstructions. No -hide or
-# -pinonly, so OBS carries the real Metal1 and Metal2 shapes.
+# A GDS keeps no port class or use, so both come from the schematic's
+# .PININFO line. -nomaster leaves GatPoly out of pins and obstructions,
+# and with no -hide or -pinonly OBS carries the real Metal1 and Metal2.
 proc write_lef::write_cell {name} {
     variable root
     variable properties
     set gds [file join $root build gds $name.gds]
+    set cdl [file join $root build cdl $name.cdl]
     set lef [file join $root build lef raw $name.lef]
 
     if {![file isfile $gds]} {
         error "$gds not found"
     }
+    set ports [pininfo::ports $cdl $name]
     file mkdir [file dirname $lef]
     file delete $lef
 
@@ -71,6 +76,26 @@ proc write_lef::write_cell {name} {
     }
     foreach {key value} $properties {
         property $key $value
+    }
+
+    # Port class, use and shape; the port command needs a box
+    box 0 0 0 0
+    set index [port first]
+    if {$index < 0} {
+        error "$gds: cell $name has no port"
+    }
+    while {$index >= 0} {
+        set port [port $index name]
+        if {![dict exists $ports $port]} {
+            error "$gds: port $port of $name is not on the .PININFO line of $cdl"
+        }
+        lassign [dict get $ports $port] class use
+        port $index class $class
+        port $index use $use
+        if {$use in {power ground}} {
+            port $index shape abutment
+        }
+        set index [port $index next]
     }
 
     # Abstract
