@@ -53,6 +53,19 @@ test bands-track-past {a PMOS 5 nm too narrow for its Metal1 track fails} -body 
     bands 0.64 0.975
 } -returnCodes error -result {row.tcl: PMOS too narrow for a Metal1 track between its contacts}
 
+# Cnt.a 0.16 plus M1.b 0.18 leaves 0.34 um on either side of the middle row
+test fits-limit {a middle row 0.34 um from both neighbours fits} -body {
+    row::fits_between 1.00 1.34 1.68
+} -result 1
+
+test fits-low-past {a middle row 5 nm too near the low row does not fit} -body {
+    row::fits_between 1.005 1.34 1.68
+} -result 0
+
+test fits-high-past {a middle row 5 nm too near the high row does not fit} -body {
+    row::fits_between 1.00 1.34 1.675
+} -result 0
+
 test bands-poly-row {an island of 0.74 um puts its poly row 0.22 um above its top} -body {
     bands 0.64 1.00
     row::poly_low 0.74
@@ -80,9 +93,21 @@ test rules-missing-deck {a kit without the rule deck fails} -body {
 # Painting
 #----------------------------------------------------------------------
 
-test paint-off-grid {an edge off the 5 nm grid fails} -body {
-    row::paint_box metal1 0.0 0.0 0.1025 0.2
-} -returnCodes error -result {row.tcl: metal1 edge 0.1025 is off the 5 nm grid}
+# The tolerance is 1e-6 of a 5 nm step, so 1.1e-6 of a step either side
+# of a grid point is past it and 0.9e-6 is within it.
+test paint-off-grid-above {an edge 1.1e-6 of a step above the grid fails} -body {
+    row::paint_box metal1 0.0 0.0 0.1000000055 0.2
+} -returnCodes error -result {row.tcl: metal1 edge 0.1000000055 is off the 5 nm grid}
+
+test paint-off-grid-below {an edge 1.1e-6 of a step below the grid fails} -body {
+    row::paint_box metal1 0.0 0.0 0.0999999945 0.2
+} -returnCodes error -result {row.tcl: metal1 edge 0.0999999945 is off the 5 nm grid}
+
+test paint-near-grid {edges 0.9e-6 of a step either side of the grid are painted on it} -body {
+    set ::painted {}
+    row::paint_box metal1 0.0999999955 0.0 0.1000000045 0.2
+    lindex $::painted 0
+} -result {metal1 0.100 0.000 0.100 0.200}
 
 test wire-square-ends {a wire reaches half its width past both ends} -body {
     set ::painted {}
