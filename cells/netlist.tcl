@@ -92,22 +92,28 @@ proc main {} {
         file mkdir [file join $scratch home .xschem] [file join $scratch out] $out_dir
         set env(HOME) [file join $scratch home]
         cd $scratch
-        set exported 0
-        foreach schematic [lsort [glob -nocomplain -type f -directory $cells_dir */*.sch]] {
+        set schematics [lsort [glob -nocomplain -type f -directory $cells_dir */*.sch]]
+        if {![llength $schematics]} {
+            fail "no schematic under $cells_dir/*/"
+        }
+
+        # The symbol gives the port order, so a cell without one can't be written
+        set unwritten {}
+        foreach schematic $schematics {
             set cell [file rootname [file tail $schematic]]
-            if {![file isfile [file rootname $schematic].sym]} {
-                puts stderr "netlist.tcl: $cell skipped, no $cell.sym beside the schematic"
-                continue
+            if {[file isfile [file rootname $schematic].sym]} {
+                export_cell $schematic $scratch
+            } else {
+                file delete [file join $out_dir $cell.cdl]
+                lappend unwritten $cell
             }
-            export_cell $schematic $scratch
-            incr exported
+        }
+        if {[llength $unwritten]} {
+            fail "no symbol beside the schematic of [join $unwritten {, }], so no netlist was written for it"
         }
     } finally {
         cd [file dirname $cells_dir]
         file delete -force $scratch
-    }
-    if {!$exported} {
-        fail "no schematic with a matching symbol under $cells_dir/*/"
     }
 }
 

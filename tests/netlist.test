@@ -119,33 +119,37 @@ test export-1.4 {export runs with HOME unset} -body {
 # Broken input
 #----------------------------------------------------------------------
 
-test input-2.1 {schematic without a symbol is skipped, and none left fails} -body {
-    set top [tree lone {}]
+test input-2.1 {a cell without a symbol beside a good one fails and names it} -body {
+    set top [tree mixed [list $cell]]
     file mkdir [file join $top cells nokit_cell]
     file copy [file join $root cells $cell $cell.sch] [file join $top cells nokit_cell nokit_cell.sch]
-    run_netlist $top
-} -match glob -result {1 {netlist.tcl: nokit_cell skipped, no nokit_cell.sym beside the schematic
-netlist.tcl: no schematic with a matching symbol under */lone/cells/*/}}
+    list [run_netlist $top] [file exists [file join $top build cdl nokit_cell.cdl]]
+} -match glob -result {{1 {netlist.tcl: wrote */mixed/build/cdl/scaddle_xor2_2.cdl
+netlist.tcl: no symbol beside the schematic of nokit_cell, so no netlist was written for it}} 0}
 
-test input-2.2 {symbol missing from the kit fails and leaves no netlist} -body {
+test input-2.2 {a tree without schematics fails} -body {
+    run_netlist [tree empty {}]
+} -match glob -result {1 {netlist.tcl: no schematic under */empty/cells/*/}}
+
+test input-2.3 {symbol missing from the kit fails and leaves no netlist} -body {
     set top [tree missing {}]
     renamed_cell $top nokit_cell {sg13_lv_pmos\.sym} nokit_pmos.sym
     list [run_netlist $top] [file exists [file join $top build cdl nokit_cell.cdl]]
 } -match glob -result {{1 {*nokit_pmos*IS MISSING*
 netlist.tcl: nokit_cell uses symbols that xschem could not find}} 0}
 
-test input-2.3 {garbled schematic fails} -body {
+test input-2.4 {garbled schematic fails} -body {
     set top [tree garbled {}]
     renamed_cell $top nokit_cell
     spill [file join $top cells nokit_cell nokit_cell.sch] "v \{xschem version=3.4.7\n"
     run_netlist $top
 } -match glob -result {1 {*netlist.tcl: xschem failed on */garbled/cells/nokit_cell/nokit_cell.sch}}
 
-test input-2.4 {xschem missing from PATH fails} -body {
+test input-2.5 {xschem missing from PATH fails} -body {
     run_netlist [tree no_xschem [list $cell]] PATH /usr/bin:/bin
 } -result {1 {netlist.tcl: xschem is not on PATH}}
 
-test input-2.5 {kit missing under PDK_ROOT fails} -body {
+test input-2.6 {kit missing under PDK_ROOT fails} -body {
     run_netlist [tree no_kit [list $cell]] PDK_ROOT [file join $scratch nokit]
 } -match glob -result {1 {netlist.tcl: kit xschemrc not found at */nokit/ihp-sg13g2/libs.tech/xschem/xschemrc}}
 
