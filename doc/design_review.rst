@@ -159,9 +159,12 @@ that covers it.
        measured record would hold wrong numbers or none.
      - minor
      - layout/measure_kit.tcl reads the kit's GDS records in plain Tcl.
-     - tests/measure_kit.test checks that the committed record equals a fresh
-       measurement and that the inv_1 values equal those of Scaddle
-       Architecture, section 2. Fixed now.
+     - Every ``make`` measures the kit into build/kit_edges.tcl, and the
+       ``[[rebuilt]]`` check of signoff holds layout/kit_edges.tcl equal to
+       it. tests/measure_kit.test checks that a fresh measurement gives the
+       inv_1 values of Scaddle Architecture, section 2, and that each least
+       or greatest pick of the measurement keeps the right candidate in
+       small GDS cases, written in either order. Fixed now.
    * - R14
      - boothenc_1 and the 150 C corner stay in signoff/pending, and no release
        is cut while that list holds a row, so the first release would wait on

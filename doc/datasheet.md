@@ -8,13 +8,20 @@ The first cell drawn is scaddle_xor2_2. The other cells of the first release, th
 
 ## 2. Cells
 
-The table lists the cells that are drawn and pass the drawn checks of `signoff run signoff/scaddle.toml` (drc, abutment, lvs, pex, lef and original). The kit width is that of the nearest kit cell, read from the SIZE line of the kit's sg13g2_stdcell.lef.
+The table lists the cells that are drawn and pass the drawn checks of `signoff run signoff/scaddle.toml` (drc, abutment, lvs, pex, lef and original).
 
-| Cell | Function | Drive | Transistors | Width (sites) | Area (um2) | Nearest kit cell | Kit width (sites) | Kit area (um2) |
-|---|---|---|---|---|---|---|---|---|
-| scaddle_xor2_2 | X = A ^ B | 2 | 14 | 10 | 18.144 | sg13g2_xor2_1 | 8 | 14.515 |
+| Cell | Function | Drive | Transistors | Width (sites) | Area (um2) |
+|---|---|---|---|---|---|
+| scaddle_xor2_2 | X = A ^ B | 2 | 14 | 10 | 18.144 |
 
-scaddle_xor2_2 is two sites wider than sg13g2_xor2_1. The two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. The cell holds 0.71 sites for each transistor, against the kit's density of about 0.8. The area is the figure scaddle_xor2_2.area_um2 of the lvs check in that run.
+The kit ships no XOR at drive 2. Its nearest equal at that drive is the mapping of sg13g2_xnor2_1 driving sg13g2_inv_2, and sg13g2_xor2_1 is the nearest single cell at drive 1. The table below sets both beside scaddle_xor2_2. Each kit width is the SIZE line of the cell's MACRO in the kit's sg13g2_stdcell.lef (3.84 um for xnor2_1 and xor2_1, 1.92 um for inv_2), and each area is that width times the 3.78 um row.
+
+| Kit cell or mapping | Drive | Width (sites) | Area (um2) | scaddle_xor2_2 against it |
+|---|---|---|---|---|
+| sg13g2_xnor2_1 driving sg13g2_inv_2 | 2 | 12 | 21.773 | 2 sites narrower |
+| sg13g2_xor2_1 | 1 | 8 | 14.515 | 2 sites wider |
+
+scaddle_xor2_2 is two sites narrower than the kit's drive-2 mapping and two sites wider than sg13g2_xor2_1. The two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. The cell holds 0.71 sites for each transistor, against the kit's density of about 0.8. The cell's area is the figure scaddle_xor2_2.area_um2 of the lvs check in that run.
 
 ## 3. Row Template
 
@@ -32,6 +39,8 @@ The row edges are measured from the kit's GDS by `make kit-edges` (`tclsh layout
 | NWell | NWell 31/0 | 1.750 to 4.170 | 0.240 | bottom 1.750 to 2.215, overhang 0.240 to 0.300 |
 | pSD at the substrate tie | pSD 14/0 | -0.180 to 0.180 | 0.070 | overhang 0.030 to 0.300 |
 | pSD over the PMOS | pSD 14/0 | 1.760 to 3.600 | 0.070 | bottom 1.760 to 2.460, overhang 0.065 to 0.160 |
+
+Every `make` measures the kit again into build/kit_edges.tcl, and the rebuilt check of `signoff run signoff/scaddle.toml` holds the committed record equal to it, so a change in the kit's GDS stops the build until `make kit-edges` is run and the new record is committed.
 
 Scaddle cells draw these edges with the reference cell's values. The pSD over the PMOS is written as a Magic mask hint across the full width plus the overhang, and the pSD of the substrate tie is derived by Magic from the tie, 0.030 past each side.
 
@@ -65,13 +74,15 @@ The devices are listed below as the schematic holds them. All have l = 0.13 um.
 
 The layout is 10 sites wide (4.80 um) and uses Metal1 alone. The NAND2 and the OAI21 share one NMOS island and the output inverter has its own, while one PMOS island runs the full cell and is wider under the inverter. The A pin is a bar in the middle contact row of the channel, the B net crosses the xnor connection on a Metal1 track over the PMOS, and the X pin is a vertical strip over the inverter's shared drain.
 
-Each signal pin holds the whole Metal1 landing of one of the kit's Via1 definitions at a crossing of the 0.48 um by 0.42 um routing grid, measured from the cell origin. The table lists these crossings as they are drawn in layout/scaddle_xor2_2.tcl. No block has been routed with the cell yet, so pin access by the router is not yet shown.
+The signal pins are Metal1 shapes, as in the kit's cells, and each is long enough to offer a router several places for a Via1. The table gives each pin's main shape as lef/scaddle.lef holds it. The ORFS ihp-sg13g2 platform lays its routing tracks from the die origin, so where a track crosses a pin depends on where the cell is placed, and the layout itself guarantees no track crossing inside a pin. Pin access is shown only by a routed block, and none has been routed with the cell yet.
 
-| Pin | Crossing (um) | Via1 landing |
-|---|---|---|
-| A | (0.96, 1.68) | Via1_XX |
-| B | (2.88, 2.10) | Via1_XX |
-| X | (3.84, 2.10) and (3.84, 2.52) | Via1_YX |
+| Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
+|---|---|---|---|---|---|---|
+| A | horizontal bar in the middle contact row | 0.550 to 2.170 | 1.600 to 1.820 | 0.220 | 1.620 | 0.374 |
+| B | horizontal bar over the PMOS, with a leg down to each input gate | 1.270 to 3.035 | 2.720 to 2.880 | 0.160 | 1.765 | 0.578 |
+| X | vertical strip over the inverter's shared drain | 3.800 to 4.070 | 0.500 to 3.280 | 0.270 | 2.780 | 0.812 |
+
+The legs of B run down to y = 2.000 at x = 1.07 to 1.43 um and to y = 1.995 at x = 2.72 to 3.035 um, and the X strip widens to x = 3.735 um between y = 1.750 and 2.700 um. The areas are those of the whole pin, legs included.
 
 ## 5. Sign-off
 
