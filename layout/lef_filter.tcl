@@ -234,20 +234,18 @@ proc lef_filter::read_raw {path} {
                     }
                 }
             }
-            port {
-                if {$words eq "END"} {
+            port - obs {
+                if {$words ne "END"} {
+                    if {![add_geometry $path $number $words layer shapes]} {
+                        set where [expr {$state eq "port" ? "PORT of PIN [dict get $pin name]" : "OBS"}]
+                        fail $path $number "$unread inside $where"
+                    }
+                } elseif {$state eq "port"} {
                     dict lappend pin ports $shapes
                     set state pin
-                } elseif {![add_geometry $path $number $words layer shapes]} {
-                    fail $path $number "$unread inside PORT of PIN [dict get $pin name]"
-                }
-            }
-            obs {
-                if {$words eq "END"} {
+                } else {
                     dict set macro obs $shapes
                     set state macro
-                } elseif {![add_geometry $path $number $words layer shapes]} {
-                    fail $path $number "$unread inside OBS"
                 }
             }
             done {

@@ -4,6 +4,7 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set script  [file join $root layout lef_filter.tcl]
@@ -17,31 +18,10 @@ source $script
 # Helpers
 #----------------------------------------------------------------------
 
-# Exit code and stderr of one lef_filter.tcl run
+# Exit code and output of one lef_filter.tcl run
 proc run_filter {args} {
     global script
-    set status 0
-    if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            set status crash
-        }
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    list $status [string trim $output]
-}
-
-proc slurp {path} {
-    set handle [open $path rb]
-    set data [read $handle]
-    close $handle
-    return $data
-}
-
-proc spill {path data} {
-    set handle [open $path wb]
-    puts -nonewline $handle $data
-    close $handle
+    run_script $script {*}$args
 }
 
 proc case {name} {
@@ -240,6 +220,14 @@ test input-5.9 {no output file named fails} -body {
 test input-5.10 {output named but no raw file fails} -body {
     run_filter -out [file join $scratch none.lef]
 } -result {1 {lef_filter: usage: tclsh layout/lef_filter.tcl -out FILE RAW.lef ...}}
+
+test input-5.11 {unknown statement inside OBS fails} -body {
+    filter [variant case_buf obs_width.lef "  OBS\n" "  OBS\n      WIDTH 0.160 ;\n"]
+} -match glob -result {1 {lef_filter: */obs_width.lef:53: cannot parse "WIDTH 0.160 ;" inside OBS}}
+
+test input-5.12 {unknown statement inside a PORT fails} -body {
+    filter [variant case_buf port_width.lef "    PORT\n      LAYER Metal1 ;\n        RECT 0.150" "    PORT\n      WIDTH 0.160 ;\n      LAYER Metal1 ;\n        RECT 0.150"]
+} -match glob -result {1 {lef_filter: */port_width.lef:28: cannot parse "WIDTH 0.160 ;" inside PORT of PIN A}}
 
 file delete -force $scratch
 cleanupTests

@@ -4,6 +4,7 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set script  [file join $root cells netlist.tcl]
@@ -36,34 +37,13 @@ proc run_netlist {top args} {
         dict set saved $name $::env($name)
         set ::env($name) $value
     }
-    set status 0
     try {
-        if {[catch {exec [info nameofexecutable] [file join $top cells netlist.tcl] < /dev/null 2>@1} output options]} {
-            set status [lindex [dict get $options -errorcode] end]
-            if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-                set status crash
-            }
-        }
+        run_script [file join $top cells netlist.tcl]
     } finally {
         dict for {name value} $saved {
             set ::env($name) $value
         }
     }
-    regsub {\n?child process exited abnormally$} $output {} output
-    list $status [string trim $output]
-}
-
-proc slurp {path} {
-    set handle [open $path r]
-    set data [read $handle]
-    close $handle
-    return $data
-}
-
-proc spill {path data} {
-    set handle [open $path w]
-    puts -nonewline $handle $data
-    close $handle
 }
 
 # A copy of the cell under a new name, with the first match of pattern

@@ -4,6 +4,7 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set cases   [file join $root tests cases pininfo]
@@ -11,12 +12,6 @@ set scratch [file join /tmp pininfo_[pid]]
 file delete -force $scratch
 file mkdir $scratch
 source [file join $root layout pininfo.tcl]
-
-proc spill {path data} {
-    set handle [open $path w]
-    puts -nonewline $handle $data
-    close $handle
-}
 
 # A one-line .PININFO subcircuit written to scratch
 proc cdl_with {name pininfo} {

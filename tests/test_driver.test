@@ -4,6 +4,7 @@
 
 package require tcltest 2
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set driver  [file join $root tests all.tcl]
@@ -18,26 +19,11 @@ file mkdir $scratch
 # Exit code and output of one all.tcl run
 proc run_driver {args} {
     global driver
-    set status 0
-    if {[catch {exec [info nameofexecutable] $driver {*}$args < /dev/null 2>@1} output options]} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            set status crash
-        }
-    }
-    regsub {\n?child process exited abnormally$} $output {} output
-    list $status [string trim $output]
+    run_script $driver {*}$args
 }
 
 proc last_line {output} {
     lindex [split $output \n] end
-}
-
-proc spill {path data} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $data
-    close $handle
 }
 
 # A tcltest file with the given numbers of passing, failing and skipped tests
