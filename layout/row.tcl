@@ -46,6 +46,11 @@ proc row::grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
+# A drawn x moved right by left, on the grid
+proc row::offset {left x} {
+    return [grid [expr {$left + $x}]]
+}
+
 # True when a row at middle keeps a cut and a Metal1 space from both
 proc row::fits_between {low middle high} {
     variable rule
@@ -217,6 +222,96 @@ proc row::metal_cap {x y caps} {
         paint_box metal1 [grid [expr {$x - $long}]] [grid [expr {$y - $half}]] \
             [grid [expr {$x + $long}]] [grid [expr {$y + $half}]]
     }
+}
+
+# Source contact of a supply column, with its wire to the rail
+proc row::supply_contact {polarity x y {caps horizontal}} {
+    global kit_edges
+    diffusion_contact $polarity $x $y $caps
+    if {$polarity eq "n"} {
+        wire $x 0 $x $y
+    } else {
+        wire $x $y $x $kit_edges(cell_height)
+    }
+}
+
+#----------------------------------------------------------------------
+# XOR core
+#----------------------------------------------------------------------
+
+# The NAND2 and the OAI21 of the XOR cells, on one island of each
+# polarity, with the NAND2's output column at left. nand and xnor each
+# climb the channel in one column, so the A bar runs under both walls in
+# the middle contact row and B crosses the xnor wall on the Metal1 track
+# over the PMOS. The PMOS island stops open at its right end, where the
+# cell's next VDD column sources the B device of the OAI21.
+proc row::xor_core {left} {
+    variable band
+
+    # Gate left edges
+    foreach {name x} {nand_a 0.475  nand_b 1.015  oai_nand 1.555  oai_a 2.095  oai_b 2.635} {
+        set gate($name) [offset $left $x]
+    }
+
+    # Contact centres
+    foreach {name x} {left 0.285  nand 0.810  vss 1.350  stack_1 1.890  xnor 2.430  stack_2 2.955} {
+        set column($name) [offset $left $x]
+    }
+
+    # Devices
+    diffusion n [offset $left 0.135] [offset $left 3.105] 0.64
+    diffusion p [offset $left 0.135] [offset $left 3.200] 1.00
+    foreach name [array names gate] {
+        gate $gate($name)
+    }
+
+    # Supplies
+    supply_contact n $column(vss) $band(nmos_low)
+    foreach x [list $column(left) $column(vss)] {
+        supply_contact p $x $band(pmos_high)
+    }
+
+    # OAI pull-down stack node
+    diffusion_contact n $column(stack_1) $band(nmos_low) horizontal
+    diffusion_contact n $column(stack_2) $band(nmos_low) horizontal
+    wire $column(stack_1) $band(nmos_low) $column(stack_2) $band(nmos_low)
+
+    # nand
+    set nand_gate [offset $left 1.550]
+    diffusion_contact n $column(left) $band(nmos_high) horizontal
+    diffusion_contact p $column(nand) $band(pmos_low)
+    poly_contact $nand_gate $band(poly_low)
+    wire $column(left) $band(nmos_high) $nand_gate $band(nmos_high)
+    wire $nand_gate $band(nmos_high) $nand_gate $band(poly_low)
+    wire $column(left) $band(nmos_high) $column(left) $band(poly_high)
+    wire $column(left) $band(poly_high) $column(nand) $band(poly_high)
+    wire $column(nand) $band(poly_high) $column(nand) $band(pmos_low)
+
+    # xnor
+    diffusion_contact n $column(xnor) $band(nmos_high) horizontal
+    diffusion_contact p $column(stack_1) $band(pmos_low) horizontal
+    wire $column(xnor) $band(nmos_high) $column(xnor) $band(poly_high)
+    wire $column(xnor) $band(poly_high) $column(stack_1) $band(poly_high)
+    wire $column(stack_1) $band(poly_high) $column(stack_1) $band(pmos_low)
+
+    # A
+    poly_contact [offset $left 0.680] $band(poly_mid)
+    poly_contact [offset $left 2.040] $band(poly_mid)
+    set a_box [list [offset $left 0.550] [grid [expr {$band(poly_mid) - 0.110}]] \
+                   [offset $left 2.170] [grid [expr {$band(poly_mid) + 0.110}]]]
+
+    # Room for a whole Via1 landing on the pin at the track crossing
+    metal [offset $left 0.550] 1.575 [offset $left 1.240] 1.820
+
+    # B
+    poly_contact [offset $left 1.200] $band(poly_high)
+    poly_contact [offset $left 2.850] $band(poly_high)
+    wire $column(vss) $band(poly_high) $column(vss) $band(pmos_track)
+    wire $column(vss) $band(pmos_track) $column(stack_2) $band(pmos_track)
+    wire $column(stack_2) $band(pmos_track) $column(stack_2) $band(poly_high)
+    set b_box [list [offset $left 2.720] 1.995 [offset $left 3.035] 2.205]
+
+    dict create nand $column(left) xnor $column(xnor) a_box $a_box b_box $b_box
 }
 
 #----------------------------------------------------------------------
