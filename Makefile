@@ -8,13 +8,13 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Central cells first, so that their faults show first
-CELLS = scaddle_xor2_2
+CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1
 
 GDS     = $(CELLS:%=build/gds/%.gds)
 CDL     = $(CELLS:%=build/cdl/%.cdl)
 RAW_LEF = $(CELLS:%=build/lef/raw/%.lef)
 
-.PHONY: all cdl layout lef edges signoff test kit-edges clean
+.PHONY: all cdl layout lef edges kit-mapping signoff test kit-edges clean
 
 all: signoff
 
@@ -49,11 +49,15 @@ edges:
 	@mkdir -p build
 	tclsh layout/measure_kit.tcl -out build/kit_edges.tcl
 
+# A fresh mapping of the functions onto the kit, which [[rebuilt]] holds to the report
+kit-mapping:
+	tclsh study/kit_mapping.tcl -out build/study/kit_mapping.md
+
 #----------------------------------------------------------------------
 # Checks
 #----------------------------------------------------------------------
 
-signoff: cdl layout lef edges
+signoff: cdl layout lef edges kit-mapping
 	signoff run signoff/scaddle.toml
 
 test:

@@ -128,4 +128,56 @@ test contact-caps {a contact's Metal1 reaches 0.05 um past the cut along its cap
     lrange $::painted 0 1
 } -result {{ndiffc 0.920 0.920 1.080 1.080} {metal1 0.870 0.920 1.130 1.080}}
 
+test offset-grid {a moved x lands on the 5 nm grid} -body {
+    list [row::offset 1.020 0.475] [row::offset 0.1 0.2] [row::offset 1.020 -0.0026]
+} -result {1.495 0.300 1.015}
+
+test supply-nmos-down {an NMOS supply contact is wired down to the VSS rail} -body {
+    set ::painted {}
+    row::supply_contact n 1.0 0.63
+    lindex $::painted end
+} -result {metal1 0.920 -0.080 1.080 0.710}
+
+test supply-pmos-up {a PMOS supply contact is wired up to the VDD rail} -body {
+    set ::painted {}
+    row::supply_contact p 1.0 3.15
+    lindex $::painted end
+} -result {metal1 0.920 3.070 1.080 3.860}
+
+test supply-caps {a supply contact keeps horizontal caps unless told} -body {
+    set ::painted {}
+    row::supply_contact n 1.0 0.63
+    row::supply_contact n 2.0 0.63 vertical
+    list [lindex $::painted 1] [lindex $::painted 4]
+} -result {{metal1 0.870 0.550 1.130 0.710} {metal1 1.920 0.500 2.080 0.760}}
+
+#----------------------------------------------------------------------
+# XOR core
+#----------------------------------------------------------------------
+
+proc core_at {left} {
+    set ::painted {}
+    bands 0.64 1.00
+    set core [row::xor_core $left]
+    list $core $::painted
+}
+
+test core-columns {the core at 0 gives the nand and xnor columns and pin shapes} -body {
+    lindex [core_at 0] 0
+} -result {nand 0.285 xnor 2.430 a_box {0.550 1.600 2.170 1.820} b_box {2.720 1.995 3.035 2.205}}
+
+test core-moved {the core at 1.02 um paints every shape 1.02 um to the right} -body {
+    lassign [core_at 0] - home
+    lassign [core_at 1.020] core moved
+    set wrong {}
+    foreach a $home b $moved {
+        lassign $a type x1 y1 x2 y2
+        set expected [list $type [row::offset 1.020 $x1] $y1 [row::offset 1.020 $x2] $y2]
+        if {$b ne $expected} {
+            lappend wrong $b
+        }
+    }
+    list [llength $home] [llength $moved] $wrong [dict get $core nand] [dict get $core xnor]
+} -result {56 56 {} 1.305 3.450}
+
 cleanupTests

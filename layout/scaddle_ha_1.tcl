@@ -1,0 +1,103 @@
+#======================================================================
+# scaddle_ha_1.tcl    Layout of the drive-1 half adder
+#======================================================================
+# The XOR core of row.tcl sits between the two output inverters. The CO
+# inverter at left needs an NMOS island of its own, because the core's
+# NMOS island ends in the nand column, and it takes nand from the core's
+# nand wall along the middle contact row, left of the A bar.
+
+source [file join [file dirname [file normalize [info script]]] row.tcl]
+
+row::begin scaddle_ha_1 11
+array set band [row::set_bands 0.64 1.00]
+row::frame
+
+set inverter_nmos 0.74
+set inverter_pmos 1.12
+
+set core [row::xor_core 1.020]
+
+#----------------------------------------------------------------------
+# Columns
+#----------------------------------------------------------------------
+
+# Gate left edges
+set gate(carry) 0.475
+set gate(sum)   4.675
+
+# Contact centres
+set column(carry_out)    0.270
+set column(carry_supply) 0.795
+set column(sum_supply)   4.485
+set column(sum_out)      5.010
+
+set inverter_nmos_high [row::nmos_high $inverter_nmos]
+set inverter_pmos_low  [row::pmos_low $inverter_pmos]
+
+#----------------------------------------------------------------------
+# Devices
+#----------------------------------------------------------------------
+
+row::diffusion n 0.120 0.945 $inverter_nmos
+row::diffusion n 4.335 5.160 $inverter_nmos
+row::diffusion p 0.120 1.155 $inverter_pmos
+row::diffusion p 4.220 5.160 $inverter_pmos
+
+foreach name [array names gate] {
+    row::gate $gate($name)
+}
+
+#----------------------------------------------------------------------
+# Supplies
+#----------------------------------------------------------------------
+
+foreach x [list $column(carry_supply) $column(sum_supply)] {
+    row::supply_contact n $x $band(nmos_low)
+}
+row::supply_contact p $column(carry_supply) $band(pmos_high)
+
+# Narrow caps beside the S strip leave room for its Via1 landing
+row::diffusion_contact p $column(sum_supply) $band(pmos_high)
+row::supply_contact p $column(sum_supply) $inverter_pmos_low vertical
+
+#----------------------------------------------------------------------
+# Outputs
+#----------------------------------------------------------------------
+
+foreach x [list $column(carry_out) $column(sum_out)] {
+    foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
+        row::diffusion_contact $polarity $x $y
+    }
+}
+set strip_bottom [expr {$band(nmos_low) - 0.130}]
+set strip_top    [expr {$band(pmos_high) + 0.130}]
+set co_box [list 0.190 $strip_bottom 0.400 $strip_top]
+set s_box  [list 4.930 $strip_bottom 5.160 $strip_top]
+
+#----------------------------------------------------------------------
+# nand to the CO inverter
+#----------------------------------------------------------------------
+
+row::poly_contact 0.700 $band(poly_mid) vertical
+row::wire 0.700 $band(poly_mid) [dict get $core nand] $band(poly_mid)
+
+#----------------------------------------------------------------------
+# xnor to the S inverter
+#----------------------------------------------------------------------
+
+set xnor_gate_y [row::poly_low $inverter_nmos]
+row::poly_contact 4.560 $xnor_gate_y vertical
+row::wire [dict get $core xnor] $band(nmos_high) 4.560 $band(nmos_high)
+row::wire 4.560 $band(nmos_high) 4.560 $xnor_gate_y
+
+#----------------------------------------------------------------------
+# Ports
+#----------------------------------------------------------------------
+
+row::pin S  output signal {*}$s_box
+row::pin CO output signal {*}$co_box
+row::pin A  input  signal {*}[dict get $core a_box]
+row::pin B  input  signal {*}[dict get $core b_box]
+row::supply_pins
+row::finish build/gds
+quit -noprompt

@@ -1,0 +1,130 @@
+#======================================================================
+# scaddle_maj3_1.tcl    Layout of the drive-1 majority cell
+#======================================================================
+# The mirror stage runs A B C B A on one island of each polarity, with
+# the or-node at both ends of the parallel pair. cob leaves the stage on
+# the upper NMOS and lower PMOS contact rows and climbs the channel left
+# of the inverter gate, so the three input bars cross no wall.
+
+source [file join [file dirname [file normalize [info script]]] row.tcl]
+
+row::begin scaddle_maj3_1 8
+array set band [row::set_bands 0.64 1.00]
+row::frame
+
+set inverter_nmos 0.74
+set inverter_pmos 1.12
+set top           $kit_edges(cell_height)
+
+#----------------------------------------------------------------------
+# Columns
+#----------------------------------------------------------------------
+
+# Gate left edges
+set gate(a_or)     0.490
+set gate(b_or)     1.030
+set gate(c)        1.570
+set gate(b_and)    2.110
+set gate(a_and)    2.650
+set gate(inverter) 3.235
+
+# Contact centres
+set column(or_left)  0.285
+set column(supply_1) 0.825
+set column(or_right) 1.365
+set column(cob)      1.905
+set column(supply_2) 2.985
+set column(cob_wall) 3.225
+set column(out)      3.570
+
+set inverter_nmos_high [row::nmos_high $inverter_nmos]
+set inverter_pmos_low  [row::pmos_low $inverter_pmos]
+
+#----------------------------------------------------------------------
+# Devices
+#----------------------------------------------------------------------
+
+row::diffusion n 0.135 $column(supply_2) 0.64
+row::diffusion n $column(supply_2) 3.720 $inverter_nmos
+row::diffusion p 0.135 $column(supply_2) 1.00
+row::diffusion p $column(supply_2) 3.720 $inverter_pmos
+
+foreach name [array names gate] {
+    row::gate $gate($name)
+}
+
+#----------------------------------------------------------------------
+# Supplies
+#----------------------------------------------------------------------
+
+foreach x [list $column(supply_1) $column(supply_2)] {
+    row::diffusion_contact n $x $band(nmos_low) horizontal
+    row::wire $x 0 $x $band(nmos_low)
+    row::diffusion_contact p $x $band(pmos_high) horizontal
+    row::wire $x $band(pmos_high) $x $top
+}
+
+#----------------------------------------------------------------------
+# Or-nodes
+#----------------------------------------------------------------------
+
+foreach x [list $column(or_left) $column(or_right)] {
+    row::diffusion_contact n $x $band(nmos_high) horizontal
+    row::diffusion_contact p $x $band(pmos_low) horizontal
+}
+row::wire $column(or_left) $band(nmos_high) $column(or_right) $band(nmos_high)
+row::wire $column(or_left) $band(pmos_low) $column(or_right) $band(pmos_low)
+
+#----------------------------------------------------------------------
+# cob
+#----------------------------------------------------------------------
+
+row::diffusion_contact n $column(cob) $band(nmos_high) horizontal
+row::diffusion_contact p $column(cob) $band(pmos_low) horizontal
+row::wire $column(cob) $band(nmos_high) $column(cob_wall) $band(nmos_high)
+row::wire $column(cob) $band(pmos_low) $column(cob_wall) $band(pmos_low)
+row::wire $column(cob_wall) $band(nmos_high) $column(cob_wall) $band(pmos_low)
+row::poly_contact $column(cob_wall) $band(poly_mid) vertical
+
+#----------------------------------------------------------------------
+# Output
+#----------------------------------------------------------------------
+
+foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
+    row::diffusion_contact $polarity $column(out) $y
+}
+set output_box [list 3.490 [expr {$band(nmos_low) - 0.130}] 3.700 [expr {$band(pmos_high) + 0.130}]]
+
+#----------------------------------------------------------------------
+# Inputs
+#----------------------------------------------------------------------
+
+# Each input is one bar along a contact row of the channel
+foreach name {a_or a_and} {
+    row::poly_contact [expr {$gate($name) + 0.065}] $band(poly_mid)
+}
+foreach name {b_or b_and} {
+    row::poly_contact [expr {$gate($name) + 0.065}] $band(poly_low)
+}
+row::poly_contact [expr {$gate(c) + 0.065}] $band(poly_high)
+
+# B and C are 0.22 um tall for a Via1 anywhere along them, which leaves
+# the A bar 0.16 um. A widens into the low row beyond both ends of B.
+set a_box [list 0.425 [expr {$band(poly_mid) - 0.080}] 2.965 [expr {$band(poly_mid) + 0.080}]]
+set b_box [list 0.965 [expr {$band(poly_low) - 0.110}] 2.305 [expr {$band(poly_low) + 0.110}]]
+set c_box [list 0.250 [expr {$band(poly_high) - 0.110}] 2.965 [expr {$band(poly_high) + 0.110}]]
+foreach {x1 x2} {0.425 0.785  2.485 2.965} {
+    row::metal $x1 [lindex $b_box 1] $x2 [lindex $a_box 3]
+}
+
+#----------------------------------------------------------------------
+# Ports
+#----------------------------------------------------------------------
+
+row::pin X output signal {*}$output_box
+row::pin A input  signal {*}$a_box
+row::pin B input  signal {*}$b_box
+row::pin C input  signal {*}$c_box
+row::supply_pins
+row::finish build/gds
+quit -noprompt

@@ -4,7 +4,7 @@
 
 Scaddle is an add-on library of arithmetic standard cells for the IHP SG13G2 process. Its cells abut the kit's sg13g2_stdcell library in the same 3.78 um rows, so a block can place both libraries side by side.
 
-The library holds one cell today, scaddle_xor2_2, a two-input XOR with drive strength 2. The other cells of the library are listed in signoff/pending.
+The library holds three cells today: scaddle_xor2_2, a two-input XOR with drive strength 2, scaddle_ha_1, a half adder, and scaddle_maj3_1, a three-input majority gate that serves as a carry cell. The other cells of the library are listed in signoff/pending.
 
 ## 2. Required tools
 
@@ -18,6 +18,7 @@ Scaddle builds with the open tools below. It finds the process kit ihp-sg13g2 un
 | netgen | netgen |
 | KLayout | klayout |
 | ngspice | ngspice |
+| Yosys | yosys |
 | Tcl 8.6 with tcllib | tclsh |
 | GNU make | make |
 | Project sign-off | signoff |
@@ -49,6 +50,7 @@ The repository is organised in the folders below.
 | layout/ | Cell layouts and the row edges measured from the kit |
 | lef/ | Abstract views of the cells for placement and routing |
 | signoff/ | Sign-off configuration, specification limits and the pending list |
+| study/ | Comparisons with the kit's cells and their short reports in study/reports/ |
 | tests/ | Tests of the project's own scripts, run by tests/all.tcl |
 | tests/cases/ | Test inputs written for this project |
 | tests/fixtures/ | Test inputs taken from elsewhere |
