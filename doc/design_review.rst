@@ -75,8 +75,9 @@ that covers it.
        routed from the committed LEF and Liberty while characterisation runs,
        and ``[[rebuilt]]`` holds those views to the fresh ones.
      - .ci/run, which builds every cell from source with the central cells
-       first. Today it builds scaddle_xor2_2 before signoff runs. The block
-       part lands with the block step (step 5).
+       first. Today it builds scaddle_xor2_2, scaddle_ha_1 and
+       scaddle_maj3_1 before signoff runs. The block part lands with the
+       block step (step 5).
    * - R5
      - The extracted netlist of the kit's inv_1 holds 0.83 fF of wiring on A
        and Y, against 2.87 fF of pin capacitance in the kit's Liberty. The
@@ -108,8 +109,9 @@ that covers it.
      - Step 1 is split into three issues (record, template and xor2_2, then
        ha_1 and maj3_1, then fa_1 with its fault). The remaining cells land
        one or two at a time, with cmpr42_1 last.
-     - The order of work itself. This landing holds the measured record, the
-       row template and scaddle_xor2_2 only.
+     - The order of work itself. The measured record, the row template and
+       scaddle_xor2_2 landed first, and scaddle_ha_1 and scaddle_maj3_1
+       second. scaddle_fa_1 with its fault is the next landing.
    * - R8
      - With lib/\*.lib compared against build/lib/\*.lib, signoff counted 2
        committed files against 1 built and failed. With the files named one
@@ -253,6 +255,9 @@ and its status in this landing.
        fall delay and energy at equal slew and load with the nearest kit cell
        or its kit mapping, extracted the same way.
      - The datasheet and the comparison report of the study.
-     - Partly handled. The datasheet gives the width of scaddle_xor2_2 in
-       sites against sg13g2_xor2_1 now. The delay and energy comparison is
-       not built yet (step 6), listed in signoff/pending.
+     - Partly handled. The datasheet gives the width in sites of
+       scaddle_xor2_2 against sg13g2_xor2_1 and sg13g2_xnor2_1 with
+       sg13g2_inv_2, and of scaddle_ha_1 and scaddle_maj3_1 against the kit
+       cells that ``make kit-mapping`` maps their functions onto. The delay
+       and energy comparison is not built yet (step 6), listed in
+       signoff/pending.

@@ -4,24 +4,30 @@
 
 Scaddle is an add-on library of arithmetic cells for the IHP SG13G2 process. Its cells sit in the 3.78 um rows of sg13g2_stdcell on the kit's 0.48 um CoreSite and abut the kit's cells on either side. Every cell is static complementary CMOS on the kit's low-voltage devices sg13_lv_nmos and sg13_lv_pmos at a gate length of 0.13 um and runs from the 1.2 V core supply. Each cell ties its own wells under both rails in the kit's way, so no tap cell is needed.
 
-The first cell drawn is scaddle_xor2_2. The other cells of the first release, the second-release items and the corners still to be characterised are rows of signoff/pending.
+Three cells are drawn so far: scaddle_xor2_2, scaddle_ha_1 and scaddle_maj3_1. The other cells of the first release, the second-release items and the corners still to be characterised are rows of signoff/pending.
 
 ## 2. Cells
 
-The table lists the cells that are drawn and pass the drawn checks of `signoff run signoff/scaddle.toml` (drc, abutment, lvs, pex, lef and original).
+The table lists the cells that are drawn and pass the drawn checks of `signoff run signoff/scaddle.toml` (drc, abutment, lvs, pex, lef and original). Each area is the figure CELL.area_um2 of the lvs check in that run.
 
-| Cell | Function | Drive | Transistors | Width (sites) | Area (um2) |
+| Cell | Function | Drive | Transistors | Width (sites) | Area (um2) | Sites per transistor |
+|---|---|---|---|---|---|---|
+| scaddle_xor2_2 | X = A ^ B | 2 | 14 | 10 | 18.144 | 0.71 |
+| scaddle_ha_1 | S = A ^ B, CO = A & B | 1 | 14 | 11 | 19.958 | 0.79 |
+| scaddle_maj3_1 | X = maj(A, B, C) | 1 | 12 | 8 | 14.515 | 0.67 |
+
+All three cells use Metal1 alone and hold fewer sites for each transistor than the kit's density of about 0.8.
+
+The kit ships no XOR at drive 2, no half adder and no majority gate, so each cell is set beside the kit cells that do the same work. For scaddle_xor2_2 these are sg13g2_xnor2_1 driving sg13g2_inv_2, its nearest equal at drive 2, and sg13g2_xor2_1, the nearest single cell at drive 1. Each kit width of that row is the SIZE line of the cell's MACRO in the kit's sg13g2_stdcell.lef (3.84 um for xnor2_1 and xor2_1, 1.92 um for inv_2). The half adder and the majority are set beside the cells that Yosys chooses when it maps the same function onto the kit with `abc -liberty` on the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib. That mapping is made by `make kit-mapping` (`tclsh study/kit_mapping.tcl`), whose report study/reports/kit_mapping.md gives the cells, their area and their width, and every `make` repeats it and holds the report equal to the fresh one. Each kit area is the width times the 3.78 um row.
+
+| Scaddle cell | Kit cell or mapping | Drive | Width (sites) | Area (um2) | Scaddle cell against it |
 |---|---|---|---|---|---|
-| scaddle_xor2_2 | X = A ^ B | 2 | 14 | 10 | 18.144 |
+| scaddle_xor2_2 | sg13g2_xnor2_1 driving sg13g2_inv_2 | 2 | 12 | 21.773 | 2 sites narrower |
+| scaddle_xor2_2 | sg13g2_xor2_1 | 1 | 8 | 14.515 | 2 sites wider |
+| scaddle_ha_1 | sg13g2_xor2_1 and sg13g2_and2_1 | 1 | 13 | 23.587 | 2 sites narrower |
+| scaddle_maj3_1 | two sg13g2_nand2_1 and sg13g2_o21ai_1 | 1 | 13 | 23.587 | 5 sites narrower |
 
-The kit ships no XOR at drive 2. Its nearest equal at that drive is the mapping of sg13g2_xnor2_1 driving sg13g2_inv_2, and sg13g2_xor2_1 is the nearest single cell at drive 1. The table below sets both beside scaddle_xor2_2. Each kit width is the SIZE line of the cell's MACRO in the kit's sg13g2_stdcell.lef (3.84 um for xnor2_1 and xor2_1, 1.92 um for inv_2), and each area is that width times the 3.78 um row.
-
-| Kit cell or mapping | Drive | Width (sites) | Area (um2) | scaddle_xor2_2 against it |
-|---|---|---|---|---|
-| sg13g2_xnor2_1 driving sg13g2_inv_2 | 2 | 12 | 21.773 | 2 sites narrower |
-| sg13g2_xor2_1 | 1 | 8 | 14.515 | 2 sites wider |
-
-scaddle_xor2_2 is two sites narrower than the kit's drive-2 mapping and two sites wider than sg13g2_xor2_1. The two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. The cell holds 0.71 sites for each transistor, against the kit's density of about 0.8. The cell's area is the figure scaddle_xor2_2.area_um2 of the lvs check in that run.
+scaddle_xor2_2 is two sites wider than sg13g2_xor2_1 because its two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. scaddle_ha_1 shares the nand of its XOR core with the carry, so CO costs one inverter where the kit mapping needs an and2_1. scaddle_maj3_1 computes the inverted majority in one mirror stage of ten transistors and restores it with one inverter, where the kit mapping takes three gates of 14 transistors. Delay, energy and input capacitance are not compared yet, and that comparison is a row of signoff/pending.
 
 ## 3. Row Template
 
@@ -72,9 +78,9 @@ The devices are listed below as the schematic holds them. All have l = 0.13 um.
 
 ### 4.2 Layout
 
-The layout is 10 sites wide (4.80 um) and uses Metal1 alone. The NAND2 and the OAI21 share one NMOS island and the output inverter has its own, while one PMOS island runs the full cell and is wider under the inverter. The A pin is a bar in the middle contact row of the channel, the B net crosses the xnor connection on a Metal1 track over the PMOS, and the X pin is a vertical strip over the inverter's shared drain.
+The layout is 10 sites wide (4.80 um) and uses Metal1 alone. The NAND2 and the OAI21 form the XOR core, which the procedure row::xor_core of layout/row.tcl draws in the left seven sites, so scaddle_ha_1 has the same core. The NAND2 and the OAI21 share one NMOS island and the output inverter has its own, while one PMOS island runs the full cell and is wider under the inverter. The A pin is a bar in the middle contact row of the channel, the B net crosses the xnor connection on a Metal1 track over the PMOS, and the X pin is a vertical strip over the inverter's shared drain.
 
-The signal pins are Metal1 shapes, as in the kit's cells, and each is long enough to offer a router several places for a Via1. The table gives each pin's main shape as lef/scaddle.lef holds it. The ORFS ihp-sg13g2 platform lays its routing tracks from the die origin, so where a track crosses a pin depends on where the cell is placed, and the layout itself guarantees no track crossing inside a pin. Pin access is shown only by a routed block, and none has been routed with the cell yet.
+The signal pins are Metal1 shapes, as in the kit's cells, and each is long enough to offer a router several places for a Via1. The table gives each pin's main shape as lef/scaddle.lef holds it. The ORFS ihp-sg13g2 platform lays its routing tracks from the die origin, so where a track crosses a pin depends on where the cell is placed, and the layout itself guarantees no track crossing inside a pin. Pin access is shown only by a routed block, and none has been routed with the Scaddle cells yet.
 
 | Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
 |---|---|---|---|---|---|---|
@@ -84,6 +90,84 @@ The signal pins are Metal1 shapes, as in the kit's cells, and each is long enoug
 
 The legs of B run down to y = 2.000 at x = 1.07 to 1.43 um and to y = 1.995 at x = 2.72 to 3.035 um, and the X strip widens to x = 3.735 um between y = 1.750 and 2.700 um. The areas are those of the whole pin, legs included.
 
-## 5. Sign-off
+## 5. scaddle_ha_1
 
-`make` builds the CDL, GDS and LEF of every cell and runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+### 5.1 Circuit
+
+The half adder is the XOR core of scaddle_xor2_2 followed by two inverters at drive 1. The inverter on xnor gives S = A ^ B, and the inverter on the core's nand gives CO = A & B, so the carry needs no gate of its own. Both inverters have the devices of sg13g2_inv_1.
+
+The ports are listed below in the order of the schematic's symbol.
+
+| Port | Direction | Use |
+|---|---|---|
+| S | output | signal |
+| CO | output | signal |
+| A | input | signal |
+| B | input | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
+The devices are listed below as the schematic holds them. All have l = 0.13 um.
+
+| Stage | NMOS | PMOS |
+|---|---|---|
+| NAND2 | 2 in series, w = 0.64 um | 2 in parallel, w = 1.00 um |
+| OAI21 | as in scaddle_xor2_2, w = 0.64 um | as in scaddle_xor2_2, w = 1.00 um |
+| S inverter | w = 0.74 um | w = 1.12 um |
+| CO inverter | w = 0.74 um | w = 1.12 um |
+
+### 5.2 Layout
+
+The layout is 11 sites wide (5.28 um) and uses Metal1 alone. The XOR core sits 1.02 um from the left edge, with the S inverter at its right and the CO inverter at its left. The core's NMOS island ends in the nand column, so the CO inverter has an NMOS island of its own, while the PMOS of the CO inverter runs on into the core's PMOS island. nand reaches the CO inverter's gate along the middle contact row, left of the A bar.
+
+The table gives each pin's main shape as lef/scaddle.lef holds it. A and B have the shapes of scaddle_xor2_2 moved 1.02 um to the right.
+
+| Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
+|---|---|---|---|---|---|---|
+| A | horizontal bar in the middle contact row | 1.570 to 3.190 | 1.600 to 1.820 | 0.220 | 1.620 | 0.374 |
+| B | horizontal bar over the PMOS, with a leg down to each input gate | 2.290 to 4.055 | 2.720 to 2.880 | 0.160 | 1.765 | 0.578 |
+| S | vertical strip over the S inverter's drain | 4.930 to 5.160 | 0.500 to 3.280 | 0.230 | 2.780 | 0.639 |
+| CO | vertical strip over the CO inverter's drain | 0.190 to 0.400 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+
+## 6. scaddle_maj3_1
+
+### 6.1 Circuit
+
+The cell computes X = maj(A, B, C) in two stages. A mirror stage gives cob = !maj(A, B, C), and an inverter with the devices of sg13g2_inv_1 gives X. Each network of the mirror stage holds A and B in parallel, in series with C, beside A and B in series. The pull-up network has the same form as the pull-down network, which is valid because the majority function is self-dual.
+
+The ports are listed below in the order of the schematic's symbol.
+
+| Port | Direction | Use |
+|---|---|---|
+| X | output | signal |
+| A | input | signal |
+| B | input | signal |
+| C | input | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
+The devices are listed below as the schematic holds them. All have l = 0.13 um.
+
+| Stage | NMOS | PMOS |
+|---|---|---|
+| Mirror majority | 5 devices, w = 0.64 um | 5 devices, w = 1.00 um |
+| Output inverter | w = 0.74 um | w = 1.12 um |
+
+### 6.2 Layout
+
+The layout is 8 sites wide (3.84 um) and uses Metal1 alone. The gates of the mirror stage run A, B, C, B, A from the left on one island of each polarity, and the inverter shares the last supply column and widens the islands under it. The two ends of the parallel pair are joined along the upper NMOS and the lower PMOS contact rows. cob leaves the mirror stage along the same rows and climbs the channel left of the inverter's gate, so no input bar crosses it.
+
+Each input is a horizontal bar along one contact row of the channel. B and C are 0.22 um tall, so a Via1 can land anywhere along them, and A, between them, is 0.16 um tall with a wide landing at each end beyond the B bar. The table gives each pin's main shape as lef/scaddle.lef holds it.
+
+| Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
+|---|---|---|---|---|---|---|
+| A | horizontal bar in the middle contact row, with a landing at each end | 0.425 to 2.965 | 1.630 to 1.790 | 0.160 | 2.540 | 0.742 |
+| B | horizontal bar in the lower contact row | 0.965 to 2.305 | 1.230 to 1.450 | 0.220 | 1.340 | 0.295 |
+| C | horizontal bar in the upper contact row | 0.250 to 2.965 | 1.970 to 2.190 | 0.220 | 2.715 | 0.597 |
+| X | vertical strip over the inverter's drain | 3.490 to 3.700 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+
+The landings of A reach down to y = 1.230 at x = 0.425 to 0.785 um and at x = 2.485 to 2.965 um, and the area of A includes them.
+
+## 7. Sign-off
+
+`make` builds the CDL, GDS and LEF of every cell, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
