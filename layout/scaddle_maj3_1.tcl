@@ -14,7 +14,6 @@ row::frame
 
 set inverter_nmos 0.74
 set inverter_pmos 1.12
-set top           $kit_edges(cell_height)
 
 #----------------------------------------------------------------------
 # Columns
@@ -58,10 +57,8 @@ foreach name [array names gate] {
 #----------------------------------------------------------------------
 
 foreach x [list $column(supply_1) $column(supply_2)] {
-    row::diffusion_contact n $x $band(nmos_low) horizontal
-    row::wire $x 0 $x $band(nmos_low)
-    row::diffusion_contact p $x $band(pmos_high) horizontal
-    row::wire $x $band(pmos_high) $x $top
+    row::supply_contact n $x $band(nmos_low)
+    row::supply_contact p $x $band(pmos_high)
 }
 
 #----------------------------------------------------------------------

@@ -13,7 +13,6 @@ row::frame
 
 set inverter_nmos 0.74
 set inverter_pmos 1.12
-set top           $kit_edges(cell_height)
 
 set core [row::xor_core 0]
 
