@@ -244,8 +244,10 @@ proc row::supply_contact {polarity x y {caps horizontal}} {
 # climb the channel in one column, so the A bar runs under both walls in
 # the middle contact row and B crosses the xnor wall on the Metal1 track
 # over the PMOS. The PMOS island stops open at its right end, where the
-# cell's next VDD column sources the B device of the OAI21.
-proc row::xor_core {left} {
+# cell's next VDD column sources the B device of the OAI21. xnor drives
+# the gate of an inverter with the given NMOS width, which the cell
+# places at the returned left edge.
+proc row::xor_core {left inverter_nmos} {
     variable band
 
     # Gate left edges
@@ -294,6 +296,13 @@ proc row::xor_core {left} {
     wire $column(xnor) $band(poly_high) $column(stack_1) $band(poly_high)
     wire $column(stack_1) $band(poly_high) $column(stack_1) $band(pmos_low)
 
+    # xnor to the inverter gate
+    set inverter_gate   [offset $left 3.540]
+    set inverter_gate_y [poly_low $inverter_nmos]
+    poly_contact $inverter_gate $inverter_gate_y vertical
+    wire $column(xnor) $band(nmos_high) $inverter_gate $band(nmos_high)
+    wire $inverter_gate $band(nmos_high) $inverter_gate $inverter_gate_y
+
     # A
     poly_contact [offset $left 0.680] $band(poly_mid)
     poly_contact [offset $left 2.040] $band(poly_mid)
@@ -311,7 +320,7 @@ proc row::xor_core {left} {
     wire $column(stack_2) $band(pmos_track) $column(stack_2) $band(poly_high)
     set b_box [list [offset $left 2.720] 1.995 [offset $left 3.035] 2.205]
 
-    dict create nand $column(left) xnor $column(xnor) a_box $a_box b_box $b_box
+    dict create nand $column(left) inverter_gate [offset $left 3.655] a_box $a_box b_box $b_box
 }
 
 #----------------------------------------------------------------------

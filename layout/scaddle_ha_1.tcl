@@ -15,7 +15,7 @@ row::frame
 set inverter_nmos 0.74
 set inverter_pmos 1.12
 
-set core [row::xor_core 1.020]
+set core [row::xor_core 1.020 $inverter_nmos]
 
 #----------------------------------------------------------------------
 # Columns
@@ -23,7 +23,7 @@ set core [row::xor_core 1.020]
 
 # Gate left edges
 set gate(carry) 0.475
-set gate(sum)   4.675
+set gate(sum)   [dict get $core inverter_gate]
 
 # Contact centres
 set column(carry_out)    0.270
@@ -80,15 +80,6 @@ set s_box  [list 4.930 $strip_bottom 5.160 $strip_top]
 
 row::poly_contact 0.700 $band(poly_mid) vertical
 row::wire 0.700 $band(poly_mid) [dict get $core nand] $band(poly_mid)
-
-#----------------------------------------------------------------------
-# xnor to the S inverter
-#----------------------------------------------------------------------
-
-set xnor_gate_y [row::poly_low $inverter_nmos]
-row::poly_contact 4.560 $xnor_gate_y vertical
-row::wire [dict get $core xnor] $band(nmos_high) 4.560 $band(nmos_high)
-row::wire 4.560 $band(nmos_high) 4.560 $xnor_gate_y
 
 #----------------------------------------------------------------------
 # Ports

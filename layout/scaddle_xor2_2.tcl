@@ -14,14 +14,14 @@ row::frame
 set inverter_nmos 0.74
 set inverter_pmos 1.12
 
-set core [row::xor_core 0]
+set core [row::xor_core 0 $inverter_nmos]
 
 #----------------------------------------------------------------------
 # Columns
 #----------------------------------------------------------------------
 
 # Gate left edges
-set gate(inv_1) 3.655
+set gate(inv_1) [dict get $core inverter_gate]
 set gate(inv_2) 4.195
 
 # Contact centres
@@ -70,15 +70,6 @@ foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_p
 }
 set output_box [list 3.800 [expr {$band(nmos_low) - 0.130}] 4.070 [expr {$band(pmos_high) + 0.130}]]
 row::metal 3.735 1.750 4.070 2.700
-
-#----------------------------------------------------------------------
-# xnor to the inverter
-#----------------------------------------------------------------------
-
-set xnor_gate_y [row::poly_low $inverter_nmos]
-row::poly_contact 3.540 $xnor_gate_y vertical
-row::wire [dict get $core xnor] $band(nmos_high) 3.540 $band(nmos_high)
-row::wire 3.540 $band(nmos_high) 3.540 $xnor_gate_y
 
 #----------------------------------------------------------------------
 # Ports

@@ -158,13 +158,13 @@ test supply-caps {a supply contact keeps horizontal caps unless told} -body {
 proc core_at {left} {
     set ::painted {}
     bands 0.64 1.00
-    set core [row::xor_core $left]
+    set core [row::xor_core $left 0.74]
     list $core $::painted
 }
 
-test core-columns {the core at 0 gives the nand and xnor columns and pin shapes} -body {
+test core-columns {the core at 0 gives the nand column, inverter gate and pin shapes} -body {
     lindex [core_at 0] 0
-} -result {nand 0.285 xnor 2.430 a_box {0.550 1.600 2.170 1.820} b_box {2.720 1.995 3.035 2.205}}
+} -result {nand 0.285 inverter_gate 3.655 a_box {0.550 1.600 2.170 1.820} b_box {2.720 1.995 3.035 2.205}}
 
 test core-moved {the core at 1.02 um paints every shape 1.02 um to the right} -body {
     lassign [core_at 0] - home
@@ -177,7 +177,12 @@ test core-moved {the core at 1.02 um paints every shape 1.02 um to the right} -b
             lappend wrong $b
         }
     }
-    list [llength $home] [llength $moved] $wrong [dict get $core nand] [dict get $core xnor]
-} -result {56 56 {} 1.305 3.450}
+    list [llength $home] [llength $moved] $wrong [dict get $core nand] [dict get $core inverter_gate]
+} -result {61 61 {} 1.305 4.675}
+
+test core-inverter-contact {xnor reaches the inverter gate just above an inverter NMOS of 0.74 um} -body {
+    lassign [core_at 0] - painted
+    lsearch -inline -exact -index 1 [lsearch -all -inline -exact -index 0 $painted polycont] 3.460
+} -result {polycont 3.460 1.360 3.620 1.520}
 
 cleanupTests
