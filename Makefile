@@ -8,7 +8,7 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Central cells first, so that their faults show first
-CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1
+CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1 scaddle_fa_1
 
 GDS     = $(CELLS:%=build/gds/%.gds)
 CDL     = $(CELLS:%=build/cdl/%.cdl)

@@ -75,8 +75,8 @@ that covers it.
        routed from the committed LEF and Liberty while characterisation runs,
        and ``[[rebuilt]]`` holds those views to the fresh ones.
      - .ci/run, which builds every cell from source with the central cells
-       first. Today it builds scaddle_xor2_2, scaddle_ha_1 and
-       scaddle_maj3_1 before signoff runs. The block part lands with the
+       first. Today it builds scaddle_xor2_2, scaddle_ha_1, scaddle_maj3_1
+       and scaddle_fa_1 before signoff runs. The block part lands with the
        block step (step 5).
    * - R5
      - The extracted netlist of the kit's inv_1 holds 0.83 fF of wiring on A
@@ -110,8 +110,8 @@ that covers it.
        ha_1 and maj3_1, then fa_1 with its fault). The remaining cells land
        one or two at a time, with cmpr42_1 last.
      - The order of work itself. The measured record, the row template and
-       scaddle_xor2_2 landed first, and scaddle_ha_1 and scaddle_maj3_1
-       second. scaddle_fa_1 with its fault is the next landing.
+       scaddle_xor2_2 landed first, scaddle_ha_1 and scaddle_maj3_1 second,
+       and scaddle_fa_1 with its fault third.
    * - R8
      - With lib/\*.lib compared against build/lib/\*.lib, signoff counted 2
        committed files against 1 built and failed. With the files named one
@@ -223,8 +223,8 @@ and its status in this landing.
        state. The minimum A to S delay of fa_1 is checked against a
        simulation with B = C.
      - The characterisation drivers and the fa_1 Liberty.
-     - Not built yet. fa_1 and its Liberty land in steps 3 and 4, listed in
-       signoff/pending.
+     - Not built yet. scaddle_fa_1 is drawn (step 3), and its Liberty with
+       the conditional arcs lands in step 4, listed in signoff/pending.
    * - S2
      - Nothing exercises yosys/scaddle_map.v. A map that joined the carry
        output X of ``$fa`` to S and its sum output Y to CO would pass every
@@ -257,7 +257,8 @@ and its status in this landing.
      - The datasheet and the comparison report of the study.
      - Partly handled. The datasheet gives the width in sites of
        scaddle_xor2_2 against sg13g2_xor2_1 and sg13g2_xnor2_1 with
-       sg13g2_inv_2, and of scaddle_ha_1 and scaddle_maj3_1 against the kit
-       cells that ``make kit-mapping`` maps their functions onto. The delay
+       sg13g2_inv_2, and of scaddle_ha_1, scaddle_maj3_1 and scaddle_fa_1
+       against the kit cells that ``make kit-mapping`` maps their functions
+       onto. The delay
        and energy comparison is not built yet (step 6), listed in
        signoff/pending.

@@ -4,7 +4,7 @@
 
 Scaddle is an add-on library of arithmetic standard cells for the IHP SG13G2 process. Its cells abut the kit's sg13g2_stdcell library in the same 3.78 um rows, so a block can place both libraries side by side.
 
-The library holds three cells today: scaddle_xor2_2, a two-input XOR with drive strength 2, scaddle_ha_1, a half adder, and scaddle_maj3_1, a three-input majority gate that serves as a carry cell. The other cells of the library are listed in signoff/pending.
+The library holds four cells today: scaddle_xor2_2, a two-input XOR with drive strength 2, scaddle_ha_1, a half adder, scaddle_maj3_1, a three-input majority gate that serves as a carry cell, and scaddle_fa_1, a mirror full adder. The other cells of the library are listed in signoff/pending.
 
 ## 2. Required tools
 

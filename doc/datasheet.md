@@ -4,7 +4,7 @@
 
 Scaddle is an add-on library of arithmetic cells for the IHP SG13G2 process. Its cells sit in the 3.78 um rows of sg13g2_stdcell on the kit's 0.48 um CoreSite and abut the kit's cells on either side. Every cell is static complementary CMOS on the kit's low-voltage devices sg13_lv_nmos and sg13_lv_pmos at a gate length of 0.13 um and runs from the 1.2 V core supply. Each cell ties its own wells under both rails in the kit's way, so no tap cell is needed.
 
-Three cells are drawn so far: scaddle_xor2_2, scaddle_ha_1 and scaddle_maj3_1. The other cells of the first release, the second-release items and the corners still to be characterised are rows of signoff/pending.
+Four cells are drawn so far: scaddle_xor2_2, scaddle_ha_1, scaddle_maj3_1 and scaddle_fa_1. The other cells of the first release, the second-release items and the corners still to be characterised are rows of signoff/pending.
 
 ## 2. Cells
 
@@ -15,10 +15,11 @@ The table lists the cells that are drawn and pass the drawn checks of `signoff r
 | scaddle_xor2_2 | X = A ^ B | 2 | 14 | 10 | 18.144 | 0.71 |
 | scaddle_ha_1 | S = A ^ B, CO = A & B | 1 | 14 | 11 | 19.958 | 0.79 |
 | scaddle_maj3_1 | X = maj(A, B, C) | 1 | 12 | 8 | 14.515 | 0.67 |
+| scaddle_fa_1 | S = A ^ B ^ C, CO = maj(A, B, C) | 1 | 28 | 19 | 34.474 | 0.68 |
 
-All three cells use Metal1 alone and hold fewer sites for each transistor than the kit's density of about 0.8.
+All four cells use Metal1 alone and hold fewer sites for each transistor than the kit's density of about 0.8.
 
-The kit ships no XOR at drive 2, no half adder and no majority gate, so each cell is set beside the kit cells that do the same work. For scaddle_xor2_2 these are sg13g2_xnor2_1 driving sg13g2_inv_2, its nearest equal at drive 2, and sg13g2_xor2_1, the nearest single cell at drive 1. Each kit width of that row is the SIZE line of the cell's MACRO in the kit's sg13g2_stdcell.lef (3.84 um for xnor2_1 and xor2_1, 1.92 um for inv_2). The half adder and the majority are set beside the cells that Yosys chooses when it maps the same function onto the kit with `abc -liberty` on the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib. That mapping is made by `make kit-mapping` (`tclsh study/kit_mapping.tcl`), whose report study/reports/kit_mapping.md gives the cells, their area and their width, and every `make` repeats it and holds the report equal to the fresh one. Each kit area is the width times the 3.78 um row.
+The kit ships no XOR at drive 2, no half adder, no majority gate and no full adder, so each cell is set beside the kit cells that do the same work. For scaddle_xor2_2 these are sg13g2_xnor2_1 driving sg13g2_inv_2, its nearest equal at drive 2, and sg13g2_xor2_1, the nearest single cell at drive 1. Each kit width of that row is the SIZE line of the cell's MACRO in the kit's sg13g2_stdcell.lef (3.84 um for xnor2_1 and xor2_1, 1.92 um for inv_2). The half adder, the majority and the full adder are set beside the cells that Yosys chooses when it maps the same function onto the kit with `abc -liberty` on the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib. That mapping is made by `make kit-mapping` (`tclsh study/kit_mapping.tcl`), whose report study/reports/kit_mapping.md gives the cells, their area and their width, and every `make` repeats it and holds the report equal to the fresh one. Each kit area is the width times the 3.78 um row.
 
 | Scaddle cell | Kit cell or mapping | Drive | Width (sites) | Area (um2) | Scaddle cell against it |
 |---|---|---|---|---|---|
@@ -26,8 +27,9 @@ The kit ships no XOR at drive 2, no half adder and no majority gate, so each cel
 | scaddle_xor2_2 | sg13g2_xor2_1 | 1 | 8 | 14.515 | 2 sites wider |
 | scaddle_ha_1 | sg13g2_xor2_1 and sg13g2_and2_1 | 1 | 13 | 23.587 | 2 sites narrower |
 | scaddle_maj3_1 | two sg13g2_nand2_1 and sg13g2_o21ai_1 | 1 | 13 | 23.587 | 5 sites narrower |
+| scaddle_fa_1 | sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 | 1 | 28 | 50.803 | 9 sites narrower |
 
-scaddle_xor2_2 is two sites wider than sg13g2_xor2_1 because its two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. scaddle_ha_1 shares the nand of its XOR core with the carry, so CO costs one inverter where the kit mapping needs an and2_1. scaddle_maj3_1 computes the inverted majority in one mirror stage of ten transistors and restores it with one inverter, where the kit mapping takes three gates of 14 transistors. Delay, energy and input capacitance are not compared yet, and that comparison is a row of signoff/pending.
+scaddle_xor2_2 is two sites wider than sg13g2_xor2_1 because its two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. scaddle_ha_1 shares the nand of its XOR core with the carry, so CO costs one inverter where the kit mapping needs an and2_1. scaddle_maj3_1 computes the inverted majority in one mirror stage of ten transistors and restores it with one inverter, where the kit mapping takes three gates of 14 transistors. scaddle_fa_1 reuses that carry-bar stage for the sum, so S costs one mirror stage of 14 transistors and an inverter, where the kit mapping spends two XOR gates on it. Delay, energy and input capacitance are not compared yet, and that comparison is a row of signoff/pending.
 
 ## 3. Row Template
 
@@ -168,6 +170,57 @@ Each input is a horizontal bar along one contact row of the channel. B and C are
 
 The landings of A reach down to y = 1.230 at x = 0.425 to 0.785 um and at x = 2.485 to 2.965 um, and the area of A includes them.
 
-## 7. Sign-off
+## 7. scaddle_fa_1
+
+### 7.1 Circuit
+
+The cell is a mirror full adder in two stages with an inverter on each output. The carry-bar stage is the mirror majority stage of scaddle_maj3_1 and gives cob = !maj(A, B, C). The sum-bar stage gives sum_bar = !(A ^ B ^ C). Its pull-down network holds A, B and C in parallel, in series with a device gated by cob, beside A, B and C in series, so it conducts when one input is high and the carry is not, or when all three are high. The pull-up network has the same form. The inverter on cob gives CO and the inverter on sum_bar gives S, and both have the devices of sg13g2_inv_1.
+
+The schematic names the two inner nodes cob and sum_bar, and `signoff extract signoff/scaddle.toml scaddle_fa_1` keeps both names in the extracted netlist, so a bench can probe them.
+
+The ports are listed below in the order of the schematic's symbol.
+
+| Port | Direction | Use |
+|---|---|---|
+| S | output | signal |
+| CO | output | signal |
+| A | input | signal |
+| B | input | signal |
+| C | input | signal |
+| VDD | inout | power |
+| VSS | inout | ground |
+
+The devices are listed below as the schematic holds them. All have l = 0.13 um.
+
+| Stage | NMOS | PMOS |
+|---|---|---|
+| Carry-bar mirror | 5 devices, w = 0.64 um | 5 devices, w = 1.00 um |
+| Sum-bar mirror | 7 devices, w = 0.64 um | 6 devices, w = 1.00 um, and the cob device, w = 0.66 um |
+| S inverter | w = 0.74 um | w = 1.12 um |
+| CO inverter | w = 0.74 um | w = 1.12 um |
+
+The PMOS of the cob device is narrower than the others because cob lands on its gate close to the PMOS island, as section 7.2 describes.
+
+### 7.2 Layout
+
+The layout is 19 sites wide (9.12 um) and uses Metal1 alone. From the left, the CO inverter shares its supply column with the carry-bar stage, whose gates run A, B, C, B, A. The diffusion then breaks, and the sum-bar stage runs A, B, C in parallel, the cob device, and A, B, C in series, before the S inverter shares the last supply column. The ends of each parallel group are joined along the upper NMOS contact row and the middle PMOS contact row.
+
+cob leaves the carry-bar stage along the upper NMOS row and the lower PMOS row and climbs the channel right of the CO inverter's gate. It also runs along the lower PMOS row, which no other node uses, to the gate of the cob device, and lands there above the upper contact row of the channel. That landing needs 0.14 um between its cut and the PMOS island (Cnt.e), so the island is 0.66 um wide under the cob device. sum_bar runs along the upper NMOS row and the middle PMOS row and climbs the channel left of the S inverter's gate. Both climbs lie outside the input bars, so each input is one bar along the whole channel.
+
+B and C are 0.22 um tall, so a Via1 can land along most of them, and A, between them, is 0.16 um tall with a wide landing at its left end, where B and C have not yet begun. C narrows to 0.16 um from x = 5.965 to 6.585 um, where it passes below the cob landing. The table gives each pin's main shape as lef/scaddle.lef holds it.
+
+| Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
+|---|---|---|---|---|---|---|
+| A | horizontal bar in the middle contact row, with a landing at its left end | 0.875 to 7.045 | 1.630 to 1.790 | 0.160 | 6.170 | 1.547 |
+| B | horizontal bar in the lower contact row | 1.755 to 7.585 | 1.230 to 1.450 | 0.220 | 5.830 | 1.283 |
+| C | horizontal bar in the upper contact row | 2.295 to 8.125 | 1.970 to 2.190 | 0.220 | 5.830 | 1.245 |
+| S | vertical strip over the S inverter's drain | 8.770 to 8.980 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+| CO | vertical strip over the CO inverter's drain | 0.140 to 0.350 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+
+The landing of A spans x = 0.875 to 1.575 um and y = 1.230 to 2.190 um, and the area of A includes it.
+
+## 8. Sign-off
 
 `make` builds the CDL, GDS and LEF of every cell, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+
+The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.
