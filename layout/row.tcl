@@ -236,6 +236,38 @@ proc row::supply_contact {polarity x y {caps horizontal}} {
 }
 
 #----------------------------------------------------------------------
+# Output inverters
+#----------------------------------------------------------------------
+
+# Drain contacts of an output inverter at x, one in each contact row that
+# its islands reach. Returns the box of the output strip from left to
+# right, whose ends are those of the contacts' vertical caps.
+proc row::output_column {x left right inverter_nmos inverter_pmos} {
+    variable rule
+    variable band
+    foreach {polarity y} [list n $band(nmos_low) n [nmos_high $inverter_nmos] \
+                              p [pmos_low $inverter_pmos] p $band(pmos_high)] {
+        diffusion_contact $polarity $x $y
+    }
+    set reach [expr {$rule(Cnt_a) / 2.0 + $rule(M1_c1)}]
+    list $left [grid [expr {$band(nmos_low) - $reach}]] \
+        $right [grid [expr {$band(pmos_high) + $reach}]]
+}
+
+# An inner node contacted at x on the upper NMOS row and on the PMOS row
+# at pmos_y, carried along both rows to a wall at wall_x that climbs the
+# channel to the gate of the output inverter beside it
+proc row::node_wall {x pmos_y wall_x} {
+    variable band
+    diffusion_contact n $x $band(nmos_high) horizontal
+    diffusion_contact p $x $pmos_y horizontal
+    wire $x $band(nmos_high) $wall_x $band(nmos_high)
+    wire $x $pmos_y $wall_x $pmos_y
+    wire $wall_x $band(nmos_high) $wall_x $pmos_y
+    poly_contact $wall_x $band(poly_mid) vertical
+}
+
+#----------------------------------------------------------------------
 # XOR core
 #----------------------------------------------------------------------
 

@@ -55,9 +55,6 @@ set column(supply_5)  8.265
 set column(sum_wall)  8.505
 set column(sum_out)   8.850
 
-set inverter_nmos_high [row::nmos_high $inverter_nmos]
-set inverter_pmos_low  [row::pmos_low $inverter_pmos]
-
 # cob lands on its gate above the top contact row, where the PMOS of
 # the cob device is narrowed to clear the cut by Cnt.e
 set cob_gate_y     2.420
@@ -111,12 +108,7 @@ foreach {left right} {or_left or_right  any_left any_right} {
 # cob
 #----------------------------------------------------------------------
 
-row::diffusion_contact n $column(cob) $band(nmos_high) horizontal
-row::diffusion_contact p $column(cob) $band(pmos_low) horizontal
-row::wire $column(cob) $band(nmos_high) $column(cob_wall) $band(nmos_high)
-row::wire $column(cob) $band(pmos_low) $column(cob_wall) $band(pmos_low)
-row::wire $column(cob_wall) $band(nmos_high) $column(cob_wall) $band(pmos_low)
-row::poly_contact $column(cob_wall) $band(poly_mid) vertical
+row::node_wall $column(cob) $band(pmos_low) $column(cob_wall)
 
 set cob_gate_x [expr {$gate(cob) + 0.065}]
 row::poly_contact $cob_gate_x $cob_gate_y
@@ -126,26 +118,14 @@ row::wire $column(cob) $band(pmos_low) $cob_gate_x $band(pmos_low)
 # sum_bar
 #----------------------------------------------------------------------
 
-row::diffusion_contact n $column(sum_bar) $band(nmos_high) horizontal
-row::diffusion_contact p $column(sum_bar) $band(pmos_track) horizontal
-row::wire $column(sum_bar) $band(nmos_high) $column(sum_wall) $band(nmos_high)
-row::wire $column(sum_bar) $band(pmos_track) $column(sum_wall) $band(pmos_track)
-row::wire $column(sum_wall) $band(nmos_high) $column(sum_wall) $band(pmos_track)
-row::poly_contact $column(sum_wall) $band(poly_mid) vertical
+row::node_wall $column(sum_bar) $band(pmos_track) $column(sum_wall)
 
 #----------------------------------------------------------------------
 # Outputs
 #----------------------------------------------------------------------
 
-foreach x [list $column(carry_out) $column(sum_out)] {
-    foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
-        row::diffusion_contact $polarity $x $y
-    }
-}
-set strip_bottom [expr {$band(nmos_low) - 0.130}]
-set strip_top    [expr {$band(pmos_high) + 0.130}]
-set co_box [list 0.140 $strip_bottom 0.350 $strip_top]
-set s_box  [list 8.770 $strip_bottom 8.980 $strip_top]
+set co_box [row::output_column $column(carry_out) 0.140 0.350 $inverter_nmos $inverter_pmos]
+set s_box  [row::output_column $column(sum_out)   8.770 8.980 $inverter_nmos $inverter_pmos]
 
 #----------------------------------------------------------------------
 # Inputs

@@ -31,8 +31,7 @@ set column(carry_supply) 0.795
 set column(sum_supply)   4.485
 set column(sum_out)      5.010
 
-set inverter_nmos_high [row::nmos_high $inverter_nmos]
-set inverter_pmos_low  [row::pmos_low $inverter_pmos]
+set inverter_pmos_low [row::pmos_low $inverter_pmos]
 
 #----------------------------------------------------------------------
 # Devices
@@ -64,15 +63,8 @@ row::supply_contact p $column(sum_supply) $inverter_pmos_low vertical
 # Outputs
 #----------------------------------------------------------------------
 
-foreach x [list $column(carry_out) $column(sum_out)] {
-    foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
-        row::diffusion_contact $polarity $x $y
-    }
-}
-set strip_bottom [expr {$band(nmos_low) - 0.130}]
-set strip_top    [expr {$band(pmos_high) + 0.130}]
-set co_box [list 0.190 $strip_bottom 0.400 $strip_top]
-set s_box  [list 4.930 $strip_bottom 5.160 $strip_top]
+set co_box [row::output_column $column(carry_out) 0.190 0.400 $inverter_nmos $inverter_pmos]
+set s_box  [row::output_column $column(sum_out)   4.930 5.160 $inverter_nmos $inverter_pmos]
 
 #----------------------------------------------------------------------
 # nand to the CO inverter

@@ -36,9 +36,6 @@ set column(supply_2) 2.985
 set column(cob_wall) 3.225
 set column(out)      3.570
 
-set inverter_nmos_high [row::nmos_high $inverter_nmos]
-set inverter_pmos_low  [row::pmos_low $inverter_pmos]
-
 #----------------------------------------------------------------------
 # Devices
 #----------------------------------------------------------------------
@@ -76,21 +73,13 @@ row::wire $column(or_left) $band(pmos_low) $column(or_right) $band(pmos_low)
 # cob
 #----------------------------------------------------------------------
 
-row::diffusion_contact n $column(cob) $band(nmos_high) horizontal
-row::diffusion_contact p $column(cob) $band(pmos_low) horizontal
-row::wire $column(cob) $band(nmos_high) $column(cob_wall) $band(nmos_high)
-row::wire $column(cob) $band(pmos_low) $column(cob_wall) $band(pmos_low)
-row::wire $column(cob_wall) $band(nmos_high) $column(cob_wall) $band(pmos_low)
-row::poly_contact $column(cob_wall) $band(poly_mid) vertical
+row::node_wall $column(cob) $band(pmos_low) $column(cob_wall)
 
 #----------------------------------------------------------------------
 # Output
 #----------------------------------------------------------------------
 
-foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
-    row::diffusion_contact $polarity $column(out) $y
-}
-set output_box [list 3.490 [expr {$band(nmos_low) - 0.130}] 3.700 [expr {$band(pmos_high) + 0.130}]]
+set output_box [row::output_column $column(out) 3.490 3.700 $inverter_nmos $inverter_pmos]
 
 #----------------------------------------------------------------------
 # Inputs

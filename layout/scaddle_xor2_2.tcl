@@ -65,10 +65,7 @@ row::supply_contact p $column(supply) $inverter_pmos_low vertical
 # Output
 #----------------------------------------------------------------------
 
-foreach {polarity y} [list n $band(nmos_low) n $inverter_nmos_high p $inverter_pmos_low p $band(pmos_high)] {
-    row::diffusion_contact $polarity $column(out) $y
-}
-set output_box [list 3.800 [expr {$band(nmos_low) - 0.130}] 4.070 [expr {$band(pmos_high) + 0.130}]]
+set output_box [row::output_column $column(out) 3.800 4.070 $inverter_nmos $inverter_pmos]
 row::metal 3.735 1.750 4.070 2.700
 
 #----------------------------------------------------------------------

@@ -152,6 +152,40 @@ test supply-caps {a supply contact keeps horizontal caps unless told} -body {
 } -result {{metal1 0.870 0.550 1.130 0.710} {metal1 1.920 0.500 2.080 0.760}}
 
 #----------------------------------------------------------------------
+# Output inverters
+#----------------------------------------------------------------------
+
+proc cuts {types} {
+    set found {}
+    foreach shape $::painted {
+        if {[lindex $shape 0] in $types} {
+            lappend found $shape
+        }
+    }
+    return $found
+}
+
+test output-rows {drain contacts sit in the contact rows of an inverter of 0.74 and 1.12 um} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::output_column 3.570 3.490 3.700 0.74 1.12
+    lmap shape [cuts {ndiffc pdiffc}] {list [lindex $shape 0] [lindex $shape 2]}
+} -result {{ndiffc 0.550} {ndiffc 0.990} {pdiffc 2.250} {pdiffc 3.070}}
+
+test output-strip {the strip ends where the outer contacts' caps end} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::output_column 3.570 3.490 3.700 0.74 1.12
+} -result {3.490 0.500 3.700 3.280}
+
+test wall-rows {a node wall joins its contacts on the given PMOS row} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::node_wall 6.645 2.800 8.505
+    list [cuts {ndiffc pdiffc polycont}] [lindex $::painted end-3]
+} -result {{{ndiffc 6.565 0.890 6.725 1.050} {pdiffc 6.565 2.720 6.725 2.880} {polycont 8.425 1.630 8.585 1.790}} {metal1 8.425 0.890 8.585 2.880}}
+
+#----------------------------------------------------------------------
 # XOR core
 #----------------------------------------------------------------------
 
