@@ -256,7 +256,7 @@ proc row::output_column {x left right inverter_nmos inverter_pmos} {
 
 # An inner node contacted at x on the upper NMOS row and on the PMOS row
 # at pmos_y, carried along both rows to a wall at wall_x that climbs the
-# channel to the gate of the output inverter beside it
+# channel to the gate of the output inverter beside it.
 proc row::node_wall {x pmos_y wall_x} {
     variable band
     diffusion_contact n $x $band(nmos_high) horizontal
