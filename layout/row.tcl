@@ -254,6 +254,18 @@ proc row::output_column {x left right inverter_nmos inverter_pmos} {
         $right [grid [expr {$band(pmos_high) + $reach}]]
 }
 
+# Two ends of an inner node, at columns left and right, joined along the
+# upper NMOS row and the PMOS row at pmos_y
+proc row::node_pair {left right pmos_y} {
+    variable band
+    foreach x [list $left $right] {
+        diffusion_contact n $x $band(nmos_high) horizontal
+        diffusion_contact p $x $pmos_y horizontal
+    }
+    wire $left $band(nmos_high) $right $band(nmos_high)
+    wire $left $pmos_y $right $pmos_y
+}
+
 # An inner node contacted at x on the upper NMOS row and on the PMOS row
 # at pmos_y, carried along both rows to a wall at wall_x that climbs the
 # channel to the gate of the output inverter beside it.

@@ -95,14 +95,8 @@ foreach name {supply_1 supply_2 supply_3 supply_4 supply_5} {
 # Inner nodes
 #----------------------------------------------------------------------
 
-foreach {left right} {or_left or_right  any_left any_right} {
-    foreach name [list $left $right] {
-        row::diffusion_contact n $column($name) $band(nmos_high) horizontal
-        row::diffusion_contact p $column($name) $band(pmos_track) horizontal
-    }
-    row::wire $column($left) $band(nmos_high) $column($right) $band(nmos_high)
-    row::wire $column($left) $band(pmos_track) $column($right) $band(pmos_track)
-}
+row::node_pair $column(or_left)  $column(or_right)  $band(pmos_track)
+row::node_pair $column(any_left) $column(any_right) $band(pmos_track)
 
 #----------------------------------------------------------------------
 # cob

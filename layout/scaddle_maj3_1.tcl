@@ -62,12 +62,7 @@ foreach x [list $column(supply_1) $column(supply_2)] {
 # Or-nodes
 #----------------------------------------------------------------------
 
-foreach x [list $column(or_left) $column(or_right)] {
-    row::diffusion_contact n $x $band(nmos_high) horizontal
-    row::diffusion_contact p $x $band(pmos_low) horizontal
-}
-row::wire $column(or_left) $band(nmos_high) $column(or_right) $band(nmos_high)
-row::wire $column(or_left) $band(pmos_low) $column(or_right) $band(pmos_low)
+row::node_pair $column(or_left) $column(or_right) $band(pmos_low)
 
 #----------------------------------------------------------------------
 # cob

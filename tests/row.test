@@ -178,12 +178,41 @@ test output-strip {the strip ends where the outer contacts' caps end} -body {
     row::output_column 3.570 3.490 3.700 0.74 1.12
 } -result {3.490 0.500 3.700 3.280}
 
+test pair-rows {a node pair is joined on the upper NMOS row and the given PMOS row} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::node_pair 2.695 3.775 2.800
+    list [cuts {ndiffc pdiffc}] [lrange $::painted end-1 end]
+} -result {{{ndiffc 2.615 0.890 2.775 1.050} {pdiffc 2.615 2.720 2.775 2.880} {ndiffc 3.695 0.890 3.855 1.050} {pdiffc 3.695 2.720 3.855 2.880}} {{metal1 2.615 0.890 3.855 1.050} {metal1 2.615 2.720 3.855 2.880}}}
+
+test pair-caps {a node pair's contacts keep horizontal caps beside the gates} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::node_pair 2.695 3.775 2.800
+    lrange [cuts metal1] 0 1
+} -result {{metal1 2.565 0.890 2.825 1.050} {metal1 2.565 2.720 2.825 2.880}}
+
+test output-caps {the drain contacts keep vertical caps inside the strip} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::output_column 3.570 3.490 3.700 0.74 1.12
+    lsort -unique [lmap shape [cuts metal1] {format %.3f [expr {[lindex $shape 3] - [lindex $shape 1]}]}]
+} -result 0.160
+
 test wall-rows {a node wall joins its contacts on the given PMOS row} -body {
     set ::painted {}
     bands 0.64 1.00
     row::node_wall 6.645 2.800 8.505
     list [cuts {ndiffc pdiffc polycont}] [lindex $::painted end-3]
 } -result {{{ndiffc 6.565 0.890 6.725 1.050} {pdiffc 6.565 2.720 6.725 2.880} {polycont 8.425 1.630 8.585 1.790}} {metal1 8.425 0.890 8.585 2.880}}
+
+test wall-caps {a node wall keeps horizontal caps on its contacts and a vertical one on its gate} -body {
+    set ::painted {}
+    bands 0.64 1.00
+    row::node_wall 6.645 2.800 8.505
+    set metal [cuts metal1]
+    list [lindex $metal 0] [lindex $metal 1] [lindex $metal end]
+} -result {{metal1 6.515 0.890 6.775 1.050} {metal1 6.515 2.720 6.775 2.880} {metal1 8.425 1.580 8.585 1.840}}
 
 #----------------------------------------------------------------------
 # XOR core
