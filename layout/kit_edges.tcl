@@ -71,3 +71,9 @@ set kit_outliers(tie_contact_pitch)          {sg13g2_fill_1 absent}
 set kit_outliers(tie_psd_overhang_left)      {sg13g2_buf_1 0.065 sg13g2_buf_8 0.240 sg13g2_dlhr_1 0.080 sg13g2_ebufn_2 0.300 sg13g2_inv_16 0.065 sg13g2_slgcp_1 0.300 sg13g2_xnor2_1 0.080}
 set kit_outliers(tie_psd_overhang_right)     {sg13g2_and2_2 0.030 sg13g2_buf_8 0.240 sg13g2_dfrbp_1 0.080 sg13g2_ebufn_2 0.300 sg13g2_ebufn_4 0.080 sg13g2_slgcp_1 0.300}
 set kit_outliers(vss_rail_overhang_right)    {sg13g2_nor3_2 0.005}
+
+# Metal1 between the rails nearest a cell side, where it lies and its spread per side
+set kit_edges(side_metal1)                   0.105
+set kit_edges(side_metal1_at)                {sg13g2_and2_1 left sg13g2_and2_2 left}
+set kit_spread(side_metal1_left)             {0.105 0.440 80 4}
+set kit_spread(side_metal1_right)            {0.125 0.460 80 4}

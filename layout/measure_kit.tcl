@@ -112,6 +112,10 @@ proc measure::read_gds {path} {
                 }
                 switch -- $kind {
                     BOUNDARY - BOX {
+                        set count [llength $points]
+                        if {$count % 2 || $count < 8 || [lrange $points 0 1] ne [lrange $points end-1 end]} {
+                            error "GDS file $path is garbled: $kind outline of $count coordinates does not close a polygon before byte $offset"
+                        }
                         dict update cells $cell entry {
                             dict lappend entry shapes [list $layer $purpose [lrange $points 0 end-2]]
                         }
@@ -203,6 +207,43 @@ proc measure::reach {intervals x} {
         }
     }
     return {}
+}
+
+# x intervals a polygon covers strictly between heights low and high.
+# Each slab between vertex heights is cut at its middle, and a slanted
+# edge is followed to whichever slab end lies further out.
+proc measure::sweep {points low high} {
+    if {$low >= $high} {
+        return {}
+    }
+    set heights [list $low $high]
+    foreach {x y} $points {
+        if {$low < $y && $y < $high} {
+            lappend heights $y
+        }
+    }
+    set heights [lsort -real -unique $heights]
+    set count [expr {[llength $points] / 2}]
+    set intervals {}
+    foreach bottom [lrange $heights 0 end-1] top [lrange $heights 1 end] {
+        set middle [expr {($bottom + $top) / 2.0}]
+        set crossings {}
+        for {set i 0} {$i < $count} {incr i} {
+            lassign [lrange $points [expr {2 * $i}] [expr {2 * $i + 1}]] xa ya
+            set j [expr {($i + 1) % $count}]
+            lassign [lrange $points [expr {2 * $j}] [expr {2 * $j + 1}]] xb yb
+            if {($ya < $middle) != ($yb < $middle)} {
+                set slope [expr {($xb - $xa) / double($yb - $ya)}]
+                lappend crossings [list [expr {$xa + ($middle - $ya) * $slope}] \
+                    [expr {$xa + ($bottom - $ya) * $slope}] [expr {$xa + ($top - $ya) * $slope}]]
+            }
+        }
+        foreach {left right} [lsort -real -index 0 $crossings] {
+            lappend intervals [list [expr {min([lindex $left 1], [lindex $left 2])}] \
+                [expr {max([lindex $right 1], [lindex $right 2])}]]
+        }
+    }
+    return $intervals
 }
 
 proc measure::spans {left right low high} {
@@ -350,6 +391,25 @@ proc measure::measure_cell {library name} {
     if {[llength $steps]} {
         dict set result tie_contact_pitch [tcl::mathfunc::min {*}$steps]
     }
+
+    # Metal1 between the rails nearest each side
+    if {[dict exists $result vss_rail] && [dict exists $result vdd_rail]} {
+        set low  [expr {$y0 + [lindex [dict get $result vss_rail] 1]}]
+        set high [expr {$y0 + [lindex [dict get $result vdd_rail] 0]}]
+        set lefts  {}
+        set rights {}
+        foreach points [shapes_on $cell Metal1] {
+            foreach interval [sweep $points $low $high] {
+                lassign $interval left right
+                lappend lefts  [expr {$left - $x0}]
+                lappend rights [expr {$x1 - $right}]
+            }
+        }
+        if {[llength $lefts]} {
+            dict set result side_metal1_left  [tcl::mathfunc::min {*}$lefts]
+            dict set result side_metal1_right [tcl::mathfunc::min {*}$rights]
+        }
+    }
     return $result
 }
 
@@ -393,10 +453,25 @@ proc measure::scalars {values} {
     return $result
 }
 
+# Least side clearance, with every cell and side tied at it
+proc measure::closest {clearances} {
+    set least {}
+    set at    {}
+    foreach {name side value} $clearances {
+        if {$least eq {} || $value < $least} {
+            set least $value
+            set at [list $name $side]
+        } elseif {$value == $least} {
+            lappend at $name $side
+        }
+    }
+    list $least $at
+}
+
 proc measure::survey {library reference} {
     lassign [dict get $library units] - metres
     set unit [expr {$metres * 1e6}]
-    set record [measure_cell $library $reference]
+    set record [dict remove [measure_cell $library $reference] side_metal1_left side_metal1_right]
     foreach feature {vss_rail vdd_rail substrate_tie well_tie nwell tie_psd pmos_psd
                      tie_contact_size tie_contact_pitch tie_contact_first} {
         if {![dict exists $record $feature]} {
@@ -418,11 +493,24 @@ proc measure::survey {library reference} {
     set rows [lsort $rows]
 
     set site 0
-    set samples  [dict create]
-    set outliers [dict create]
-    set expected [scalars $record]
+    set samples    [dict create]
+    set outliers   [dict create]
+    set clearances {}
+    set expected   [scalars $record]
     foreach name $rows {
-        set values [scalars [measure_cell $library $name]]
+        set measured [measure_cell $library $name]
+        foreach rail {vss_rail vdd_rail} {
+            if {![dict exists $measured $rail]} {
+                error "row cell $name lacks the feature $rail, which bounds its side Metal1"
+            }
+        }
+        foreach side {left right} {
+            if {[dict exists $measured side_metal1_$side]} {
+                lappend clearances $name $side [dict get $measured side_metal1_$side]
+            }
+        }
+
+        set values [scalars $measured]
         set site [gcd $site [dict get $values cell_width]]
         dict for {key value} $expected {
             if {![dict exists $values $key]} {
@@ -436,8 +524,11 @@ proc measure::survey {library reference} {
             }
         }
     }
+    if {![llength $clearances]} {
+        error "no row cell draws Metal1 between its rails"
+    }
     dict create unit $unit reference $reference record $record site_width $site \
-        rows $rows samples $samples outliers $outliers
+        rows $rows samples $samples outliers $outliers clearances $clearances
 }
 
 proc measure::format_record {survey source} {
@@ -476,6 +567,24 @@ proc measure::format_record {survey source} {
     foreach key [lsort [dict keys $outliers]] {
         lappend table "set kit_outliers($key)" [list [dict get $outliers $key]]
     }
+    lappend table {} {}
+
+    # Metal1 nearest the sides
+    set clearances [dict get $survey clearances]
+    lassign [closest $clearances] least at
+    lappend table "set kit_edges(side_metal1)"    [um $least $unit]
+    lappend table "set kit_edges(side_metal1_at)" [list $at]
+    foreach side {left right} {
+        set values {}
+        foreach {name where value} $clearances {
+            if {$where eq $side} {
+                lappend values $value
+            }
+        }
+        lassign [spread $values] least greatest count
+        set spread [list [um $least $unit] [um $greatest $unit] $count [expr {$rows - $count}]]
+        lappend table "set kit_spread(side_metal1_$side)" [list $spread]
+    }
 
     # Aligned columns
     set lines {
@@ -487,7 +596,8 @@ proc measure::format_record {survey source} {
     set headings [list \
         "# Reference cell, overhangs taken on the lesser side" \
         "# Least, greatest, cells measured and cells lacking, over $rows row cells $height high" \
-        "# Cells differing from the reference, with their value"]
+        "# Cells differing from the reference, with their value" \
+        "# Metal1 between the rails nearest a cell side, where it lies and its spread per side"]
     set width [tcl::mathfunc::max {*}[lmap {command -} $table {string length $command}]]
     lappend lines {} [lindex $headings 0]
     set section 1

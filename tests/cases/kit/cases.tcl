@@ -141,15 +141,144 @@ set kit_frame {
     {6   0  1120  3700  1280  3860}
 }
 
-# NWell overhangs 300 and 240, pSD overhangs 100 and 70
+# NWell overhangs 300 and 240, pSD overhangs 100 and 70, and Metal1
+# between the rails as the record needs
 dict set kit_cases side_left_greater [concat $kit_frame {
     {31  0  -300  1750  1680  4170}
     {14  0  -100  -180  1510   180}
     {14  0  -100  1760  1510  3600}
+    {8   0   600  1000   840  2000}
 }]
 
 dict set kit_cases side_right_greater [concat $kit_frame {
     {31  0  -240  1750  1740  4170}
     {14  0   -70  -180  1540   180}
     {14  0   -70  1760  1540  3600}
+    {8   0   600  1000   840  2000}
+}]
+
+#----------------------------------------------------------------------
+# Metal1 near the cell sides
+#----------------------------------------------------------------------
+
+# Reference cell with the NWell and pSD of sg13g2_inv_1
+set kit_reference [concat $kit_frame {
+    {31  0  -240  1750  1680  4170}
+    {14  0   -70  -180  1510   180}
+    {14  0   -70  1760  1510  3600}
+}]
+
+# Rails of a row cell, and Metal1 600 clear of both sides between them
+set kit_rails {
+    {189 4     0     0  1440  3780}
+    {8   0     0  -220  1440   220}
+    {8   0     0  3560  1440  4000}
+}
+set kit_body {8   0   600  1000   840  2000}
+
+# Metal1 on the VSS rail up to its top edge, or 5 nm past it
+dict set kit_cases vss_touching [concat $kit_rails [list $kit_body] {
+    {8   0   100     0   300   220}
+}]
+
+dict set kit_cases vss_past [concat $kit_rails [list $kit_body] {
+    {8   0   100     0   300   225}
+}]
+
+# Metal1 on the VDD rail down to its bottom edge, or 5 nm past it
+dict set kit_cases vdd_touching [concat $kit_rails [list $kit_body] {
+    {8   0  1140  3560  1340  3700}
+}]
+
+dict set kit_cases vdd_past [concat $kit_rails [list $kit_body] {
+    {8   0  1140  3555  1340  3700}
+}]
+
+# Shapes 100 from the left and 150 from the right, in both orders
+dict set kit_cases near_left_first [concat $kit_rails {
+    {8   0   100  1000   300  2000}
+    {8   0  1090  1000  1290  2000}
+}]
+
+dict set kit_cases near_right_first [concat $kit_rails {
+    {8   0  1090  1000  1290  2000}
+    {8   0   100  1000   300  2000}
+}]
+
+# VSS rail drawn with a strap leaving it 120 from the left, VDD rail
+# with one leaving it 100 from the right
+dict set kit_cases strap_merged {
+    {189 4     0     0  1440  3780}
+    {polygon 8 0  0 -220  1440 -220  1440 220  300 220  300 800  120 800  120 220  0 220  0 -220}
+    {polygon 8 0  0 3560  1200 3560  1200 3000  1340 3000  1340 3560  1440 3560  1440 4000
+        0 4000  0 3560}
+}
+
+# L whose foot reaches 200 from the left above the middle of its extent
+dict set kit_cases shape_l [concat $kit_rails {
+    {polygon 8 0  600 500  1000 500  1000 3000  200 3000  200 2700  600 2700  600 500}
+}]
+
+# Trapezoid slanting out to 100 from the left at its top and 340 from
+# the right at its bottom
+dict set kit_cases shape_trapezoid [concat $kit_rails {
+    {polygon 8 0  300 1000  1100 1000  900 1800  100 1800  300 1000}
+}]
+
+# Parallelogram leaving the VSS rail, its left edge at 210 on the rail top
+dict set kit_cases shape_leaning [concat $kit_rails {
+    {polygon 8 0  100 0  400 0  900 1000  600 1000  100 0}
+}]
+
+# Rails only, as in a fill cell
+dict set kit_cases rails_only $kit_rails
+
+# Metal1 over the whole cell, one band holding both rails
+dict set kit_cases rails_joined {
+    {189 4     0     0  1440  3780}
+    {8   0     0  -220  1440  4000}
+}
+
+# Row cells for the record, each with one shape near a side
+dict set kit_cases reference_bare $kit_reference
+
+dict set kit_cases reference_left_closer [concat $kit_reference {
+    {8   0   100  1000   300  2000}
+    {8   0  1040  1000  1240  2000}
+}]
+
+dict set kit_cases reference_right_closer [concat $kit_reference {
+    {8   0   200  1000   400  2000}
+    {8   0  1140  1000  1340  2000}
+}]
+
+dict set kit_cases left_100 [concat $kit_rails {
+    {8   0   100  1000   300  2000}
+}]
+
+dict set kit_cases left_150 [concat $kit_rails {
+    {8   0   150  1000   350  2000}
+}]
+
+dict set kit_cases right_100 [concat $kit_rails {
+    {8   0  1140  1000  1340  2000}
+}]
+
+# Equal at 100 on both sides
+dict set kit_cases both_100 [concat $kit_rails {
+    {8   0   100  1000  1340  2000}
+}]
+
+# Metal1 outlines that do not close a polygon
+dict set kit_cases outline_open [concat $kit_rails {
+    {polygon 8 0  100 1000  300 1000  300 2000  100 2000}
+}]
+
+# Fourth point lacking its y, the outline still ending where it began
+dict set kit_cases outline_odd [concat $kit_rails {
+    {polygon 8 0  100 1000  300 1000  300 2000  100  100 1000}
+}]
+
+dict set kit_cases outline_two_points [concat $kit_rails {
+    {polygon 8 0  100 1000  300 2000  100 1000}
 }]

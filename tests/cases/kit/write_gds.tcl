@@ -23,7 +23,9 @@ proc gds_record {type datatype {body {}}} {
     return "[binary format Scc [expr {4 + [string length $body]}] $type $datatype]$body"
 }
 
-# Cells as name -> list of {layer datatype x0 y0 x1 y1} or {sref name}
+# Cells as name -> list of {layer datatype x0 y0 x1 y1}, {sref name} or
+# {polygon layer datatype x y ...}. A polygon's points are written as
+# given, so its list repeats the first point last as GDS expects.
 proc gds_write {path cells} {
     set stamp [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
     set data [gds_record 0x00 2 [binary format S 5]]
@@ -38,11 +40,16 @@ proc gds_write {path cells} {
                 append data [gds_record 0x0A 0] [gds_record 0x12 6 [lindex $shape 1]]
                 append data [gds_record 0x10 3 [binary format I2 {0 0}]]
             } else {
-                lassign $shape layer datatype x0 y0 x1 y1
+                if {[lindex $shape 0] eq "polygon"} {
+                    lassign $shape - layer datatype
+                    set points [lrange $shape 3 end]
+                } else {
+                    lassign $shape layer datatype x0 y0 x1 y1
+                    set points [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0]
+                }
                 append data [gds_record 0x08 0] [gds_record 0x0D 2 [binary format S $layer]]
                 append data [gds_record 0x0E 2 [binary format S $datatype]]
-                append data [gds_record 0x10 3 [binary format I10 \
-                    [list $x0 $y0 $x1 $y0 $x1 $y1 $x0 $y1 $x0 $y0]]]
+                append data [gds_record 0x10 3 [binary format I* $points]]
             }
             append data [gds_record 0x11 0]
         }
