@@ -84,11 +84,13 @@ proc write_lef::write_cell {name} {
     if {$index < 0} {
         error "$gds: cell $name has no port"
     }
+    set drawn {}
     while {$index >= 0} {
         set port [port $index name]
         if {![dict exists $ports $port]} {
             error "$gds: port $port of $name is not on the .PININFO line of $cdl"
         }
+        lappend drawn $port
         lassign [dict get $ports $port] class use
         port $index class $class
         port $index use $use
@@ -96,6 +98,11 @@ proc write_lef::write_cell {name} {
             port $index shape abutment
         }
         set index [port $index next]
+    }
+    foreach port [dict keys $ports] {
+        if {$port ni $drawn} {
+            error "$gds: port $port on the .PININFO line of $cdl is not drawn in $name"
+        }
     }
 
     # Abstract

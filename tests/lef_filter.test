@@ -173,6 +173,15 @@ test layer-4.5 {negative area fails} -body {
     filter [variant case_buf negative.lef "ANTENNAGATEAREA 0.117000" "ANTENNAGATEAREA -0.117000"]
 } -match glob -result {1 {lef_filter: */negative.lef:26: "-0.117000" is not an area}}
 
+test layer-4.6 {gate antenna pin with an empty PORT fails} -body {
+    filter [variant case_buf empty_gate.lef "    PORT\n      LAYER Metal1 ;\n        RECT 0.150 1.580 0.420 1.920 ;\n    END\n" "    PORT\n    END\n"]
+} -match glob -result {1 {lef_filter: */empty_gate.lef:23: PIN A has an antenna area and 0 layers (), so no one layer to state it on}}
+
+test layer-4.7 {diffusion antenna pin with an empty PORT fails} -body {
+    set port "    PORT\n      LAYER Metal1 ;\n        RECT 1.180 2.300 1.340 3.100 ;\n        RECT 1.180 0.600 1.340 1.400 ;\n        RECT 1.100 1.400 1.340 2.300 ;\n    END\n"
+    filter [variant case_buf empty_diff.lef $port "    PORT\n    END\n"]
+} -match glob -result {1 {lef_filter: */empty_diff.lef:12: PIN X has an antenna area and 0 layers (), so no one layer to state it on}}
+
 #----------------------------------------------------------------------
 # Broken input
 #----------------------------------------------------------------------
@@ -228,6 +237,10 @@ test input-5.11 {unknown statement inside OBS fails} -body {
 test input-5.12 {unknown statement inside a PORT fails} -body {
     filter [variant case_buf port_width.lef "    PORT\n      LAYER Metal1 ;\n        RECT 0.150" "    PORT\n      WIDTH 0.160 ;\n      LAYER Metal1 ;\n        RECT 0.150"]
 } -match glob -result {1 {lef_filter: */port_width.lef:28: cannot parse "WIDTH 0.160 ;" inside PORT of PIN A}}
+
+test input-5.13 {SITE without a name inside a MACRO fails} -body {
+    filter [variant case_buf bare_site.lef "  SITE CoreSite ;\n" "  SITE ;\n"]
+} -match glob -result {1 {lef_filter: */bare_site.lef:11: cannot parse "SITE ;" inside MACRO case_buf}}
 
 file delete -force $scratch
 cleanupTests

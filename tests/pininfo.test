@@ -74,5 +74,9 @@ test input-2.8 {empty .PININFO line fails} -body {
     pininfo::ports [cdl_with nokit_empty "*.PININFO"] nokit_empty
 } -returnCodes error -match glob -result {*/nokit_empty.cdl: the .PININFO line of subcircuit nokit_empty lists no pin}
 
+test input-2.9 {code longer than one letter fails} -body {
+    pininfo::ports [cdl_with nokit_long "*.PININFO X:OUT A:I VDD:B VSS:B"] nokit_long
+} -returnCodes error -match glob -result {*/nokit_long.cdl:2: pin entry "X:OUT" is not NAME:I, NAME:O or NAME:B}
+
 file delete -force $scratch
 cleanupTests
