@@ -2,8 +2,12 @@
 # Makefile    Build and sign-off of the Scaddle cell library
 #======================================================================
 
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
+
+# A failed pin table must not leave a datasheet that looks up to date
+.DELETE_ON_ERROR:
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -14,7 +18,7 @@ GDS     = $(CELLS:%=build/gds/%.gds)
 CDL     = $(CELLS:%=build/cdl/%.cdl)
 RAW_LEF = $(CELLS:%=build/lef/raw/%.lef)
 
-.PHONY: all cdl layout lef edges kit-mapping signoff test kit-edges clean
+.PHONY: all cdl layout lef pins edges kit-mapping signoff test kit-edges pin-table clean
 
 all: signoff
 
@@ -44,6 +48,13 @@ build/lef/raw/%.lef: build/gds/%.gds build/cdl/%.cdl layout/write_lef.tcl layout
 build/lef/scaddle.lef: $(RAW_LEF) layout/lef_filter.tcl
 	tclsh layout/lef_filter.tcl -out $@ $(RAW_LEF)
 
+# The datasheet with a fresh pin table, which [[rebuilt]] holds to the committed one
+pins: build/doc/datasheet.md
+
+build/doc/datasheet.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/pin_access.tcl doc/datasheet.md
+	tclsh layout/pin_access.tcl -lef build/lef/scaddle.lef -record layout/kit_edges.tcl \
+	    -document doc/datasheet.md -out $@
+
 # A fresh measurement of the kit, which [[rebuilt]] holds to the record
 edges:
 	@mkdir -p build
@@ -57,7 +68,7 @@ kit-mapping:
 # Checks
 #----------------------------------------------------------------------
 
-signoff: cdl layout lef edges kit-mapping
+signoff: cdl layout lef pins edges kit-mapping
 	signoff run signoff/scaddle.toml
 
 test:
@@ -66,6 +77,11 @@ test:
 # The committed record is regenerated only when the kit changes
 kit-edges:
 	tclsh layout/measure_kit.tcl
+
+# The committed datasheet's pin table, after a change of pins
+pin-table: build/lef/scaddle.lef
+	tclsh layout/pin_access.tcl -lef build/lef/scaddle.lef -record layout/kit_edges.tcl \
+	    -document doc/datasheet.md -out doc/datasheet.md
 
 clean:
 	rm -rf build

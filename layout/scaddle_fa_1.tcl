@@ -23,7 +23,7 @@ set inverter_pmos 1.12
 #----------------------------------------------------------------------
 
 # Gate left edges
-set gate(carry_inverter) 0.475
+set gate(carry_inverter) 0.545
 set gate(a_series)       1.280
 set gate(b_series)       1.820
 set gate(c_carry)        2.360
@@ -36,12 +36,12 @@ set gate(cob)            6.210
 set gate(a_all)          6.850
 set gate(b_all)          7.390
 set gate(c_all)          7.930
-set gate(sum_inverter)   8.515
+set gate(sum_inverter)   8.460
 
 # Contact centres
-set column(carry_out) 0.270
-set column(cob_wall)  0.615
-set column(supply_1)  0.855
+set column(carry_out) 0.340
+set column(cob_wall)  0.705
+set column(supply_1)  0.865
 set column(cob)       2.155
 set column(or_left)   2.695
 set column(supply_2)  3.235
@@ -52,8 +52,8 @@ set column(supply_4)  5.365
 set column(any_right) 5.905
 set column(sum_bar)   6.645
 set column(supply_5)  8.265
-set column(sum_wall)  8.505
-set column(sum_out)   8.850
+set column(sum_wall)  8.415
+set column(sum_out)   8.780
 
 # cob lands on its gate above the top contact row, where the PMOS of
 # the cob device is narrowed to clear the cut by Cnt.e
@@ -66,17 +66,17 @@ set narrow_right   6.555
 # Devices
 #----------------------------------------------------------------------
 
-row::diffusion n 0.120 $column(supply_1) $inverter_nmos
+row::diffusion n 0.190 0.905 $inverter_nmos
 row::diffusion n $column(supply_1) 3.925 0.64
 row::diffusion n 4.135 $column(supply_5) 0.64
-row::diffusion n $column(supply_5) 9.000 $inverter_nmos
+row::diffusion n 8.230 8.930 $inverter_nmos
 
-row::diffusion p 0.120 $column(supply_1) $inverter_pmos
+row::diffusion p 0.190 0.905 $inverter_pmos
 row::diffusion p $column(supply_1) 3.925 1.00
 row::diffusion p 4.135 $narrow_left 1.00
 row::diffusion p $narrow_left $narrow_right $cob_gate_pmos
 row::diffusion p $narrow_right $column(supply_5) 1.00
-row::diffusion p $column(supply_5) 9.000 $inverter_pmos
+row::diffusion p 8.230 8.930 $inverter_pmos
 
 foreach name [array names gate] {
     row::gate $gate($name)
@@ -118,8 +118,8 @@ row::node_wall $column(sum_bar) $band(pmos_track) $column(sum_wall)
 # Outputs
 #----------------------------------------------------------------------
 
-set co_box [row::output_column $column(carry_out) 0.140 0.350 $inverter_nmos $inverter_pmos]
-set s_box  [row::output_column $column(sum_out)   8.770 8.980 $inverter_nmos $inverter_pmos]
+set co_box [row::output_column $column(carry_out) 0.235 0.445 $inverter_nmos $inverter_pmos]
+set s_box  [row::output_column $column(sum_out)   8.675 8.885 $inverter_nmos $inverter_pmos]
 
 #----------------------------------------------------------------------
 # Inputs
@@ -132,9 +132,13 @@ foreach name {a_series a_or a_any a_all} {
 foreach name {b_series b_or b_any b_all} {
     row::poly_contact [expr {$gate($name) + 0.065}] $band(poly_low)
 }
-foreach name {c_carry c_any c_all} {
+foreach name {c_carry c_any} {
     row::poly_contact [expr {$gate($name) + 0.065}] $band(poly_high)
 }
+
+# The pad of the last C contact stands on its gate's left edge, so that
+# it keeps Gat.b from the pad of the sum_bar wall
+row::poly_contact $gate(c_all) $band(poly_high)
 
 # B and C are 0.22 um tall for a Via1 anywhere along them, except where
 # C passes below the cob landing. The A bar is 0.16 um and widens into
@@ -146,7 +150,7 @@ set c_low  [expr {$band(poly_high) - 0.110}]
 set c_high [expr {$band(poly_high) + 0.110}]
 row::metal 2.295 $c_low 5.965 $c_high
 row::metal 6.585 $c_low 8.125 $c_high
-row::metal 0.875 [lindex $b_box 1] 1.575 $c_high
+row::metal 0.965 [lindex $b_box 1] 1.575 $c_high
 
 #----------------------------------------------------------------------
 # Ports

@@ -8,28 +8,28 @@
 
 source [file join [file dirname [file normalize [info script]]] row.tcl]
 
-row::begin scaddle_ha_1 11
+row::begin scaddle_ha_1 12
 array set band [row::set_bands 0.64 1.00]
 row::frame
 
 set inverter_nmos 0.74
 set inverter_pmos 1.12
 
-set core [row::xor_core 1.020 $inverter_nmos]
+set core [row::xor_core 1.090 $inverter_nmos]
 
 #----------------------------------------------------------------------
 # Columns
 #----------------------------------------------------------------------
 
 # Gate left edges
-set gate(carry) 0.475
+set gate(carry) 0.545
 set gate(sum)   [dict get $core inverter_gate]
 
 # Contact centres
-set column(carry_out)    0.270
-set column(carry_supply) 0.795
-set column(sum_supply)   4.485
-set column(sum_out)      5.010
+set column(carry_out)    0.340
+set column(carry_supply) 0.865
+set column(sum_supply)   4.555
+set column(sum_out)      5.080
 
 set inverter_pmos_low [row::pmos_low $inverter_pmos]
 
@@ -37,10 +37,10 @@ set inverter_pmos_low [row::pmos_low $inverter_pmos]
 # Devices
 #----------------------------------------------------------------------
 
-row::diffusion n 0.120 0.945 $inverter_nmos
-row::diffusion n 4.335 5.160 $inverter_nmos
-row::diffusion p 0.120 1.155 $inverter_pmos
-row::diffusion p 4.220 5.160 $inverter_pmos
+row::diffusion n 0.190 1.015 $inverter_nmos
+row::diffusion n 4.405 5.230 $inverter_nmos
+row::diffusion p 0.190 1.225 $inverter_pmos
+row::diffusion p 4.290 5.230 $inverter_pmos
 
 foreach name [array names gate] {
     row::gate $gate($name)
@@ -63,15 +63,15 @@ row::supply_contact p $column(sum_supply) $inverter_pmos_low vertical
 # Outputs
 #----------------------------------------------------------------------
 
-set co_box [row::output_column $column(carry_out) 0.190 0.400 $inverter_nmos $inverter_pmos]
-set s_box  [row::output_column $column(sum_out)   4.930 5.160 $inverter_nmos $inverter_pmos]
+set co_box [row::output_column $column(carry_out) 0.235 0.445 $inverter_nmos $inverter_pmos]
+set s_box  [row::output_column $column(sum_out)   5.000 5.230 $inverter_nmos $inverter_pmos]
 
 #----------------------------------------------------------------------
 # nand to the CO inverter
 #----------------------------------------------------------------------
 
-row::poly_contact 0.700 $band(poly_mid) vertical
-row::wire 0.700 $band(poly_mid) [dict get $core nand] $band(poly_mid)
+row::poly_contact 0.770 $band(poly_mid) vertical
+row::wire 0.770 $band(poly_mid) [dict get $core nand] $band(poly_mid)
 
 #----------------------------------------------------------------------
 # Ports

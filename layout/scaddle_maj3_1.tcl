@@ -25,7 +25,7 @@ set gate(b_or)     1.030
 set gate(c)        1.570
 set gate(b_and)    2.110
 set gate(a_and)    2.650
-set gate(inverter) 3.235
+set gate(inverter) 3.180
 
 # Contact centres
 set column(or_left)  0.285
@@ -33,17 +33,17 @@ set column(supply_1) 0.825
 set column(or_right) 1.365
 set column(cob)      1.905
 set column(supply_2) 2.985
-set column(cob_wall) 3.225
-set column(out)      3.570
+set column(cob_wall) 3.135
+set column(out)      3.500
 
 #----------------------------------------------------------------------
 # Devices
 #----------------------------------------------------------------------
 
 row::diffusion n 0.135 $column(supply_2) 0.64
-row::diffusion n $column(supply_2) 3.720 $inverter_nmos
+row::diffusion n 2.950 3.650 $inverter_nmos
 row::diffusion p 0.135 $column(supply_2) 1.00
-row::diffusion p $column(supply_2) 3.720 $inverter_pmos
+row::diffusion p 2.950 3.650 $inverter_pmos
 
 foreach name [array names gate] {
     row::gate $gate($name)
@@ -74,27 +74,29 @@ row::node_wall $column(cob) $band(pmos_low) $column(cob_wall)
 # Output
 #----------------------------------------------------------------------
 
-set output_box [row::output_column $column(out) 3.490 3.700 $inverter_nmos $inverter_pmos]
+set output_box [row::output_column $column(out) 3.395 3.605 $inverter_nmos $inverter_pmos]
 
 #----------------------------------------------------------------------
 # Inputs
 #----------------------------------------------------------------------
 
 # Each input is one bar along a contact row of the channel
-foreach name {a_or a_and} {
-    row::poly_contact [expr {$gate($name) + 0.065}] $band(poly_mid)
-}
+row::poly_contact [expr {$gate(a_or) + 0.065}] $band(poly_mid)
 foreach name {b_or b_and} {
     row::poly_contact [expr {$gate($name) + 0.065}] $band(poly_low)
 }
 row::poly_contact [expr {$gate(c) + 0.065}] $band(poly_high)
 
+# The pad of the last A contact stands on its gate's left edge, so that
+# it keeps Gat.b from the pad of the cob wall
+row::poly_contact $gate(a_and) $band(poly_mid)
+
 # B and C are 0.22 um tall for a Via1 anywhere along them, which leaves
 # the A bar 0.16 um. A widens into the low row beyond both ends of B.
-set a_box [list 0.425 [expr {$band(poly_mid) - 0.080}] 2.965 [expr {$band(poly_mid) + 0.080}]]
+set a_box [list 0.425 [expr {$band(poly_mid) - 0.080}] 2.875 [expr {$band(poly_mid) + 0.080}]]
 set b_box [list 0.965 [expr {$band(poly_low) - 0.110}] 2.305 [expr {$band(poly_low) + 0.110}]]
-set c_box [list 0.250 [expr {$band(poly_high) - 0.110}] 2.965 [expr {$band(poly_high) + 0.110}]]
-foreach {x1 x2} {0.425 0.785  2.485 2.965} {
+set c_box [list 0.250 [expr {$band(poly_high) - 0.110}] 2.875 [expr {$band(poly_high) + 0.110}]]
+foreach {x1 x2} {0.425 0.785  2.485 2.875} {
     row::metal $x1 [lindex $b_box 1] $x2 [lindex $a_box 3]
 }
 

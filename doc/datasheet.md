@@ -13,11 +13,11 @@ The table lists the cells that are drawn and pass the drawn checks of `signoff r
 | Cell | Function | Drive | Transistors | Width (sites) | Area (um2) | Sites per transistor |
 |---|---|---|---|---|---|---|
 | scaddle_xor2_2 | X = A ^ B | 2 | 14 | 10 | 18.144 | 0.71 |
-| scaddle_ha_1 | S = A ^ B, CO = A & B | 1 | 14 | 11 | 19.958 | 0.79 |
+| scaddle_ha_1 | S = A ^ B, CO = A & B | 1 | 14 | 12 | 21.773 | 0.86 |
 | scaddle_maj3_1 | X = maj(A, B, C) | 1 | 12 | 8 | 14.515 | 0.67 |
 | scaddle_fa_1 | S = A ^ B ^ C, CO = maj(A, B, C) | 1 | 28 | 19 | 34.474 | 0.68 |
 
-All four cells use Metal1 alone and hold fewer sites for each transistor than the kit's density of about 0.8.
+All four cells use Metal1 alone. scaddle_xor2_2, scaddle_maj3_1 and scaddle_fa_1 hold fewer sites for each transistor than the kit's density of about 0.8, and scaddle_ha_1 holds 0.86, because the pin rule of section 8 cost it one site.
 
 The kit ships no XOR at drive 2, no half adder, no majority gate and no full adder, so each cell is set beside the kit cells that do the same work. For scaddle_xor2_2 these are sg13g2_xnor2_1 driving sg13g2_inv_2, its nearest equal at drive 2, and sg13g2_xor2_1, the nearest single cell at drive 1. Each kit width of that row is the SIZE line of the cell's MACRO in the kit's sg13g2_stdcell.lef (3.84 um for xnor2_1 and xor2_1, 1.92 um for inv_2). The half adder, the majority and the full adder are set beside the cells that Yosys chooses when it maps the same function onto the kit with `abc -liberty` on the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib. That mapping is made by `make kit-mapping` (`tclsh study/kit_mapping.tcl`), whose report study/reports/kit_mapping.md gives the cells, their area and their width, and every `make` repeats it and holds the report equal to the fresh one. Each kit area is the width times the 3.78 um row.
 
@@ -25,7 +25,7 @@ The kit ships no XOR at drive 2, no half adder, no majority gate and no full add
 |---|---|---|---|---|---|
 | scaddle_xor2_2 | sg13g2_xnor2_1 driving sg13g2_inv_2 | 2 | 12 | 21.773 | 2 sites narrower |
 | scaddle_xor2_2 | sg13g2_xor2_1 | 1 | 8 | 14.515 | 2 sites wider |
-| scaddle_ha_1 | sg13g2_xor2_1 and sg13g2_and2_1 | 1 | 13 | 23.587 | 2 sites narrower |
+| scaddle_ha_1 | sg13g2_xor2_1 and sg13g2_and2_1 | 1 | 13 | 23.587 | 1 site narrower |
 | scaddle_maj3_1 | two sg13g2_nand2_1 and sg13g2_o21ai_1 | 1 | 13 | 23.587 | 5 sites narrower |
 | scaddle_fa_1 | sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 | 1 | 28 | 50.803 | 9 sites narrower |
 
@@ -82,7 +82,7 @@ The devices are listed below as the schematic holds them. All have l = 0.13 um.
 
 The layout is 10 sites wide (4.80 um) and uses Metal1 alone. The NAND2 and the OAI21 form the XOR core, which the procedure row::xor_core of layout/row.tcl draws in the left seven sites, so scaddle_ha_1 has the same core. The NAND2 and the OAI21 share one NMOS island and the output inverter has its own, while one PMOS island runs the full cell and is wider under the inverter. The A pin is a bar in the middle contact row of the channel, the B net crosses the xnor connection on a Metal1 track over the PMOS, and the X pin is a vertical strip over the inverter's shared drain.
 
-The signal pins are Metal1 shapes, as in the kit's cells, and each is long enough to offer a router several places for a Via1. The table gives each pin's main shape as lef/scaddle.lef holds it. The ORFS ihp-sg13g2 platform lays its routing tracks from the die origin, so where a track crosses a pin depends on where the cell is placed, and the layout itself guarantees no track crossing inside a pin. Pin access is shown only by a routed block, and none has been routed with the Scaddle cells yet.
+The signal pins are Metal1 shapes, as in the kit's cells, and each is long enough to offer a router several places for a Via1. Section 8 gives the rule that every signal pin keeps for its Via1 landings and the table of each pin by track phase. The table below gives each pin's main shape as lef/scaddle.lef holds it.
 
 | Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
 |---|---|---|---|---|---|---|
@@ -120,16 +120,18 @@ The devices are listed below as the schematic holds them. All have l = 0.13 um.
 
 ### 5.2 Layout
 
-The layout is 11 sites wide (5.28 um) and uses Metal1 alone. The XOR core sits 1.02 um from the left edge, with the S inverter at its right and the CO inverter at its left. The core's NMOS island ends in the nand column, so the CO inverter has an NMOS island of its own, while the PMOS of the CO inverter runs on into the core's PMOS island. nand reaches the CO inverter's gate along the middle contact row, left of the A bar.
+The layout is 12 sites wide (5.76 um) and uses Metal1 alone. The XOR core sits 1.09 um from the left edge, with the S inverter at its right and the CO inverter at its left. The core's NMOS island ends in the nand column, so the CO inverter has an NMOS island of its own, while the PMOS of the CO inverter runs on into the core's PMOS island. nand reaches the CO inverter's gate along the middle contact row, left of the A bar.
 
-The table gives each pin's main shape as lef/scaddle.lef holds it. A and B have the shapes of scaddle_xor2_2 moved 1.02 um to the right.
+The cell grew from 11 to 12 sites for the pin rule of section 8, which keeps each output pin at least 0.235 um from the cell side. Both output columns stand at the sides, and between them the spaces of contact to gate, contact to island edge and island to island run through the CO inverter, the XOR core and the S inverter. From the CO pin at 0.235 um to the S pin 0.235 um from the right side that chain needs 5.34 um, more than the 5.28 um of 11 sites. The extra room lies right of the S inverter.
+
+The table gives each pin's main shape as lef/scaddle.lef holds it. A and B have the shapes of scaddle_xor2_2 moved 1.09 um to the right.
 
 | Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
 |---|---|---|---|---|---|---|
-| A | horizontal bar in the middle contact row | 1.570 to 3.190 | 1.600 to 1.820 | 0.220 | 1.620 | 0.374 |
-| B | horizontal bar over the PMOS, with a leg down to each input gate | 2.290 to 4.055 | 2.720 to 2.880 | 0.160 | 1.765 | 0.578 |
-| S | vertical strip over the S inverter's drain | 4.930 to 5.160 | 0.500 to 3.280 | 0.230 | 2.780 | 0.639 |
-| CO | vertical strip over the CO inverter's drain | 0.190 to 0.400 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+| A | horizontal bar in the middle contact row | 1.640 to 3.260 | 1.600 to 1.820 | 0.220 | 1.620 | 0.374 |
+| B | horizontal bar over the PMOS, with a leg down to each input gate | 2.360 to 4.125 | 2.720 to 2.880 | 0.160 | 1.765 | 0.578 |
+| S | vertical strip over the S inverter's drain | 5.000 to 5.230 | 0.500 to 3.280 | 0.230 | 2.780 | 0.639 |
+| CO | vertical strip over the CO inverter's drain | 0.235 to 0.445 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
 
 ## 6. scaddle_maj3_1
 
@@ -163,12 +165,12 @@ Each input is a horizontal bar along one contact row of the channel. B and C are
 
 | Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
 |---|---|---|---|---|---|---|
-| A | horizontal bar in the middle contact row, with a landing at each end | 0.425 to 2.965 | 1.630 to 1.790 | 0.160 | 2.540 | 0.742 |
+| A | horizontal bar in the middle contact row, with a landing at each end | 0.425 to 2.875 | 1.630 to 1.790 | 0.160 | 2.450 | 0.692 |
 | B | horizontal bar in the lower contact row | 0.965 to 2.305 | 1.230 to 1.450 | 0.220 | 1.340 | 0.295 |
-| C | horizontal bar in the upper contact row | 0.250 to 2.965 | 1.970 to 2.190 | 0.220 | 2.715 | 0.597 |
-| X | vertical strip over the inverter's drain | 3.490 to 3.700 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+| C | horizontal bar in the upper contact row | 0.250 to 2.875 | 1.970 to 2.190 | 0.220 | 2.625 | 0.577 |
+| X | vertical strip over the inverter's drain | 3.395 to 3.605 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
 
-The landings of A reach down to y = 1.230 at x = 0.425 to 0.785 um and at x = 2.485 to 2.965 um, and the area of A includes them.
+The landings of A reach down to y = 1.230 at x = 0.425 to 0.785 um and at x = 2.485 to 2.875 um, and the area of A includes them. The X strip stands 0.235 um from the right side for the pin rule of section 8, so the inverter's gate and the cob wall sit 0.055 um and 0.090 um further left than in the first drawing, and the last A contact stands on the left edge of its gate to keep Gat.b from the pad of the cob wall.
 
 ## 7. scaddle_fa_1
 
@@ -211,16 +213,63 @@ B and C are 0.22 um tall, so a Via1 can land along most of them, and A, between 
 
 | Pin | Main shape | Extent in x (um) | Extent in y (um) | Width (um) | Length (um) | Metal1 area (um2) |
 |---|---|---|---|---|---|---|
-| A | horizontal bar in the middle contact row, with a landing at its left end | 0.875 to 7.045 | 1.630 to 1.790 | 0.160 | 6.170 | 1.547 |
+| A | horizontal bar in the middle contact row, with a landing at its left end | 0.965 to 7.045 | 1.630 to 1.790 | 0.160 | 6.080 | 1.461 |
 | B | horizontal bar in the lower contact row | 1.755 to 7.585 | 1.230 to 1.450 | 0.220 | 5.830 | 1.283 |
 | C | horizontal bar in the upper contact row | 2.295 to 8.125 | 1.970 to 2.190 | 0.220 | 5.830 | 1.245 |
-| S | vertical strip over the S inverter's drain | 8.770 to 8.980 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
-| CO | vertical strip over the CO inverter's drain | 0.140 to 0.350 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+| S | vertical strip over the S inverter's drain | 8.675 to 8.885 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
+| CO | vertical strip over the CO inverter's drain | 0.235 to 0.445 | 0.500 to 3.280 | 0.210 | 2.780 | 0.584 |
 
-The landing of A spans x = 0.875 to 1.575 um and y = 1.230 to 2.190 um, and the area of A includes it.
+The landing of A spans x = 0.965 to 1.575 um and y = 1.230 to 2.190 um, and the area of A includes it. Both output strips stand 0.235 um from their sides for the pin rule of section 8. The CO inverter and the cob wall therefore sit 0.070 um and 0.090 um further right than in the first drawing, and the S inverter and the sum_bar wall 0.055 um and 0.090 um further left, within the same 19 sites. The last C contact stands on the left edge of its gate to keep Gat.b from the pad of the sum_bar wall.
 
-## 8. Sign-off
+## 8. Pin Access
 
-`make` builds the CDL, GDS and LEF of every cell, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+The ORFS ihp-sg13g2 platform lays its Metal2 tracks at a 0.42 um pitch from the die origin. Over the 0.48 um sites a track therefore crosses a placed cell at one of seven phases, from 0 to 0.36 um in steps of 0.06 um past its left edge, and a cell mirrored about its vertical axis (MY or R180) shows its pins from the other side. The router lands Via1 on a Metal1 pin with a landing of 0.21 by 0.29 um or 0.29 by 0.21 um, which it centres on a track, half way between two tracks or at the centre of the pin shape. On a pin narrower than the landing, the landing overhangs the pin by up to 0.145 um.
+
+Every signal pin keeps one rule. At each phase and in both mirror states, either an on-track landing fits wholly inside one rectangle of the pin, or every landing that overhangs its rectangle leaves M1.b (0.18 um) to the Metal1 of the neighbouring cell. The neighbour's Metal1 is taken at the least distance from the shared side over the kit and over Scaddle itself. For the kit it is the closest Metal1 between the rails in any row cell of sg13g2_stdcell, on either side, which `make kit-edges` measures from the kit's GDS into layout/kit_edges.tcl. For Scaddle it is the closest Metal1 between the rails in any cell, or the closest landing centred anywhere on a signal pin. Each output pin therefore stands at least 0.235 um from its cell side, so a landing that overhangs it by 0.145 um keeps 0.090 um, and two such landings meeting at a shared side keep 0.180 um.
+
+The table below is written by `tclsh layout/pin_access.tcl` from lef/scaddle.lef, the measured record, the technology LEF and make_tracks.tcl of the platform, and the kit's rule deck. Each entry reads "in" where an on-track landing fits inside the pin at that phase and "out" where none does, followed by the least gap in um that an overhanging landing leaves to the neighbour's Metal1. The script fails when a row does not meet the rule, and every `make` writes this file again into build/doc/datasheet.md, which the rebuilt check of `signoff run signoff/scaddle.toml` holds equal to the committed one. `make pin-table` rewrites the table here after a change of pins.
+
+<!-- begin layout/pin_access.tcl -->
+The neighbour's Metal1 is taken 0.090 um from the shared side, the least of the kit's 0.105 um and Scaddle's own 0.090 um, and an overhanging landing must leave M1.b, 0.180 um.
+
+| Cell | Pin | Orientations | 0.000 | 0.060 | 0.120 | 0.180 | 0.240 | 0.300 | 0.360 | Rule |
+|---|---|---|---|---|---|---|---|---|---|---|
+| scaddle_fa_1 | S | R0, MX | out 0.245 | out 0.185 | out 0.285 | out 0.275 | out 0.215 | out 0.285 | out 0.285 | met |
+| scaddle_fa_1 | S | MY, R180 | out 0.285 | out 0.215 | out 0.275 | out 0.285 | out 0.185 | out 0.245 | out 0.285 | met |
+| scaddle_fa_1 | CO | R0, MX | out 0.285 | out 0.215 | out 0.275 | out 0.285 | out 0.185 | out 0.245 | out 0.285 | met |
+| scaddle_fa_1 | CO | MY, R180 | out 0.245 | out 0.185 | out 0.285 | out 0.275 | out 0.215 | out 0.285 | out 0.285 | met |
+| scaddle_fa_1 | A | R0, MX | in 0.995 | in 1.055 | in 1.115 | in 0.965 | in 1.025 | in 1.085 | in 0.935 | met |
+| scaddle_fa_1 | A | MY, R180 | in 1.085 | in 1.025 | in 0.965 | in 1.115 | in 1.055 | in 0.995 | in 0.935 | met |
+| scaddle_fa_1 | B | R0, MX | in 1.505 | in 1.655 | in 1.595 | in 1.535 | in 1.685 | in 1.625 | in 1.565 | met |
+| scaddle_fa_1 | B | MY, R180 | in 1.625 | in 1.685 | in 1.535 | in 1.595 | in 1.655 | in 1.505 | in 1.565 | met |
+| scaddle_fa_1 | C | R0, MX | out 1.085 | out 1.025 | out 0.965 | out 1.115 | out 1.055 | out 0.995 | out 1.145 | met |
+| scaddle_fa_1 | C | MY, R180 | out 0.995 | out 1.055 | out 1.115 | out 0.965 | out 1.025 | out 1.085 | out 1.145 | met |
+| scaddle_ha_1 | S | R0, MX | out 0.590 | out 0.590 | out 0.545 | out 0.485 | out 0.590 | out 0.575 | out 0.515 | met |
+| scaddle_ha_1 | S | MY, R180 | out 0.575 | out 0.590 | out 0.485 | out 0.545 | out 0.590 | out 0.590 | out 0.515 | met |
+| scaddle_ha_1 | CO | R0, MX | out 0.285 | out 0.215 | out 0.275 | out 0.285 | out 0.185 | out 0.245 | out 0.285 | met |
+| scaddle_ha_1 | CO | MY, R180 | out 0.245 | out 0.185 | out 0.285 | out 0.275 | out 0.215 | out 0.285 | out 0.285 | met |
+| scaddle_ha_1 | A | R0, MX | in 1.625 | in 1.685 | in 1.745 | in 1.595 | in 1.655 | in 1.715 | in 1.775 | met |
+| scaddle_ha_1 | A | MY, R180 | in 1.715 | in 1.655 | in 1.595 | in 1.745 | in 1.685 | in 1.625 | in 1.775 | met |
+| scaddle_ha_1 | B | R0, MX | out 1.660 | out 1.655 | out 1.595 | in 1.660 | out 1.660 | out 1.625 | out 1.660 | met |
+| scaddle_ha_1 | B | MY, R180 | out 1.625 | out 1.660 | in 1.660 | out 1.595 | out 1.655 | out 1.660 | out 1.660 | met |
+| scaddle_maj3_1 | X | R0, MX | out 0.215 | out 0.285 | out 0.285 | out 0.245 | out 0.185 | out 0.285 | out 0.275 | met |
+| scaddle_maj3_1 | X | MY, R180 | out 0.285 | out 0.215 | out 0.275 | out 0.285 | out 0.185 | out 0.245 | out 0.285 | met |
+| scaddle_maj3_1 | A | R0, MX | out 0.575 | out 0.425 | in 0.485 | in 0.545 | in 0.395 | out 0.455 | out 0.515 | met |
+| scaddle_maj3_1 | A | MY, R180 | out 0.425 | out 0.575 | out 0.515 | out 0.455 | in 0.395 | in 0.545 | in 0.485 | met |
+| scaddle_maj3_1 | B | R0, MX | in 0.995 | in 1.055 | in 1.115 | in 0.965 | in 1.025 | in 1.085 | in 0.935 | met |
+| scaddle_maj3_1 | B | MY, R180 | in 1.055 | in 0.995 | in 0.935 | in 1.085 | in 1.025 | in 0.965 | in 1.115 | met |
+| scaddle_maj3_1 | C | R0, MX | in 0.365 | in 0.215 | in 0.275 | in 0.335 | in 0.395 | in 0.245 | in 0.305 | met |
+| scaddle_maj3_1 | C | MY, R180 | in 0.215 | in 0.365 | in 0.305 | in 0.245 | in 0.395 | in 0.335 | in 0.275 | met |
+| scaddle_xor2_2 | X | R0, MX | out 0.755 | in 0.695 | in 0.810 | in 0.785 | out 0.725 | out 0.810 | out 0.810 | met |
+| scaddle_xor2_2 | X | MY, R180 | in 0.785 | in 0.810 | in 0.695 | out 0.755 | out 0.810 | out 0.810 | out 0.725 | met |
+| scaddle_xor2_2 | A | R0, MX | in 0.575 | in 0.635 | in 0.695 | in 0.545 | in 0.605 | in 0.665 | in 0.515 | met |
+| scaddle_xor2_2 | A | MY, R180 | in 0.545 | in 0.695 | in 0.635 | in 0.575 | in 0.515 | in 0.665 | in 0.605 | met |
+| scaddle_xor2_2 | B | R0, MX | out 1.195 | out 1.055 | out 1.115 | out 1.175 | out 1.025 | out 1.085 | in 1.145 | met |
+| scaddle_xor2_2 | B | MY, R180 | out 1.175 | out 1.115 | out 1.055 | out 1.195 | in 1.145 | out 1.085 | out 1.025 | met |
+<!-- end layout/pin_access.tcl -->
+
+## 9. Sign-off
+
+`make` builds the CDL, GDS and LEF of every cell, writes the pin table of section 8 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
 
 The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.
