@@ -189,6 +189,22 @@ test side-5.7 {the neighbour is Scaddle's own when that is closer} -body {
     dict get [pin_access::survey [dict create a [cell_with 235]] $record $landings {0 420} 180] neighbour
 } -result 90.0
 
+test side-5.8 {a pin just wide enough for a landing at every phase meets the rule whatever its gap} -body {
+    set cell [dict create width 1920 height 3780 obs {} \
+                  pins [dict create Y [dict create use SIGNAL rects {{0 500 585 3280}}]]]
+    lmap row [dict get [pin_access::survey [dict create a $cell] $record $landings {0 420} 180] rows] {
+        lindex $row end
+    }
+} -result {1 1}
+
+test side-5.9 {a pin 1 nm narrower misses a phase, where its landing crosses the side} -body {
+    set cell [dict create width 1920 height 3780 obs {} \
+                  pins [dict create Y [dict create use SIGNAL rects {{0 500 584 3280}}]]]
+    lmap row [dict get [pin_access::survey [dict create a $cell] $record $landings {0 420} 180] rows] {
+        lindex $row end
+    }
+} -result {0 0}
+
 #----------------------------------------------------------------------
 # Whole runs
 #----------------------------------------------------------------------
