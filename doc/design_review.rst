@@ -262,3 +262,47 @@ and its status in this landing.
        onto. The delay
        and energy comparison is not built yet (step 6), listed in
        signoff/pending.
+
+
+3. Route probe of the central cells
+===================================
+
+A routed probe of the four central cells came before characterisation,
+because a layout change after it would repeat the characterisation. The
+table below gives its finding, from Scaddle Design Review, section 6, with
+the fix and the runs that cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P1
+     - In a block with the central cells in all four orientations at 73%
+       utilisation, the router landed Via1 on fa_1 CO (R0, beside
+       sg13g2_and2_1) and on fa_1 S (R180, beside ha_1 S in MX) with landings
+       that overhung the 0.21 um output bars toward the cell side. 0.170 and
+       0.165 um were left against M1.b of 0.18 um, and detailed routing
+       stalled at both places.
+     - serious
+     - The closest Metal1 that any kit row cell draws near its side is
+       measured from the kit's GDS (0.105 um) into the row record. Each
+       output pin now stands at least 0.235 um from its side, so a landing
+       that overhangs it by 0.145 um keeps 0.090 um and two such landings
+       keep 0.180 um. fa_1 and maj3_1 keep their widths, and ha_1 grew from
+       11 to 12 sites.
+     - ``layout/pin_access.tcl``, which every ``make`` runs and which fails
+       on a pin that breaks the rule at any track phase or mirror state,
+       with its table in the datasheet held by the rebuilt check, and its
+       tests. A routed probe outside the repository of 60 fa_1, 30 ha_1,
+       30 maj3_1 and 60 xor2_2 among kit cells at 77.5% utilisation, with
+       44 MY and 46 R180 instances in the final DEF, ended detailed routing
+       with 0 violations and passed the routed check of ``signoff run``.
+     - Fixed. The routed check enters CI with the block (step 5), listed in
+       signoff/pending.
+

@@ -268,6 +268,19 @@ The neighbour's Metal1 is taken 0.090 um from the shared side, the least of the 
 | scaddle_xor2_2 | B | MY, R180 | out 1.175 | out 1.115 | out 1.055 | out 1.195 | in 1.145 | out 1.085 | out 1.025 | met |
 <!-- end layout/pin_access.tcl -->
 
+A routed probe put the rule to the router. The block held 60 scaddle_fa_1, 30 scaddle_ha_1, 30 scaddle_maj3_1 and 60 scaddle_xor2_2 among 40 sg13g2_dfrbp_1 and 92 kit gates whose output pins lie close to their sides (sg13g2_and2_1, and2_2, xor2_1, a21o_1, o21ai_1, nand2b_1, nor3_1 and mux2_1). It went through OpenROAD-flow-scripts on the ihp-sg13g2 platform with the platform's own make_tracks.tcl, CORE_UTILIZATION 72, PLACE_DENSITY 0.78, FILL_CELLS sg13g2_fill_1 and sg13g2_fill_2, DETAILED_ROUTE_END_ITERATION 20 and OR_SEED 7, with a stand-in Liberty whose delays are placeholders. A hook before detailed routing mirrored every other Scaddle instance about its vertical axis. The run folder and its scripts lie outside the repository and are not committed. The results are given in the table below.
+
+| Figure | Before the redraw | After the redraw |
+|---|---|---|
+| Scaddle instances in R0, MX, MY and R180 in the final DEF | 48, 42, 37, 53 | 50, 40, 44, 46 |
+| Final utilisation | 77.5% | 77.5% |
+| Violations after routing iterations 0, 1, 2 and 3 | 242, 94, 85, 0 | 299, 121, 83, 0 |
+| Metal1 spacing markers at a Scaddle pin during routing | 4 in iterations 1 and 2, at fa_1 S and maj3_1 X | none |
+| Global and detailed routing time on 4 threads | 85 s and 286 s | 71 s and 252 s |
+| `signoff run` with the block as [routed], check routed | not judged, the cells had changed | 6 of 6 items passed |
+
+Before the redraw, the router left the landing on fa_1 S 0.175 um from the VSS Metal1 of a mirrored scaddle_xor2_2 and the landing on maj3_1 X 0.175 um from Metal1 of sg13g2_o21ai_1, and cleared both only by rerouting. After the redraw, no marker of any iteration touched a Scaddle cell.
+
 ## 9. Sign-off
 
 `make` builds the CDL, GDS and LEF of every cell, writes the pin table of section 8 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
