@@ -223,7 +223,7 @@ The landing of A spans x = 0.965 to 1.575 um and y = 1.230 to 2.190 um, and the 
 
 ## 8. Pin Access
 
-The ORFS ihp-sg13g2 platform lays its Metal2 tracks at a 0.42 um pitch from the die origin. Over the 0.48 um sites a track therefore crosses a placed cell at one of seven phases, from 0 to 0.36 um in steps of 0.06 um past its left edge, and a cell mirrored about its vertical axis (MY or R180) shows its pins from the other side. The router lands Via1 on a Metal1 pin with a landing of 0.21 by 0.29 um or 0.29 by 0.21 um, which it centres on a track, half way between two tracks or at the centre of the pin shape. On a pin narrower than the landing, the landing overhangs the pin by up to 0.145 um.
+The ORFS ihp-sg13g2 platform lays its Metal2 tracks at a 0.42 um pitch from the die origin. Over the 0.48 um sites a track therefore crosses a placed cell at one of seven phases, from 0 to 0.36 um in steps of 0.06 um past its left edge, and a cell mirrored about its vertical axis (MY or R180) shows its pins from the other side. The router lands Via1 on a Metal1 pin with a landing of 0.21 by 0.29 um or 0.29 by 0.21 um, the Metal1 shapes of the platform's single-cut Via1 vias. The table below takes each landing centred on a track, half way between two tracks or at the centre of a pin rectangle, and on a pin narrower than the landing, the landing then overhangs the pin by up to 0.145 um.
 
 Every signal pin keeps one rule. At each phase and in both mirror states, either an on-track landing fits wholly inside one rectangle of the pin, or every landing that overhangs its rectangle leaves M1.b (0.18 um) to the Metal1 of the neighbouring cell. The neighbour's Metal1 is taken at the least distance from the shared side over the kit and over Scaddle itself. For the kit it is the closest Metal1 between the rails in any row cell of sg13g2_stdcell, on either side, which `make kit-edges` measures from the kit's GDS into layout/kit_edges.tcl. For Scaddle it is the closest Metal1 between the rails in any cell, or the closest landing centred anywhere on a signal pin. Each output pin therefore stands at least 0.235 um from its cell side, so a landing that overhangs it by 0.145 um keeps 0.090 um, and two such landings meeting at a shared side keep 0.180 um.
 
