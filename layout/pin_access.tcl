@@ -331,7 +331,7 @@ proc pin_access::placed {rect width mirrored} {
 proc pin_access::centres {rect phase pitch} {
     lassign $rect x1 - x2 -
     set result [list [list [expr {($x1 + $x2) / 2.0}] other]]
-    set k [expr {int(floor(($x1 - $phase) / double($pitch)))} - 1]
+    set k [expr {int(floor(($x1 - $phase) / double($pitch))) - 1}]
     while 1 {
         set track [expr {$phase + $k * $pitch}]
         if {$track > $x2} break

@@ -66,6 +66,8 @@ set narrow_right   6.555
 # Devices
 #----------------------------------------------------------------------
 
+# The inverter islands run 0.23 um past their gates into the stages,
+# because Act.c measures the drain and source extension at full width
 row::diffusion n 0.190 0.905 $inverter_nmos
 row::diffusion n $column(supply_1) 3.925 0.64
 row::diffusion n 4.135 $column(supply_5) 0.64

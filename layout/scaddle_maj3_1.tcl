@@ -41,8 +41,11 @@ set column(out)      3.500
 #----------------------------------------------------------------------
 
 row::diffusion n 0.135 $column(supply_2) 0.64
-row::diffusion n 2.950 3.650 $inverter_nmos
 row::diffusion p 0.135 $column(supply_2) 1.00
+
+# The inverter islands run 0.23 um past their gate into the stage,
+# because Act.c measures the drain and source extension at full width
+row::diffusion n 2.950 3.650 $inverter_nmos
 row::diffusion p 2.950 3.650 $inverter_pmos
 
 foreach name [array names gate] {
