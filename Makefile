@@ -14,11 +14,18 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # Central cells first, so that their faults show first
 CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1 scaddle_fa_1
 
-GDS     = $(CELLS:%=build/gds/%.gds)
-CDL     = $(CELLS:%=build/cdl/%.cdl)
-RAW_LEF = $(CELLS:%=build/lef/raw/%.lef)
+# Corners characterised on every landing
+CORNERS = typ_1p20V_27C slow_1p08V_125C
 
-.PHONY: all cdl layout lef pins edges kit-mapping signoff test kit-edges pin-table clean
+GDS       = $(CELLS:%=build/gds/%.gds)
+CDL       = $(CELLS:%=build/cdl/%.cdl)
+RAW_LEF   = $(CELLS:%=build/lef/raw/%.lef)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+LIBERTY   = $(CORNERS:%=build/lib/scaddle_%.lib)
+CHAR      = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.tcl char/pool.tcl char/liberty.tcl
+
+.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views signoff test kit-edges pin-table \
+        commit-views clean
 
 all: signoff
 
@@ -48,12 +55,36 @@ build/lef/raw/%.lef: build/gds/%.gds build/cdl/%.cdl layout/write_lef.tcl layout
 build/lef/scaddle.lef: $(RAW_LEF) layout/lef_filter.tcl
 	tclsh layout/lef_filter.tcl -out $@ $(RAW_LEF)
 
-# The datasheet with a fresh pin table, which [[rebuilt]] holds to the committed one
+# The netlist that signoff re-simulates is the one characterised
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl
+	PDK=ihp-sg13g2 signoff extract signoff/scaddle.toml $*
+	test -s $@
+
+lib: $(LIBERTY)
+
+build/lib/scaddle_%.lib: $(EXTRACTED) build/lef/scaddle.lef $(CHAR)
+	@mkdir -p build/lib
+	tclsh char/characterise.tcl -corner $* -lef build/lef/scaddle.lef -out $@ -results build/char/$*.results
+
+verilog: build/verilog/scaddle.v
+
+build/verilog/scaddle.v: build/lib/scaddle_typ_1p20V_27C.lib char/verilog.tcl char/liberty_read.tcl
+	@mkdir -p build/verilog
+	tclsh char/verilog.tcl -lib $< -out $@
+
+# The datasheet with a fresh pin table and timing tables, which
+# [[rebuilt]] holds to the committed one
 pins: build/doc/datasheet.md
 
-build/doc/datasheet.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/pin_access.tcl doc/datasheet.md
+build/doc/datasheet.pins.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/pin_access.tcl doc/datasheet.md
 	tclsh layout/pin_access.tcl -lef build/lef/scaddle.lef -record layout/kit_edges.tcl \
 	    -document doc/datasheet.md -out $@
+
+build/doc/datasheet.md: build/doc/datasheet.pins.md $(LIBERTY) char/datasheet.tcl char/liberty_read.tcl
+	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
+	    -document build/doc/datasheet.pins.md -out $@
 
 # A fresh measurement of the kit, which [[rebuilt]] holds to the record
 edges:
@@ -68,10 +99,13 @@ kit-mapping:
 # Checks
 #----------------------------------------------------------------------
 
-signoff: cdl layout lef pins edges kit-mapping
-	signoff run signoff/scaddle.toml
+views: cdl layout lef pins edges kit-mapping extract lib verilog
 
-test:
+signoff: views
+	PDK=ihp-sg13g2 signoff run signoff/scaddle.toml
+
+# The hold test simulates the extracted full adder
+test: build/extracted/scaddle_fa_1.spice
 	tclsh tests/all.tcl
 
 # The committed record is regenerated only when the kit changes
@@ -81,6 +115,14 @@ kit-edges:
 # The committed datasheet's pin table, after a change of pins
 pin-table: build/lef/scaddle.lef
 	tclsh layout/pin_access.tcl -lef build/lef/scaddle.lef -record layout/kit_edges.tcl \
+	    -document doc/datasheet.md -out doc/datasheet.md
+
+# The committed Liberty, Verilog and datasheet timing tables, after a
+# change of cells or drivers
+commit-views: $(LIBERTY) build/verilog/scaddle.v
+	cp $(LIBERTY) lib/
+	cp build/verilog/scaddle.v verilog/
+	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
 	    -document doc/datasheet.md -out doc/datasheet.md
 
 clean:

@@ -45,17 +45,21 @@ that covers it.
        only the slowest state of each arc and edge (with any state within
        5%) gets the full grid. That is about 4,900 transients per corner in a
        budget of 25 minutes on 2 cores, and CI prints the time of each step.
-     - The characterisation drivers and the timed CI run on 2 cores. Not
-       built yet. They land with the characterisation step (step 4), and the
-       Liberty and characterisation rows are listed in signoff/pending.
+     - char/characterise.tcl, whose screening feeds the default arc of each
+       pin and output, and the time of each corner that CI prints from
+       build/char/CORNER/timing.txt. Under ``taskset -c 0,1 make lib`` the
+       four central cells took 1,378 transients per corner. Every sensitising
+       state also has a conditional arc of its own, so screening saves no
+       transient for these cells, and the ten-cell budget is open (see T2).
    * - R2
      - One ngspice session for cmpr42_1 at one corner runs 82 minutes, however
        many cores the machine has.
      - serious
      - A job is one cell at one corner for one related pin, in its own
        single-thread session. The worker pool starts the longest jobs first.
-     - The characterisation drivers. Not built yet. They land with the
-       characterisation step (step 4), listed in signoff/pending.
+     - char/pool.tcl runs one ngspice session with one thread for each
+       cell, corner and related pin, longest first, and tests/pool.test
+       holds its order and worker limit. Fixed.
    * - R3
      - With maj3 at the even bits of the alternating chain, a = 2, b = 0 and
        cin = 0 give a sum of 6. The carry-out is wrong on 52,224 of the
@@ -129,8 +133,11 @@ that covers it.
      - The driver counts every value it expects and fails the job, naming
        the cell, corner, grid point and side state. A test with too short a
        window must fail.
-     - The characterisation drivers and that test. Not built yet. They land
-       with the characterisation step (step 4), listed in signoff/pending.
+     - char/deck.tcl counts every value and char/characterise.tcl also
+       fails an output that has not settled within 2% of its rail when its
+       window closes. Test job-4.1 of tests/characterise.test runs a window
+       too short for the inverter case at 2.5 ns and 300 fF and requires the
+       failure to name the cell, corner, grid point and side state. Fixed.
    * - R10
      - The kit's .spiceinit builds its OSDI paths from $PDK, which is sky130A
        on this machine, so a run in a fresh folder stopped with no definition
@@ -139,8 +146,9 @@ that covers it.
      - Every run folder gets a .spiceinit that loads the OSDI modules by
        absolute paths under $PDK_ROOT/ihp-sg13g2. A test runs a driver with
        PDK=nokit and an empty HOME.
-     - The characterisation drivers and that test. Not built yet. They land
-       with the characterisation step (step 4), listed in signoff/pending.
+     - Test job-4.5 of tests/characterise.test runs a leakage job in a
+       child tclsh with PDK=nokit and an empty HOME and requires it to pass.
+       Fixed.
    * - R11
      - xor3_1 as first planned chained two XNOR cores and an inverter. Two
        XNOR cores already give XOR3, so the cell computed XNOR3 and was wrong
@@ -221,10 +229,15 @@ and its status in this landing.
      - Arcs whose side states take different internal paths get separate
        Liberty arcs with ``when`` conditions, each holding its own slowest
        state. The minimum A to S delay of fa_1 is checked against a
-       simulation with B = C.
-     - The characterisation drivers and the fa_1 Liberty.
-     - Not built yet. scaddle_fa_1 is drawn (step 3), and its Liberty with
-       the conditional arcs lands in step 4, listed in signoff/pending.
+       simulation with B = C. B = C = 0 and B = C = 1 also differ by about
+       20% in the typical Liberty, because the one conducts through the
+       two-high stacks and the other through the three-high stacks, so every
+       sensitising side state gets its own conditional arc.
+     - tests/hold.test, which reads the committed typical Liberty, requires
+       the least A to S delay at 18.6 ps and 23.4 fF to come from an arc
+       with B = C and to lie within 5% of its own ngspice deck at B = C, and
+       the arcs check of ``signoff run``.
+     - Fixed.
    * - S2
      - Nothing exercises yosys/scaddle_map.v. A map that joined the carry
        output X of ``$fa`` to S and its sum output Y to CO would pass every
@@ -305,4 +318,54 @@ the fix and the runs that cover it.
        with 0 violations and passed the routed check of ``signoff run``.
      - Fixed. The routed check enters CI with the block (step 5), listed in
        signoff/pending.
+
+
+4. Review of steps 4 to 6
+=========================
+
+One reviewer read the work orders for characterisation, the block and the
+study, and ran one transient, one arcs run of signoff on a kit cell, one
+bench probe and Icarus with OpenSTA on a kit-only stand-in block. The table
+below gives its findings, from Scaddle Design Review, section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - Icarus stops with 68 errors on a kit-only adder and multiplier netlist
+       with sg13g2_stdcell.v, under every -g option, because the kit's
+       models use ifnone with edge-sensitive paths. Without those paths the
+       netlist also needs sg13g2_udp.v.
+     - serious
+     - The block build writes a copy of the kit's models without those
+       ifnone paths, and a test holds every other line to the kit's. The
+       Scaddle Verilog writer emits no ifnone path.
+     - tests/verilog.test, which compiles the written models in Icarus with
+       -gspecify and runs every input vector of its test cells, and the logic
+       check of ``signoff run`` on verilog/scaddle.v.
+     - The Scaddle part is fixed. The copy of the kit's models lands with the
+       block (step 5), listed in signoff/pending.
+   * - T2
+     - 4,900 transients for each of two corners at 0.1 to 0.8 s on 2 cores
+       is 8 to 65 minutes against a budget of 25. One RC-extracted xor2_2
+       transient at ss, 2.507 ns and 300 fF took 5.6 s with a fixed 2 ps
+       step.
+     - serious
+     - The step is set from the edge under measurement as in the sign-off's
+       own arc decks, the mean seconds per transient are measured here, and
+       the ten-cell budget is recomputed before step 7.
+     - char/deck.tcl with a maximum step of a twentieth of the window and
+       the solver settings of the sign-off's arc decks, and the time of each
+       corner that CI prints. Under ``taskset -c 0,1 make lib`` the mean was
+       0.15 s a transient for xor2_2, ha_1 and maj3_1 and 0.42 s for fa_1
+       at 27 C typical.
+     - Open. The recomputed budget does not close for cmpr42_1 with a
+       conditional arc for each side state, listed in signoff/pending.
 

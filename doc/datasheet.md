@@ -281,8 +281,124 @@ A routed probe put the rule to the router. The block held 60 scaddle_fa_1, 30 sc
 
 Before the redraw, the router left the landing on fa_1 S 0.175 um from the VSS Metal1 of a mirrored scaddle_xor2_2 and the landing on maj3_1 X 0.175 um from Metal1 of sg13g2_o21ai_1, and cleared both only by rerouting. After the redraw, no marker of any iteration touched a Scaddle cell.
 
-## 9. Sign-off
+## 9. Timing and Power
 
-`make` builds the CDL, GDS and LEF of every cell, writes the pin table of section 8 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+### 9.1 Characterisation
+
+The Liberty files lib/scaddle_typ_1p20V_27C.lib and lib/scaddle_slow_1p08V_125C.lib are written by `make lib` (`tclsh char/characterise.tcl -corner NAME`) from ngspice runs on the netlists that `signoff extract signoff/scaddle.toml CELL` writes with wire resistance and capacitance (parasitics = "rc"), the same netlists that the sign-off simulates again. Each file records the SHA-256 digest of every netlist that it was characterised from in its header. The corners are given in the table below.
+
+| Corner | Models in cornerMOSlv.lib | Supply (V) | Temperature (C) |
+|---|---|---|---|
+| typ_1p20V_27C | mos_tt | 1.20 | 27 |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 |
+
+The tables use the 7 by 7 grid of the kit's typical Liberty, from 18.6 ps to 2.507 ns of input slew and from 1 fF to 300 fF of load. Delays are taken between the 50% points of input and output, and slews between 20% and 80%, as in the kit's file. The input is a straight ramp whose 20% to 80% time is the grid's slew. Each transient holds the side inputs in one state and drives the related pin up and then down, so one run gives both input edges, and every output carries the grid's load. A job is one cell at one corner for one related pin, run in its own ngspice session with one thread and its own run folder under build/char, and a pool runs as many jobs as there are cores (or SCADDLE_JOBS), the longest first. The maximum time step is a twentieth of the window of the edge under measurement, with the solver settings of the sign-off's own arc decks (gear, KLU, reltol 1e-3, trtol 0.15). A value that ngspice does not print, or an output that has not settled within 2% of its rail when its window closes, fails the run with the cell, corner, grid point and side state named.
+
+An arc from a pin to an output whose function is switched by one side state alone is written without a condition. Where several side states switch it, each state conducts through different transistors, so the arc is written once for each state with its own `when` and `sdf_cond`, beside a default arc that holds the slowest state at every grid point. scaddle_fa_1 shows why. With B = C its carry-bar stage stays still and S follows A through two stages, while with B unequal to C the carry-bar switches first and S follows through three. A single table would hold only the three-stage delay, which OpenSTA would also take as the least delay of a hold check. The default arc's states are screened at the four corner points of the grid, and the full grid is run for the slowest state of each edge and every state within 5% of it. In these four cells every sensitising state also has its own conditional arc, so every such state runs the full grid.
+
+Internal energy is the energy that VDD delivers within the window of an output edge, less the leakage over the window and less the charge that the supply puts on the loads, shared equally by the outputs that switch in that window and averaged over the arc's states. Leakage is the power of every source, inputs included, at the operating point of each input vector. Pin capacitance is the charge that the input takes over the swing, averaged over the screening points of every side state, with the least and greatest value as its range.
+
+### 9.2 Figures
+
+The tables below are written by `tclsh char/datasheet.tcl` from the two Liberty files, at an input slew of 18.6 ps and a load of 23.4 fF, both points of the kit's grid. The Liberty files are those of the `taskset -c 0,1 make lib` run of section 9.3, on the netlists that `signoff extract` wrote from the layouts of this landing. Every `make` writes them again from the fresh Liberty into build/doc/datasheet.md, which the rebuilt check holds equal to this file, and `make commit-views` rewrites them here.
+
+<!-- begin char/datasheet.tcl -->
+Input capacitance of every pin, in fF as rise / fall, is given in the table below.
+
+| Cell | Pin | typ_1p20V_27C | slow_1p08V_125C |
+|---|---|---|---|
+| scaddle_xor2_2 | A | 4.44 / 4.50 | 4.32 / 4.39 |
+| scaddle_xor2_2 | B | 4.95 / 4.90 | 4.78 / 4.73 |
+| scaddle_ha_1 | A | 4.45 / 4.52 | 4.33 / 4.40 |
+| scaddle_ha_1 | B | 4.95 / 4.90 | 4.78 / 4.73 |
+| scaddle_maj3_1 | A | 6.12 / 6.04 | 5.92 / 5.84 |
+| scaddle_maj3_1 | B | 5.69 / 5.64 | 5.49 / 5.43 |
+| scaddle_maj3_1 | C | 4.09 / 4.09 | 3.99 / 3.98 |
+| scaddle_fa_1 | A | 11.16 / 11.16 | 10.82 / 10.82 |
+| scaddle_fa_1 | B | 10.68 / 10.60 | 10.35 / 10.27 |
+| scaddle_fa_1 | C | 9.11 / 9.08 | 8.83 / 8.81 |
+
+Delay and output slew of every arc, in ps as output rise / output fall, are given in the table below. An arc with a condition holds its one side state, and the arc without one holds the slowest side state.
+
+| Cell | Arc | Condition | Sense | Delay typ | Delay slow | Slew typ | Slew slow |
+|---|---|---|---|---|---|---|---|
+| scaddle_xor2_2 | A to X | none | non unate | 152 / 143 | 240 / 226 | 64 / 49 | 100 / 79 |
+| scaddle_xor2_2 | A to X | `!B` | positive unate | 119 / 138 | 188 / 216 | 64 / 59 | 99 / 95 |
+| scaddle_xor2_2 | A to X | `B` | negative unate | 152 / 143 | 240 / 226 | 64 / 49 | 100 / 79 |
+| scaddle_xor2_2 | B to X | none | non unate | 154 / 146 | 243 / 231 | 64 / 49 | 99 / 79 |
+| scaddle_xor2_2 | B to X | `!A` | positive unate | 127 / 143 | 202 / 224 | 64 / 59 | 100 / 95 |
+| scaddle_xor2_2 | B to X | `A` | negative unate | 154 / 146 | 243 / 231 | 64 / 49 | 99 / 79 |
+| scaddle_ha_1 | A to S | none | non unate | 183 / 176 | 287 / 282 | 106 / 80 | 164 / 132 |
+| scaddle_ha_1 | A to S | `!B` | positive unate | 134 / 141 | 210 / 224 | 106 / 85 | 164 / 139 |
+| scaddle_ha_1 | A to S | `B` | negative unate | 183 / 176 | 287 / 282 | 106 / 80 | 164 / 132 |
+| scaddle_ha_1 | B to S | none | non unate | 182 / 179 | 285 / 286 | 106 / 80 | 163 / 132 |
+| scaddle_ha_1 | B to S | `!A` | positive unate | 142 / 147 | 224 / 232 | 106 / 85 | 165 / 139 |
+| scaddle_ha_1 | B to S | `A` | negative unate | 182 / 179 | 285 / 286 | 106 / 80 | 163 / 132 |
+| scaddle_ha_1 | A to CO | none | positive unate | 152 / 117 | 240 / 184 | 108 / 82 | 167 / 133 |
+| scaddle_ha_1 | B to CO | none | positive unate | 154 / 121 | 243 / 189 | 108 / 82 | 167 / 134 |
+| scaddle_maj3_1 | A to X | none | positive unate | 158 / 170 | 250 / 268 | 108 / 89 | 169 / 145 |
+| scaddle_maj3_1 | A to X | `!B&C` | positive unate | 158 / 170 | 250 / 268 | 108 / 89 | 168 / 145 |
+| scaddle_maj3_1 | A to X | `B&!C` | positive unate | 158 / 168 | 250 / 265 | 109 / 89 | 169 / 145 |
+| scaddle_maj3_1 | B to X | none | positive unate | 158 / 170 | 250 / 269 | 109 / 89 | 168 / 145 |
+| scaddle_maj3_1 | B to X | `!A&C` | positive unate | 156 / 170 | 246 / 269 | 109 / 89 | 168 / 145 |
+| scaddle_maj3_1 | B to X | `A&!C` | positive unate | 158 / 164 | 250 / 258 | 109 / 91 | 168 / 147 |
+| scaddle_maj3_1 | C to X | none | positive unate | 151 / 162 | 238 / 256 | 109 / 89 | 168 / 148 |
+| scaddle_maj3_1 | C to X | `!A&B` | positive unate | 150 / 162 | 237 / 255 | 109 / 89 | 169 / 145 |
+| scaddle_maj3_1 | C to X | `A&!B` | positive unate | 151 / 161 | 238 / 256 | 109 / 91 | 168 / 148 |
+| scaddle_fa_1 | A to S | none | non unate | 279 / 283 | 440 / 454 | 110 / 95 | 171 / 154 |
+| scaddle_fa_1 | A to S | `!B&!C` | positive unate | 157 / 222 | 247 / 351 | 110 / 100 | 170 / 162 |
+| scaddle_fa_1 | A to S | `!B&C` | negative unate | 279 / 277 | 440 / 444 | 110 / 94 | 171 / 152 |
+| scaddle_fa_1 | A to S | `B&!C` | negative unate | 272 / 283 | 429 / 454 | 110 / 95 | 170 / 154 |
+| scaddle_fa_1 | A to S | `B&C` | positive unate | 191 / 183 | 306 / 289 | 115 / 96 | 178 / 156 |
+| scaddle_fa_1 | B to S | none | non unate | 282 / 280 | 444 / 448 | 110 / 95 | 171 / 154 |
+| scaddle_fa_1 | B to S | `!A&!C` | positive unate | 163 / 231 | 257 / 366 | 109 / 100 | 169 / 162 |
+| scaddle_fa_1 | B to S | `!A&C` | negative unate | 282 / 271 | 444 / 435 | 110 / 97 | 171 / 157 |
+| scaddle_fa_1 | B to S | `A&!C` | negative unate | 261 / 280 | 411 / 448 | 110 / 95 | 171 / 154 |
+| scaddle_fa_1 | B to S | `A&C` | positive unate | 196 / 190 | 313 / 300 | 115 / 94 | 178 / 152 |
+| scaddle_fa_1 | C to S | none | non unate | 272 / 273 | 429 / 439 | 110 / 97 | 170 / 157 |
+| scaddle_fa_1 | C to S | `!A&!B` | positive unate | 166 / 228 | 263 / 361 | 110 / 100 | 170 / 162 |
+| scaddle_fa_1 | C to S | `!A&B` | negative unate | 272 / 273 | 429 / 439 | 110 / 97 | 170 / 157 |
+| scaddle_fa_1 | C to S | `A&!B` | negative unate | 267 / 273 | 423 / 437 | 110 / 94 | 171 / 152 |
+| scaddle_fa_1 | C to S | `A&B` | positive unate | 197 / 197 | 316 / 310 | 114 / 94 | 178 / 153 |
+| scaddle_fa_1 | A to CO | none | positive unate | 190 / 214 | 302 / 337 | 113 / 99 | 175 / 159 |
+| scaddle_fa_1 | A to CO | `!B&C` | positive unate | 190 / 214 | 302 / 337 | 113 / 99 | 175 / 159 |
+| scaddle_fa_1 | A to CO | `B&!C` | positive unate | 186 / 209 | 297 / 329 | 113 / 99 | 175 / 159 |
+| scaddle_fa_1 | B to CO | none | positive unate | 186 / 213 | 295 / 336 | 113 / 99 | 176 / 160 |
+| scaddle_fa_1 | B to CO | `!A&C` | positive unate | 186 / 213 | 295 / 336 | 113 / 99 | 176 / 160 |
+| scaddle_fa_1 | B to CO | `A&!C` | positive unate | 184 / 201 | 292 / 316 | 113 / 100 | 175 / 162 |
+| scaddle_fa_1 | C to CO | none | positive unate | 185 / 207 | 295 / 326 | 113 / 99 | 175 / 162 |
+| scaddle_fa_1 | C to CO | `!A&B` | positive unate | 184 / 207 | 293 / 326 | 113 / 99 | 176 / 159 |
+| scaddle_fa_1 | C to CO | `A&!B` | positive unate | 185 / 206 | 295 / 326 | 113 / 101 | 175 / 162 |
+
+Leakage, in pW as the mean over the input states with the least and greatest state, is given in the table below.
+
+| Cell | typ_1p20V_27C | slow_1p08V_125C |
+|---|---|---|
+| scaddle_xor2_2 | 299 (274 to 351) | 1420 (1206 to 1900) |
+| scaddle_ha_1 | 310 (293 to 322) | 1506 (1206 to 1702) |
+| scaddle_maj3_1 | 202 (177 to 242) | 833 (566 to 1260) |
+| scaddle_fa_1 | 438 (401 to 484) | 1754 (1356 to 2119) |
+<!-- end char/datasheet.tcl -->
+
+### 9.3 Run Time
+
+Characterising the four cells took 191 s at typ_1p20V_27C and 200 s at slow_1p08V_125C, 6.5 minutes for both corners, in one run of `taskset -c 0,1 make lib` on this machine with two workers. Each corner ran 1,378 transients. The mean wall time of a transient, session start and model loading included, is given for each cell in the table below.
+
+| Cell | Transients per corner | typ_1p20V_27C (s) | slow_1p08V_125C (s) |
+|---|---|---|---|
+| scaddle_xor2_2 | 212 | 0.148 | 0.164 |
+| scaddle_ha_1 | 212 | 0.158 | 0.198 |
+| scaddle_maj3_1 | 318 | 0.152 | 0.145 |
+| scaddle_fa_1 | 636 | 0.416 | 0.426 |
+
+Every sensitising side state of these cells has a conditional arc of its own, so each runs the full grid and screening removes no transient. The first release would not fit its budget of 25 minutes on 2 cores in this form. Taking xor2_4 and xnor2_2 like xor2_2, maji3_1 like maj3_1, xor3_1 like the sum of fa_1 and fa_2 like fa_1, its other nine cells come to about 16 minutes for both corners. cmpr42_1 has 16 side states for each of its five inputs, about 4,200 transients per corner, which at the plan's estimate of 0.8 s a transient adds about 57 minutes. The grouping of its conditional arcs is decided before step 7, and the open budget is a row of signoff/pending.
+
+### 9.4 Verilog Models
+
+verilog/scaddle.v is written by `tclsh char/verilog.tcl` from the typical Liberty and holds one module for each cell, with a continuous assignment for each output and a specify block. Each path delay is the cell_rise and cell_fall of its timing group at an input slew of 18.6 ps and a load of 23.4 fF. A conditional arc becomes a state-dependent path with its `sdf_cond` as the condition, and where a pin has conditional arcs to an output its default arc is left out, because the conditional paths cover every state. The file holds no `ifnone` path and no edge-sensitive path, which Icarus Verilog 13 refuses together.
+
+## 10. Sign-off
+
+`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
 
 The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.

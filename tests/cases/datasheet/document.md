@@ -1,0 +1,9 @@
+# Case Datasheet
+
+## 1. Timing
+
+<!-- begin char/datasheet.tcl -->
+old tables
+<!-- end char/datasheet.tcl -->
+
+## 2. After
