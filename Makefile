@@ -22,7 +22,8 @@ CDL       = $(CELLS:%=build/cdl/%.cdl)
 RAW_LEF   = $(CELLS:%=build/lef/raw/%.lef)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 LIBERTY   = $(CORNERS:%=build/lib/scaddle_%.lib)
-CHAR      = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.tcl char/pool.tcl char/liberty.tcl
+CHAR      = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.tcl char/pool.tcl char/liberty.tcl \
+            common/files.tcl
 
 .PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views signoff test kit-edges pin-table \
         commit-views clean
@@ -70,7 +71,7 @@ build/lib/scaddle_%.lib: $(EXTRACTED) build/lef/scaddle.lef $(CHAR)
 
 verilog: build/verilog/scaddle.v
 
-build/verilog/scaddle.v: build/lib/scaddle_typ_1p20V_27C.lib char/verilog.tcl char/liberty_read.tcl
+build/verilog/scaddle.v: build/lib/scaddle_typ_1p20V_27C.lib char/verilog.tcl char/liberty_read.tcl common/files.tcl
 	@mkdir -p build/verilog
 	tclsh char/verilog.tcl -lib $< -out $@
 
@@ -78,11 +79,12 @@ build/verilog/scaddle.v: build/lib/scaddle_typ_1p20V_27C.lib char/verilog.tcl ch
 # [[rebuilt]] holds to the committed one
 pins: build/doc/datasheet.md
 
-build/doc/datasheet.pins.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/pin_access.tcl doc/datasheet.md
+build/doc/datasheet.pins.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/pin_access.tcl common/files.tcl \
+                             doc/datasheet.md
 	tclsh layout/pin_access.tcl -lef build/lef/scaddle.lef -record layout/kit_edges.tcl \
 	    -document doc/datasheet.md -out $@
 
-build/doc/datasheet.md: build/doc/datasheet.pins.md $(LIBERTY) char/datasheet.tcl char/liberty_read.tcl
+build/doc/datasheet.md: build/doc/datasheet.pins.md $(LIBERTY) char/datasheet.tcl char/liberty_read.tcl common/files.tcl
 	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
 	    -document build/doc/datasheet.pins.md -out $@
 

@@ -25,6 +25,7 @@ namespace eval characterise {
     variable grid_base   0.05
 }
 
+source [file join $characterise::root common files.tcl]
 source [file join $characterise::root char cells.tcl]
 source [file join $characterise::root char corners.tcl]
 source [file join $characterise::root char deck.tcl]
@@ -40,8 +41,6 @@ proc characterise::fail {message} {
 #----------------------------------------------------------------------
 
 proc characterise::screen_points {} {
-    variable slews
-    variable loads
     list [list 0 0] [list 0 end] [list end 0] [list end end]
 }
 
@@ -176,8 +175,8 @@ proc characterise::transient_job {setup cell pin phase states allowance_of} {
     }
     set job [job $setup $cell $pin $phase $points]
     lassign [deck::transient $job] text expected
-    write_file [file join [dict get $job folder] deck.sp] $text
-    write_file [file join [dict get $job folder] .spiceinit] [deck::spiceinit]\n
+    files::write_text [file join [dict get $job folder] deck.sp] $text
+    files::write_text [file join [dict get $job folder] .spiceinit] [deck::spiceinit]\n
     dict set job expected $expected
     dict set job cost [expr {[llength $points] * [dict get $setup devices $cell]}]
     return $job
@@ -187,19 +186,13 @@ proc characterise::leakage_job {setup cell} {
     set job [job $setup $cell leakage op {}]
     dict set job vectors [cells::vectors [cells::inputs $cell]]
     lassign [deck::leakage $job] text expected
-    write_file [file join [dict get $job folder] deck.sp] $text
-    write_file [file join [dict get $job folder] .spiceinit] [deck::spiceinit]\n
+    files::write_text [file join [dict get $job folder] deck.sp] $text
+    files::write_text [file join [dict get $job folder] .spiceinit] [deck::spiceinit]\n
     dict set job expected $expected
     dict set job cost [dict get $setup devices $cell]
     return $job
 }
 
-proc characterise::write_file {path text} {
-    set handle [open $path w]
-    fconfigure $handle -translation lf
-    puts -nonewline $handle $text
-    close $handle
-}
 
 #----------------------------------------------------------------------
 # Running
@@ -253,7 +246,6 @@ proc characterise::describe {job key} {
 #----------------------------------------------------------------------
 
 proc characterise::point_result {job point values} {
-    variable root
     set id   [dict get $point id]
     set vdd  [dict get $job vdd]
     set t    [deck::timing [dict get $point slew] [dict get $point allowance]]
@@ -398,10 +390,6 @@ proc characterise::power_table {points states output edge leakage} {
 # One cell
 #----------------------------------------------------------------------
 
-proc characterise::screen_states {cell pin} {
-    cells::switching_states $cell $pin
-}
-
 proc characterise::points_of {outcome cell pin phase} {
     set entry [dict get $outcome $cell/$pin/$phase]
     set job [dict get $entry job]
@@ -429,7 +417,7 @@ proc characterise::pin_picks {cell pin screened} {
 
 proc characterise::grid_allowances {cell pin screened} {
     set result {}
-    foreach state [screen_states $cell $pin] {
+    foreach state [cells::switching_states $cell $pin] {
         set edges {}
         foreach point $screened {
             if {[dict get $point state] ne $state} {
@@ -454,12 +442,7 @@ proc characterise::grid_allowances {cell pin screened} {
 #----------------------------------------------------------------------
 
 proc characterise::lef_areas {path} {
-    if {![file isfile $path]} {
-        fail "LEF $path not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [files::read_text $path LEF CHARACTERISE]
     set areas {}
     set macro {}
     foreach line [split $text \n] {
@@ -484,22 +467,11 @@ proc characterise::lef_areas {path} {
     return $areas
 }
 
-proc characterise::devices {path} {
-    set handle [open $path r]
-    set count [llength [regexp -all -inline -line {^[Xx]\S*\s} [read $handle]]]
-    close $handle
-    if {!$count} {
-        fail "extracted netlist $path holds no device"
-    }
-    return $count
-}
-
 #----------------------------------------------------------------------
 # Corner
 #----------------------------------------------------------------------
 
 proc characterise::run {options} {
-    variable root
     set corner   [dict get $options -corner]
     set cells    [dict get $options -cells]
     set setup [dict create \
@@ -511,9 +483,10 @@ proc characterise::run {options} {
     foreach cell $cells {
         set netlist [file normalize [file join [dict get $options -extracted] $cell.spice]]
         set pins [concat [cells::inputs $cell] [cells::outputs $cell]]
-        dict set setup ports    $cell [deck::ports $netlist $cell $pins]
+        set read [deck::netlist $netlist $cell $pins]
+        dict set setup ports    $cell [dict get $read ports]
         dict set setup netlists $cell $netlist
-        dict set setup devices  $cell [devices $netlist]
+        dict set setup devices  $cell [dict get $read devices]
         dict set setup digests  $cell [sha2::sha256 -hex -filename $netlist]
         if {![dict exists $areas $cell]} {
             fail "LEF [dict get $options -lef] has no macro $cell"
@@ -526,7 +499,7 @@ proc characterise::run {options} {
     foreach cell $cells {
         lappend jobs [leakage_job $setup $cell]
         foreach pin [cells::inputs $cell] {
-            set states [screen_states $cell $pin]
+            set states [cells::switching_states $cell $pin]
             lappend jobs [transient_job $setup $cell $pin screen $states characterise::screen_allowance_of]
         }
     }
@@ -538,6 +511,7 @@ proc characterise::run {options} {
     foreach cell $cells {
         foreach pin [cells::inputs $cell] {
             set screened [points_of $outcome $cell $pin screen]
+            dict set screened_of $cell $pin $screened
             dict set picks $cell $pin [pin_picks $cell $pin $screened]
             set kept {}
             dict for {output arcs} [dict get $picks $cell $pin] {
@@ -561,7 +535,7 @@ proc characterise::run {options} {
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 
-    set results [assemble $setup $cells $outcome $picks $areas]
+    set results [assemble $setup $cells $outcome $screened_of $picks $areas]
     dict set results seconds $seconds
     return $results
 }
@@ -582,7 +556,7 @@ proc characterise::grid_allowance_of {allowances state slew load} {
 # Results
 #----------------------------------------------------------------------
 
-proc characterise::assemble {setup cells outcome picks areas} {
+proc characterise::assemble {setup cells outcome screened_of picks areas} {
     set corner [dict get $setup corner]
     set vdd [dict get $setup corners $corner vdd]
     set results [dict create corner $corner corner_data [dict get $setup corners $corner] cells {}]
@@ -613,7 +587,7 @@ proc characterise::assemble {setup cells outcome picks areas} {
             seconds  0.0]
 
         foreach pin $inputs {
-            set screened [points_of $outcome $cell $pin screen]
+            set screened [dict get $screened_of $cell $pin]
             set grid     [points_of $outcome $cell $pin grid]
             foreach phase {screen grid} {
                 set entry [dict get $outcome $cell/$pin/$phase]
@@ -694,11 +668,9 @@ proc characterise::main {argv} {
         }
     }
     set results [run $options]
-    set out [dict get $options -out]
-    file mkdir [file dirname $out]
-    write_file $out [liberty::write $results]
+    files::write_text [dict get $options -out] [liberty::write $results]
     if {[dict exists $options -results]} {
-        write_file [dict get $options -results] $results\n
+        files::write_text [dict get $options -results] $results\n
     }
     report $results [dict get $options -work]
 }
@@ -717,7 +689,7 @@ proc characterise::report {results work} {
     lappend lines [format "characterise: %s took %.1f s for %d transients on %d workers" $corner \
         [dict get $results seconds] $total [pool::workers]]
     puts [join $lines \n]
-    write_file [file join $work $corner timing.txt] [join $lines \n]\n
+    files::write_text [file join $work $corner timing.txt] [join $lines \n]\n
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

@@ -144,30 +144,8 @@ proc datasheet::tables {typical slow} {
 }
 
 #----------------------------------------------------------------------
-# Document
+# Command line
 #----------------------------------------------------------------------
-
-proc datasheet::splice {path table} {
-    variable begin_marker
-    variable end_marker
-    if {![file isfile $path]} {
-        fail "document $path not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set begin [string first $begin_marker $text]
-    set end   [string first $end_marker $text]
-    if {$begin < 0 || $end < $begin} {
-        fail "$path: no \"$begin_marker\" followed by \"$end_marker\""
-    }
-    if {[string first $begin_marker $text [expr {$begin + 1}]] >= 0} {
-        fail "$path: marker \"$begin_marker\" given twice"
-    }
-    set head [string range $text 0 [expr {$begin + [string length $begin_marker] - 1}]]
-    set tail [string range $text $end end]
-    return "$head\n$table\n$tail"
-}
 
 proc datasheet::main {arguments} {
     set usage "usage: tclsh char/datasheet.tcl -typical LIB -slow LIB -document FILE -out FILE"
@@ -186,14 +164,11 @@ proc datasheet::main {arguments} {
             fail $usage
         }
     }
+    variable begin_marker
+    variable end_marker
     set table [tables [figures [dict get $options -typical]] [figures [dict get $options -slow]]]
-    set text [splice [dict get $options -document] $table]
-    set out [dict get $options -out]
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    fconfigure $handle -translation lf
-    puts -nonewline $handle $text
-    close $handle
+    files::write_text [dict get $options -out] \
+        [files::splice [dict get $options -document] $begin_marker $end_marker $table DATASHEET]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

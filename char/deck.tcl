@@ -69,14 +69,9 @@ proc deck::spiceinit {} {
 #----------------------------------------------------------------------
 
 # Ports of the netlist's subcircuit, which must be the cell's pins and
-# both rails
-proc deck::ports {path cell pins} {
-    if {![file isfile $path]} {
-        fail "extracted netlist $path of $cell not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+# both rails, and its device count, the cost of a job
+proc deck::netlist {path cell pins} {
+    set text [files::read_text $path "extracted netlist" CHARACTERISE]
     if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text - ports]} {
         fail "extracted netlist $path holds no .subckt $cell"
     }
@@ -88,7 +83,11 @@ proc deck::ports {path cell pins} {
     if {[lsort $ports] ne $expected} {
         fail "extracted netlist $path has ports \"$ports\", not [join $expected { }]"
     }
-    return $ports
+    set devices [llength [regexp -all -inline -line {^[Xx]\S*\s} $text]]
+    if {!$devices} {
+        fail "extracted netlist $path holds no device"
+    }
+    dict create ports $ports devices $devices
 }
 
 #----------------------------------------------------------------------
@@ -242,12 +241,7 @@ proc deck::lsequence {count} {
 # Every expected value must appear once as a number. ngspice exits 0
 # when a measure fails, so a missing value is the only sign of it.
 proc deck::read_values {log expected} {
-    if {![file isfile $log]} {
-        fail "no log $log"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [files::read_text $log "log" CHARACTERISE]
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^value\s+(\S+)\s*(.*)$} $line - key value]} {

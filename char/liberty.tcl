@@ -160,7 +160,6 @@ proc liberty::cell {cell data slews loads} {
         lappend lines "      function : \"[cells::function $cell $output]\";"
         lappend lines "      min_capacitance : [number [lindex $loads 0]];"
         lappend lines "      max_capacitance : [number [lindex $loads end]];"
-        set arcs [lsearch -all -inline -index 5 [dict get $data arcs] $output]
         set arcs [lmap arc [dict get $data arcs] {
             if {[dict get $arc output] ne $output} continue
             set arc

@@ -2,6 +2,8 @@
 # liberty_read.tcl    Reader of Liberty library text
 #======================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] common files.tcl]
+
 namespace eval liberty_read {
     # Every character outside white space falls into one token, so a
     # gap between two matches is white space alone. The string and
@@ -109,13 +111,7 @@ proc liberty_read::describe {kind value} {
 #----------------------------------------------------------------------
 
 proc liberty_read::parse_file {path} {
-    if {![file isfile $path]} {
-        fail "Liberty file $path not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    parse_text $text $path
+    parse_text [files::read_text $path "Liberty file" LIBERTY] $path
 }
 
 # Returns the one top-level group. Each group is a dict of type, args,

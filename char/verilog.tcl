@@ -484,7 +484,7 @@ proc verilog::write {library source out} {
     set rule [string repeat = 70]
     set text "//$rule\n"
     append text "// [file tail $out]    Generated cell models, not to be edited\n"
-    append text "// Written by char/verilog.tcl from [file tail $source]\n"
+    append text "// Written by char/verilog.tcl from $source\n"
     append text "//$rule\n\n"
     append text "`timescale 1ns/1ps\n\n"
     append text "// Delays of library [join [dict get $library args]] are its cell_rise and\n"
@@ -494,17 +494,6 @@ proc verilog::write {library source out} {
         append text \n $module
     }
     return $text
-}
-
-# The Liberty path as the banner gives it, from the repository's root
-# when the file lies inside it
-proc verilog::source_name {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} {
-        return [string range $path [string length $root/] end]
-    }
-    return $path
 }
 
 proc verilog::main {arguments} {
@@ -523,13 +512,7 @@ proc verilog::main {arguments} {
     set path    [dict get $options -lib]
     set out     [dict get $options -out]
     set library [liberty_read::parse_file $path]
-    set text    [write $library [source_name $path] $out]
-
-    file mkdir [file dirname $out]
-    set handle [open $out w]
-    fconfigure $handle -translation lf
-    puts -nonewline $handle $text
-    close $handle
+    files::write_text $out [write $library [file tail $path] $out]
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

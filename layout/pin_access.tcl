@@ -3,6 +3,7 @@
 #======================================================================
 
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] common files.tcl]
 
 namespace eval pin_access {
     variable begin_marker "<!-- begin layout/pin_access.tcl -->"
@@ -18,17 +19,6 @@ proc pin_access::fail {message} {
     error $message {} PINACCESS
 }
 
-proc pin_access::read_text {path what} {
-    if {![file isfile $path]} {
-        fail "$what $path not found"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-# Microns to whole nanometres; the LEF grid is 1 nm
 proc pin_access::nm {path line text} {
     if {![string is double -strict $text]} {
         fail "$path:$line: \"$text\" is not a number"
@@ -48,7 +38,7 @@ proc pin_access::um {value} {
 # with every Metal1 rectangle as {x1 y1 x2 y2} in nm. Statements that
 # do not bear on Metal1 geometry are read and passed over.
 proc pin_access::read_cells {path} {
-    set text [read_text $path "cell LEF"]
+    set text [files::read_text $path "cell LEF" PINACCESS]
     set passed {VERSION BUSBITCHARS DIVIDERCHAR CLASS FOREIGN ORIGIN SYMMETRY SITE
                 DIRECTION SHAPE ANTENNAMODEL ANTENNAGATEAREA ANTENNADIFFAREA}
     set cells  [dict create]
@@ -193,7 +183,7 @@ proc pin_access::read_cells {path} {
 
 # Metal1 landings {width height} in nm of the single-cut Via1 vias
 proc pin_access::read_landings {path} {
-    set text [read_text $path "technology LEF"]
+    set text [files::read_text $path "technology LEF" PINACCESS]
     set landings {}
     set via {}
     set number 0
@@ -234,7 +224,7 @@ proc pin_access::read_landings {path} {
 
 # Offset and pitch in nm of the vertical Metal2 tracks
 proc pin_access::read_tracks {path} {
-    set text [read_text $path "track script"]
+    set text [files::read_text $path "track script" PINACCESS]
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lrange $words 0 1] ne {make_tracks Metal2}} continue
@@ -256,7 +246,7 @@ proc pin_access::read_tracks {path} {
 }
 
 proc pin_access::read_rule {path name} {
-    set text [read_text $path "rule deck"]
+    set text [files::read_text $path "rule deck" PINACCESS]
     if {[catch {dict get [json::json2dict $text] drc_rules} rules]} {
         fail "$path: no drc_rules object"
     }
@@ -272,7 +262,7 @@ proc pin_access::read_rule {path name} {
 
 # The record is a list of Tcl set commands, read in a safe interpreter
 proc pin_access::read_record {path} {
-    set text [read_text $path "measured record"]
+    set text [files::read_text $path "measured record" PINACCESS]
     set reader [interp create -safe]
     if {[catch {interp eval $reader $text} message]} {
         interp delete $reader
@@ -481,23 +471,6 @@ proc pin_access::format_table {survey} {
 }
 
 # The document with the text between its markers replaced
-proc pin_access::splice {path table} {
-    variable begin_marker
-    variable end_marker
-    set text [read_text $path "document"]
-    set begin [string first $begin_marker $text]
-    set end   [string first $end_marker $text]
-    if {$begin < 0 || $end < $begin} {
-        fail "$path: no \"$begin_marker\" followed by \"$end_marker\""
-    }
-    if {[string first $begin_marker $text [expr {$begin + 1}]] >= 0} {
-        fail "$path: marker \"$begin_marker\" given twice"
-    }
-    set head [string range $text 0 [expr {$begin + [string length $begin_marker] - 1}]]
-    set tail [string range $text $end end]
-    return "$head\n$table\n$tail"
-}
-
 #----------------------------------------------------------------------
 # Command line
 #----------------------------------------------------------------------
@@ -506,6 +479,8 @@ proc pin_access::main {arguments} {
     variable platform_tech
     variable platform_tracks
     variable kit_deck
+    variable begin_marker
+    variable end_marker
     set usage "usage: tclsh layout/pin_access.tcl -lef FILE -record FILE ?-tech FILE? ?-tracks FILE? ?-deck FILE? ?-document FILE -out FILE?"
     if {[llength $arguments] % 2} {
         fail $usage
@@ -544,13 +519,8 @@ proc pin_access::main {arguments} {
     set survey [survey $cells $record $landings $tracks $space]
     set table  [format_table $survey]
     if {[dict exists $options -document]} {
-        set text [splice [dict get $options -document] $table]
-        set out [dict get $options -out]
-        file mkdir [file dirname $out]
-        set handle [open $out w]
-        fconfigure $handle -translation lf
-        puts -nonewline $handle $text
-        close $handle
+        files::write_text [dict get $options -out] \
+            [files::splice [dict get $options -document] $begin_marker $end_marker $table PINACCESS]
     } else {
         puts $table
     }

@@ -291,31 +291,36 @@ test log-6.4 {a value printed twice fails} -body {
 
 test log-6.5 {a missing log fails} -body {
     failure {deck::read_values [file join $scratch absent.log] {a}}
-} -match glob -result {no log *absent.log}
+} -match glob -result {log *absent.log not found}
 
 #----------------------------------------------------------------------
 # Extracted netlist and layout
 #----------------------------------------------------------------------
 
 test netlist-3.1 {the ports of a good netlist are read in its order} -body {
-    deck::ports [case case_inv_1.spice] case_inv_1 {A Y}
-} -result {Y A VDD VSS}
+    deck::netlist [case case_inv_1.spice] case_inv_1 {A Y}
+} -result {ports {Y A VDD VSS} devices 2}
 
 test netlist-3.2 {a missing netlist fails} -body {
-    failure {deck::ports [case case_absent.spice] case_inv_1 {A Y}}
-} -match glob -result {extracted netlist */case_absent.spice of case_inv_1 not found}
+    failure {deck::netlist [case case_absent.spice] case_inv_1 {A Y}}
+} -match glob -result {extracted netlist */case_absent.spice not found}
 
 test netlist-3.3 {a netlist without the subcircuit fails} -body {
-    failure {deck::ports [case case_no_subckt.spice] case_inv_1 {A Y}}
+    failure {deck::netlist [case case_no_subckt.spice] case_inv_1 {A Y}}
 } -match glob -result {extracted netlist */case_no_subckt.spice holds no .subckt case_inv_1}
 
 test netlist-3.4 {a netlist cut off before .ends fails} -body {
-    failure {deck::ports [case case_no_ends.spice] case_inv_1 {A Y}}
+    failure {deck::netlist [case case_no_ends.spice] case_inv_1 {A Y}}
 } -match glob -result {extracted netlist */case_no_ends.spice has no .ends for case_inv_1}
 
 test netlist-3.5 {a netlist with other ports fails} -body {
-    failure {deck::ports [case case_ports.spice] case_inv_1 {A Y}}
+    failure {deck::netlist [case case_ports.spice] case_inv_1 {A Y}}
 } -match glob -result {*has ports "Y A VDD", not A VDD VSS Y}
+
+test netlist-3.9 {a netlist without a device fails} -body {
+    spill [file join $scratch empty.spice] ".subckt case_inv_1 Y A VDD VSS\nRw0 Y A 10\n.ends case_inv_1\n"
+    failure {deck::netlist [file join $scratch empty.spice] case_inv_1 {A Y}}
+} -match glob -result {extracted netlist */empty.spice holds no device}
 
 # 10 sites of 0.48 um in a 3.78 um row
 test area-3.6 {area is the LEF size, as counted by hand} -body {
@@ -340,7 +345,7 @@ test job-4.1 {a window too short for the slowest edge fails the job, naming the 
     set job [characterise::transient_job $setup case_inv_1 A grid {{}} {fixed_allowance 0.02}]
     dict set job points [lrange [dict get $job points] end end]
     lassign [deck::transient $job] text expected
-    characterise::write_file [file join [dict get $job folder] deck.sp] $text
+    files::write_text [file join [dict get $job folder] deck.sp] $text
     dict set job expected $expected
     failure {characterise::run_jobs [list $job]}
 } -match glob -result {case_inv_1 at typ_1p20V_27C, pin A, slew 2.5074 ns, load 0.3 pF, side state none: *window was too short*}
