@@ -9,6 +9,9 @@ export PDK_ROOT FLOW_HOME
 # A failed pin table must not leave a datasheet that looks up to date
 .DELETE_ON_ERROR:
 
+# The block's netlists and reports are kept between runs
+.SECONDARY:
+
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Central cells first, so that their faults show first
@@ -25,8 +28,8 @@ LIBERTY   = $(CORNERS:%=build/lib/scaddle_%.lib)
 CHAR      = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.tcl char/pool.tcl char/liberty.tcl \
             common/files.tcl
 
-.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views signoff test kit-edges pin-table \
-        commit-views clean
+.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views block signoff test kit-edges \
+        pin-table commit-views commit-block clean
 
 all: signoff
 
@@ -84,9 +87,14 @@ build/doc/datasheet.pins.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/p
 	tclsh layout/pin_access.tcl -lef build/lef/scaddle.lef -record layout/kit_edges.tcl \
 	    -document doc/datasheet.md -out $@
 
-build/doc/datasheet.md: build/doc/datasheet.pins.md $(LIBERTY) char/datasheet.tcl char/liberty_read.tcl common/files.tcl
+build/doc/datasheet.char.md: build/doc/datasheet.pins.md $(LIBERTY) char/datasheet.tcl char/liberty_read.tcl \
+                             common/files.tcl
 	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
 	    -document build/doc/datasheet.pins.md -out $@
+
+build/doc/datasheet.md: build/doc/datasheet.char.md build/block/comparison.md block/compare.tcl common/files.tcl
+	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
+	    -document build/doc/datasheet.char.md -out $@
 
 # A fresh measurement of the kit, which [[rebuilt]] holds to the record
 edges:
@@ -98,12 +106,117 @@ kit-mapping:
 	tclsh study/kit_mapping.tcl -out build/study/kit_mapping.md
 
 #----------------------------------------------------------------------
+# Test block
+#----------------------------------------------------------------------
+
+KIT_LIB      = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+KIT_MODELS   = build/block/models/sg13g2_stdcell.v
+BLOCK_SDC    = block/scaddle_block.sdc
+BLOCK_CORNER = typ slow
+
+# Netlists of the comparison, and the adder map's own pair
+COMPARED    = $(foreach variant,scaddle kit behavioural,$(variant)_area $(variant)_speed)
+MAPPED      = mapped_area mapped_speed
+SYNTHESISED = $(COMPARED) $(MAPPED)
+
+BLOCK_TIMING = $(foreach netlist,$(COMPARED),$(BLOCK_CORNER:%=build/block/timing/$(netlist)_%.rpt))
+BLOCK_POWER  = $(COMPARED:%=build/block/power/%.rpt)
+BLOCK_SIMS   = $(SYNTHESISED:%=build/block/sim/%/passed) build/block/sim/routed/passed
+MAP_CHECKS   = $(MAPPED:%=build/block/synth/%.cells)
+
+block: build/block/routed.txt $(BLOCK_SIMS) $(MAP_CHECKS) build/block/comparison.md
+
+$(KIT_MODELS): block/kit_models.tcl
+	tclsh block/kit_models.tcl -out $@
+
+# Synthesis of each variant under the area and the speed script
+build/block/synth/scaddle_%:     BLOCK_SOURCES = block/scaddle_block.v
+build/block/synth/scaddle_%:     BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
+build/block/synth/kit_%:         BLOCK_SOURCES = block/scaddle_block.v block/kit_equivalents.v
+build/block/synth/behavioural_%: BLOCK_SOURCES = block/behavioural.v
+build/block/synth/mapped_%:      BLOCK_SOURCES = block/behavioural.v
+build/block/synth/mapped_%:      BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
+build/block/synth/mapped_%:      BLOCK_MAP     = yosys/scaddle_map.v
+
+build/block/synth/%.v build/block/synth/%.stat &: block/synth.tcl block/sdc.tcl $(BLOCK_SDC) block/scaddle_block.v \
+        block/kit_equivalents.v block/behavioural.v yosys/scaddle_map.v lib/scaddle_typ_1p20V_27C.lib
+	@mkdir -p build/block/synth
+	TMPDIR=/tmp SYNTH_TOP=scaddle_block SYNTH_SOURCES="$(BLOCK_SOURCES)" SYNTH_SCRIPT=$(lastword $(subst _, ,$*)) \
+	    SYNTH_SDC=$(BLOCK_SDC) SYNTH_KIT_LIBERTY=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    SYNTH_CELL_LIBERTY="$(BLOCK_CELLS)" SYNTH_ADDER_MAP="$(BLOCK_MAP)" \
+	    SYNTH_NETLIST=build/block/synth/$*.v SYNTH_STAT=build/block/synth/$*.stat \
+	    yosys -q -l build/block/synth/$*.log -c block/synth.tcl > /dev/null
+
+# Every cell that the adder map targets must be in its netlist
+build/block/synth/%.cells: build/block/synth/%.stat yosys/scaddle_map.v block/map_check.tcl
+	tclsh block/map_check.tcl -map yosys/scaddle_map.v -stat $< > $@
+
+# Place and route, from the committed LEF and Liberty. The flow's own
+# make runs alone, as it does not build under this make's job server.
+BLOCK_FLOW    = build/block/flow
+BLOCK_RESULTS = $(BLOCK_FLOW)/results/ihp-sg13g2/scaddle_block/base
+
+build/block/6_final.odb build/block/6_final.gds build/block/6_final.def build/block/6_final.v &: \
+        build/block/synth/scaddle_speed.v block/config.mk $(BLOCK_SDC) $(GDS) lef/scaddle.lef \
+        lib/scaddle_typ_1p20V_27C.lib lib/scaddle_slow_1p08V_125C.lib
+	rm -rf $(BLOCK_FLOW)
+	mkdir -p $(BLOCK_FLOW)
+	cp build/block/synth/scaddle_speed.v $(BLOCK_FLOW)/scaddle_block.v
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK=ihp-sg13g2 TMPDIR=/tmp make -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    BLOCK_RUN=$(CURDIR)/$(BLOCK_FLOW) WORK_HOME=$(CURDIR)/$(BLOCK_FLOW) NUM_CORES=$$(nproc) finish \
+	    > build/block/flow.log 2>&1 || { tail -30 build/block/flow.log; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
+	    $(BLOCK_RESULTS)/6_final.v build/block/
+
+build/block/routed.txt: build/block/6_final.def block/routed_report.tcl
+	tclsh block/routed_report.tcl -run $(BLOCK_FLOW) -design scaddle_block -out $@
+
+# Exhaustive vectors on every netlist, with the activity of the
+# compared ones kept for their energy
+build/block/sim/%/passed: build/block/synth/%.v $(KIT_MODELS) block/block_tb.v block/simulate.tcl verilog/scaddle.v
+	rm -rf build/block/sim/$*
+	tclsh block/simulate.tcl -netlist $< -work build/block/sim/$* -sdc $(BLOCK_SDC) -kit-models $(KIT_MODELS) \
+	    $(if $(filter $*,$(COMPARED)),-vcd build/block/sim/$*/block.vcd)
+	touch $@
+
+build/block/sim/routed/passed: build/block/6_final.v $(KIT_MODELS) block/block_tb.v block/simulate.tcl verilog/scaddle.v
+	rm -rf build/block/sim/routed
+	tclsh block/simulate.tcl -netlist $< -work build/block/sim/routed -sdc $(BLOCK_SDC) -kit-models $(KIT_MODELS)
+	touch $@
+
+# Delay at both CI corners and energy at the typical one
+TYP_LIBERTY  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/scaddle_typ_1p20V_27C.lib
+SLOW_LIBERTY = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib lib/scaddle_slow_1p08V_125C.lib
+
+define block_timing
+	@mkdir -p build/block/timing
+	TIMING_NETLIST=$< TIMING_TOP=scaddle_block TIMING_LIBERTY="$(1)" TIMING_SDC=$(BLOCK_SDC) TIMING_CORNER=$(2) \
+	    TIMING_REPORT=$@ sta -no_init -no_splash -exit block/timing.tcl
+endef
+
+build/block/timing/%_typ.rpt: build/block/synth/%.v block/timing.tcl $(BLOCK_SDC) $(TYP_LIBERTY)
+	$(call block_timing,$(TYP_LIBERTY),typ)
+
+build/block/timing/%_slow.rpt: build/block/synth/%.v block/timing.tcl $(BLOCK_SDC) $(SLOW_LIBERTY)
+	$(call block_timing,$(SLOW_LIBERTY),slow)
+
+build/block/power/%.rpt: build/block/synth/%.v build/block/sim/%/passed block/power.tcl block/timing.tcl $(TYP_LIBERTY)
+	@mkdir -p build/block/power
+	POWER_NETLIST=$< POWER_TOP=scaddle_block POWER_LIBERTY="$(TYP_LIBERTY)" POWER_SDC=$(BLOCK_SDC) POWER_CORNER=typ \
+	    POWER_VCD=build/block/sim/$*/block.vcd POWER_SCOPE=block_tb/dut POWER_REPORT=$@ \
+	    sta -no_init -no_splash -exit block/power.tcl
+
+build/block/comparison.md: $(BLOCK_TIMING) $(BLOCK_POWER) block/compare.tcl common/files.tcl
+	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power -out $@
+
+#----------------------------------------------------------------------
 # Checks
 #----------------------------------------------------------------------
 
 views: cdl layout lef pins edges kit-mapping extract lib verilog
 
-signoff: views
+signoff: views block
 	PDK=ihp-sg13g2 signoff run signoff/scaddle.toml
 
 # The hold test simulates the extracted full adder
@@ -125,6 +238,12 @@ commit-views: $(LIBERTY) build/verilog/scaddle.v
 	cp $(LIBERTY) lib/
 	cp build/verilog/scaddle.v verilog/
 	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
+	    -document doc/datasheet.md -out doc/datasheet.md
+
+# The committed datasheet's block comparison, after a change of the
+# block, its scripts or the committed views
+commit-block: build/block/comparison.md
+	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
 	    -document doc/datasheet.md -out doc/datasheet.md
 
 clean:

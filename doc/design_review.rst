@@ -67,9 +67,10 @@ that covers it.
      - serious
      - maji3_1 sits at every bit of that chain, with inverted operands at the
        odd bits. maj3_1 is used in the multiplier instead.
-     - The gate-level Icarus run of the block over all 2^17 adder vectors.
-       Not built yet. It lands with the block (step 5) and covers the
-       maji3_1 chain once that cell joins the block (step 7).
+     - The gate-level Icarus run of ``make block`` (block/simulate.tcl with
+       block/block_tb.v) over all 2^17 adder vectors, on the synthesised and
+       the routed netlists. Today the block's adder is an fa_1 chain, and the
+       run covers the maji3_1 chain once that cell joins the block (step 7).
    * - R4
      - Once the remaining cells land, the block instantiates cells whose GDS
        is built only after the block step, so the routed check fails on every
@@ -79,9 +80,10 @@ that covers it.
        routed from the committed LEF and Liberty while characterisation runs,
        and ``[[rebuilt]]`` holds those views to the fresh ones.
      - .ci/run, which builds every cell from source with the central cells
-       first. Today it builds scaddle_xor2_2, scaddle_ha_1, scaddle_maj3_1
-       and scaddle_fa_1 before signoff runs. The block part lands with the
-       block step (step 5).
+       first, then runs ``make block``, which routes the block from
+       lef/scaddle.lef and the committed Liberty with the fresh GDS, and the
+       routed and rebuilt checks of ``signoff run``. The block holds the four
+       central cells today, and each later cell joins it as it lands.
    * - R5
      - The extracted netlist of the kit's inv_1 holds 0.83 fF of wiring on A
        and Y, against 2.87 fF of pin capacitance in the kit's Liberty. The
@@ -102,8 +104,10 @@ that covers it.
      - The same structural netlist is mapped a second time with kit-only
        modules of the same functions, under the same script and SDC. Both
        scripts are reported, and the behavioural run is reported apart.
-     - The like-for-like comparison of the block. Not built yet. It lands
-       with the block step (step 5).
+     - block/compare.tcl in ``make block``, which sets the structural block
+       against the same netlist on block/kit_equivalents.v under both
+       scripts and reports the behavioural RTL apart, with tests/compare.test.
+       Scaddle Cell Library Datasheet, section 10.5, gives the tables.
    * - R7
      - Step 1 held the record, the row template, four layouts of about 66
        transistors in 55 sites, the LEF writer, the Makefile, the signoff
@@ -246,9 +250,12 @@ and its status in this landing.
      - CI also synthesises a behavioural adder and multiplier through the
        map, requires every targeted cell to appear in the netlist, and runs
        the exhaustive vectors on that netlist.
-     - The map synthesis run of the block.
-     - Not built yet. It lands with the block (step 5), listed in
-       signoff/pending.
+     - The mapped synthesis of ``make block``, where block/map_check.tcl
+       requires every cell of the map in the netlist and the exhaustive
+       vectors must pass, and tests/scaddle_map.test, which applies
+       tests/faults/scaddle_map_swap.patch to a copy of the map and requires
+       the vectors to fail.
+     - Fixed.
    * - S3
      - Only the two CI Liberty files are compared as rebuilt, so the
        committed corner Liberty can go stale after a cell changes while CI
@@ -316,8 +323,9 @@ the fix and the runs that cover it.
        30 maj3_1 and 60 xor2_2 among kit cells at 77.5% utilisation, with
        44 MY and 46 R180 instances in the final DEF, ended detailed routing
        with 0 violations and passed the routed check of ``signoff run``.
-     - Fixed. The routed check enters CI with the block (step 5), listed in
-       signoff/pending.
+     - Fixed. The routed check runs in CI on the block of ``make block``
+       (step 5), where every Scaddle instance stands in R0 or MX, so the
+       mirrored states rest on the probe and the pin table.
 
 
 4. Review of steps 4 to 6
@@ -348,10 +356,15 @@ below gives its findings, from Scaddle Design Review, section 5.
        ifnone paths, and a test holds every other line to the kit's. The
        Scaddle Verilog writer emits no ifnone path.
      - tests/verilog.test, which compiles the written models in Icarus with
-       -gspecify and runs every input vector of its test cells, and the logic
-       check of ``signoff run`` on verilog/scaddle.v.
-     - The Scaddle part is fixed. The copy of the kit's models lands with the
-       block (step 5), listed in signoff/pending.
+       -gspecify and runs every input vector of its test cells, the logic
+       check of ``signoff run`` on verilog/scaddle.v, and
+       tests/kit_models.test, which holds the block's copy
+       build/block/models/sg13g2_stdcell.v to the kit's file in every other
+       line.
+     - Fixed. Icarus 13.0 on this machine printed 68 lines of "sorry: ifnone
+       with an edge-sensitive path is not supported" for the kit's file and
+       went on, rather than stopping, and block/simulate.tcl fails on any
+       such line.
    * - T2
      - 4,900 transients for each of two corners at 0.1 to 0.8 s on 2 cores
        is 8 to 65 minutes against a budget of 25. One RC-extracted xor2_2

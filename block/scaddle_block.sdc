@@ -1,0 +1,11 @@
+#======================================================================
+# scaddle_block.sdc    Clock and port budgets of the test block
+#======================================================================
+
+create_clock -name clk -period 5.000 [get_ports clk]
+
+set_input_delay  1.000 -clock clk [delete_from_list [all_inputs] [get_ports clk]]
+set_output_delay 1.000 -clock clk [all_outputs]
+
+set_driving_cell -lib_cell sg13g2_buf_4 [delete_from_list [all_inputs] [get_ports clk]]
+set_load 0.006 [all_outputs]

@@ -1,0 +1,249 @@
+#======================================================================
+# scaddle_map.test    Block synthesis through the adder map and its fault
+#======================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set root      [file dirname [file dirname [file normalize [info script]]]]
+set map       [file join $root yosys scaddle_map.v]
+set fault     [file join $root tests faults scaddle_map_swap.patch]
+set scratch   [file join /tmp scaddle_map_test_[pid]]
+set pdk_root  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
+set kit_lib   [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set models    [file join $scratch models sg13g2_stdcell.v]
+set swapped   [file join $scratch swapped yosys scaddle_map.v]
+set cases     [file join $root tests cases block map]
+file delete -force $scratch
+file mkdir $scratch
+
+# Yosys gets this long, and each Icarus step block/simulate.tcl's limit
+set synth_limit    600
+set simulate_limit 600
+
+#----------------------------------------------------------------------
+# Helpers
+#----------------------------------------------------------------------
+
+# Exit status and output of a child run with settings in its
+# environment, killed at the time limit
+proc run_child {limit settings args} {
+    set status 0
+    if {[catch {exec env {*}$settings timeout --kill-after=10 $limit {*}$args < /dev/null 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind - code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : "crash"}]
+    }
+    regsub {\n?child process exited abnormally$} $output {} output
+    list $status [string trim $output]
+}
+
+# Exit status and output of block/synth.tcl on the behavioural block
+proc synthesise {adder_map script stem} {
+    global root pdk_root flow_home kit_lib synth_limit
+    set settings [list \
+        TMPDIR=/tmp \
+        PDK=ihp-sg13g2 \
+        PDK_ROOT=$pdk_root \
+        FLOW_HOME=$flow_home \
+        SYNTH_TOP=scaddle_block \
+        SYNTH_SOURCES=[file join $root block behavioural.v] \
+        SYNTH_SCRIPT=$script \
+        SYNTH_SDC=[file join $root block scaddle_block.sdc] \
+        SYNTH_KIT_LIBERTY=$kit_lib \
+        SYNTH_CELL_LIBERTY=[file join $root lib scaddle_typ_1p20V_27C.lib] \
+        SYNTH_ADDER_MAP=$adder_map \
+        SYNTH_NETLIST=$stem.v \
+        SYNTH_STAT=$stem.stat]
+    file mkdir [file dirname $stem]
+    run_child $synth_limit $settings yosys -q -l $stem.log -c [file join $root block synth.tcl]
+}
+
+proc map_check {adder_map stem} {
+    global root
+    run_script [file join $root block map_check.tcl] -map $adder_map -stat $stem.stat
+}
+
+proc simulate {stem} {
+    global root scratch models simulate_limit
+    run_script [file join $root block simulate.tcl] -netlist $stem.v \
+        -work [file join $scratch sim [file tail $stem]] \
+        -sdc [file join $root block scaddle_block.sdc] \
+        -kit-models $models -timeout $simulate_limit
+}
+
+# Exit status and error lines of a Yosys proof that one module of a case
+# file maps onto the given counts of full adders, half adders and ALUs
+# left to Yosys, and equals Yosys's own map of it. Verilog cases pass
+# through the coarse steps of block/synth.tcl first.
+proc prove {name adder_map file top full half alus} {
+    global root scratch synth_limit
+    if {[file extension $file] eq ".il"} {
+        set read [list "read_rtlil $file" "hierarchy -top $top"]
+    } else {
+        set read [list "read_verilog -sv $file" "hierarchy -top $top" \
+                      "synth -top $top -run :fine" maccmap "opt -fast"]
+    }
+    set template {
+        READ
+        design -save start
+
+        techmap
+        opt -fast
+        rename TOP gold
+        design -stash gold
+
+        design -load start
+        techmap -map MAP
+        opt -fast -purge
+        select -assert-none t:$fa t:$__*
+        select -assert-count ALUS t:$alu
+        select -assert-count FULL t:scaddle_fa_1
+        select -assert-count HALF t:scaddle_ha_1
+        read_verilog -specify MODELS
+        delete t:$specify*
+        hierarchy -top TOP
+        flatten
+        techmap
+        opt -fast
+        rename TOP gate
+        design -stash gate
+
+        design -copy-from gold -as gold gold
+        design -copy-from gate -as gate gate
+        miter -equiv -flatten -make_assert gold gate miter
+        sat -verify -prove-asserts miter
+    }
+    set text [string map [list READ [join $read "\n        "] TOP $top MAP $adder_map FULL $full \
+        HALF $half ALUS $alus MODELS [file join $root verilog scaddle.v]] $template]
+    set stem [file join $scratch proof ${name}_$top]
+    spill $stem.ys $text
+    lassign [run_child $synth_limit {} yosys -q -l $stem.log -s $stem.ys] status output
+    list $status [lsearch -all -inline -glob [split $output \n] ERROR:*]
+}
+
+proc missing_tools {names} {
+    lmap name $names {
+        if {[auto_execok $name] ne {}} continue
+        set name
+    }
+}
+
+#----------------------------------------------------------------------
+# Tools and models
+#----------------------------------------------------------------------
+
+test tools-1.1 {yosys, Icarus, patch and timeout are on PATH} -body {
+    missing_tools {yosys iverilog vvp patch timeout env}
+} -result {}
+
+test tools-1.2 {the kit models are copied without their ifnone paths} -body {
+    lindex [run_script [file join $root block kit_models.tcl] -out $models] 0
+} -result 0
+
+#----------------------------------------------------------------------
+# Fault
+#----------------------------------------------------------------------
+
+test fault-2.1 {the patch says it is a deliberate test bug} -body {
+    lindex [split [slurp $fault] \n] 0
+} -match glob -result {Deliberate test bug:*}
+
+# The swapped copy serves every later test that names it
+set product [slurp $map]
+file mkdir [file dirname $swapped]
+file copy -force $map $swapped
+set patched [run_child 60 {} patch -p1 -d [file join $scratch swapped] -i $fault]
+
+test fault-2.2 {the patch swaps carry and sum in a copy and leaves the product alone} -body {
+    set expected [string map [list {.S(Y[i]), .CO(X[i])} {.S(X[i]), .CO(Y[i])}] $product]
+    list [lindex $patched 0] [expr {[slurp $swapped] eq $expected}] \
+        [expr {$expected ne $product}] [expr {[slurp $map] eq $product}]
+} -result {0 1 1 1}
+
+#----------------------------------------------------------------------
+# Real map
+#----------------------------------------------------------------------
+
+foreach script {area speed} number {3 4} {
+    set stem [file join $scratch synth mapped_$script]
+
+    test real-$number.1 "the block synthesises through the map under the $script script" -body {
+        lindex [synthesise $map $script $stem] 0
+    } -result 0
+
+    test real-$number.2 "every cell of the map is in the $script stat" -body {
+        map_check $map $stem
+    } -match glob -result "0 {map_check: cells of * in *\n  scaddle_fa_1 *\n  scaddle_ha_1 *}"
+
+    test real-$number.3 "the $script netlist passes every vector" -body {
+        simulate $stem
+    } -match glob -result "0 {simulate: * passes, adder 131072 and multiplier 256 vectors checked, mismatches 0}"
+}
+
+#----------------------------------------------------------------------
+# Swapped map
+#----------------------------------------------------------------------
+
+set stem [file join $scratch synth swapped_speed]
+
+test swap-5.1 {the block synthesises through the swapped map} -body {
+    lindex [synthesise $swapped speed $stem] 0
+} -result 0
+
+# The swap leaves the cell counts as they were, so only the vectors
+# can catch it
+test swap-5.2 {the map check alone passes the swapped map} -body {
+    lindex [map_check $swapped $stem] 0
+} -result 0
+
+test swap-5.3 {the swapped netlist fails the multiplier vectors} -body {
+    simulate $stem
+} -match glob -result {1 {simulate: *block_tb: mismatch, multiplier_a *}}
+
+#----------------------------------------------------------------------
+# Proofs
+#----------------------------------------------------------------------
+
+# Case file, module, full adders, half adders and ALUs left to Yosys.
+# Bits with a constant 0 input become half adders or wires, and an ALU
+# that subtracts or compares stays for Yosys's own map.
+set proofs {
+    adders.v add_carry         8  0  0
+    adders.v add_constant      1  7  0
+    adders.v add_signed        6  1  0
+    adders.v add_truncated     3  1  0
+    adders.v multiply         21  2  0
+    adders.v multiply_signed  21  8  0
+    adders.v multiply_add     31  4  0
+    adders.v subtract          0  0  1
+    adders.v compare           0  0  1
+    cells.il alu_outputs       7  0  0
+    cells.il alu_signed_carry  6  0  0
+    cells.il alu_constant      1  2  0
+    cells.il alu_truncated     3  0  0
+    cells.il alu_subtract      0  0  1
+    cells.il fa_constants      2  3  0
+    cells.il fa_chain          0  6  0
+}
+
+set number 0
+foreach {file top full half alus} $proofs {
+    incr number
+    test proof-6.$number "$top maps onto $full full and $half half adders and equals Yosys's map" -body {
+        prove real $map [file join $cases $file] $top $full $half $alus
+    } -result {0 {}}
+}
+
+# The swapped map must fail the proof, or the proofs above could pass
+# an adder whose outputs are crossed
+foreach {file top full half alus} {adders.v multiply 21 2 0 cells.il fa_constants 2 3 0} {
+    incr number
+    test proof-6.$number "$top through the swapped map fails the proof" -body {
+        prove swapped $swapped [file join $cases $file] $top $full $half $alus
+    } -match glob -result {1 *proof did fail*}
+}
+
+file delete -force $scratch
+cleanupTests

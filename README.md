@@ -22,6 +22,8 @@ Scaddle builds with the open tools below. It finds the process kit ihp-sg13g2 un
 | Icarus Verilog | iverilog |
 | Tcl 8.6 with tcllib | tclsh |
 | GNU make | make |
+| OpenROAD with OpenSTA | openroad, sta |
+| OpenROAD-flow-scripts | make -C $FLOW_HOME |
 | Project sign-off | signoff |
 
 The sign-off command `signoff` is not part of this repository. It must be installed on the machine, and the project calls it as it is.
@@ -32,10 +34,12 @@ Two commands, each run from the repository's root, cover normal use.
 
 | Command | Action |
 |---|---|
-| `make` | Builds every view of the cells that exist, characterises them at both CI corners, then runs `signoff run signoff/scaddle.toml`. |
+| `make` | Builds every view of the cells that exist, characterises them at both CI corners, builds the test block, then runs `signoff run signoff/scaddle.toml`. |
 | `make test` | Extracts scaddle_fa_1 for the hold test, runs the tests in tests/ and ends with the line `N passed, N failed`. |
 
 The test run fails when any test fails or is skipped, when a test file stops before its summary, and when no test file is found.
+
+`make block` builds the test block of an 8-bit ripple adder and a 4 by 4 multiplier into build/block/. It synthesises the block with Yosys, places and routes it through OpenROAD-flow-scripts, found under FLOW_HOME (default /opt/orfs/flow), from the committed LEF and Liberty, runs every input vector on the synthesised and routed netlists in Icarus Verilog, and compares the block with the same netlist on kit cells alone. `make commit-block` rewrites the comparison tables of the datasheet after a change of the block or of the committed views.
 
 A few more targets serve the work on cells. `make lib` characterises both CI corners into build/lib/ and prints the time of each corner, `make verilog` writes the Verilog models from the typical Liberty, and `make commit-views` copies the fresh Liberty and Verilog into lib/ and verilog/ and rewrites the timing tables of the datasheet. Characterisation runs as many ngspice jobs at once as there are cores, or as many as SCADDLE_JOBS gives.
 
@@ -58,6 +62,8 @@ The repository is organised in the folders below.
 | verilog/ | Verilog models of the cells, generated from the typical Liberty |
 | signoff/ | Sign-off configuration, specification limits and the pending list |
 | study/ | Comparisons with the kit's cells and their short reports in study/reports/ |
+| block/ | Test block RTL, kit-only equivalents, SDC, Yosys script, flow settings, testbench and the comparison scripts |
+| yosys/ | Yosys adder map onto the Scaddle cells |
 | tests/ | Tests of the project's own scripts, run by tests/all.tcl |
 | tests/cases/ | Test inputs written for this project |
 | tests/fixtures/ | Test inputs taken from elsewhere |

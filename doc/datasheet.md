@@ -397,8 +397,92 @@ Every sensitising side state of these cells has a conditional arc of its own, so
 
 verilog/scaddle.v is written by `tclsh char/verilog.tcl` from the typical Liberty and holds one module for each cell, with a continuous assignment for each output and a specify block. Each path delay is the cell_rise and cell_fall of its timing group at an input slew of 18.6 ps and a load of 23.4 fF. A conditional arc becomes a state-dependent path with its `sdf_cond` as the condition, and where a pin has conditional arcs to an output its default arc is left out, because the conditional paths cover every state. The file holds no `ifnone` path and no edge-sensitive path, which Icarus Verilog 13 refuses together.
 
-## 10. Sign-off
+## 10. Test Block
 
-`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, and then runs `signoff run signoff/scaddle.toml`. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+### 10.1 Structure
+
+The test block, block/scaddle_block.v, is an 8-bit ripple adder and a 4 by 4 unsigned multiplier side by side, with every input and output held in a kit flip-flop so that every path inside runs from register to register. The adder chains eight scaddle_fa_1 from a carry-in. The multiplier forms its 16 partial products in AND gates and reduces them in a Dadda tree, where two scaddle_ha_1 bring every column to three bits and four scaddle_fa_1 bring them to two. A ripple of two scaddle_ha_1 and three scaddle_fa_1 adds the two rows, and its top bit is a scaddle_maj3_1 carry with a sum of two scaddle_xor2_2, so that every Scaddle cell appears in the block. The block's ports are listed in the table below.
+
+| Port | Width | Direction | Function |
+|---|---|---|---|
+| clk | 1 | input | Clock of all 42 flip-flops |
+| adder_a, adder_b | 8 each | input | Adder operands |
+| adder_ci | 1 | input | Adder carry-in |
+| adder_sum | 9 | output | adder_a + adder_b + adder_ci, two clocks after the operands |
+| multiplier_a, multiplier_b | 4 each | input | Multiplier operands |
+| multiplier_product | 8 | output | multiplier_a * multiplier_b, two clocks after the operands |
+
+The constraints in block/scaddle_block.sdc give one clock of 5.000 ns on clk, 1.000 ns of input and output delay on the other ports, sg13g2_buf_4 as the driver of every input and 6 fF on every output. The cells of the synthesised block are 15 scaddle_fa_1, 4 scaddle_ha_1, one scaddle_maj3_1, two scaddle_xor2_2, 16 sg13g2_and2_1 for the partial products, 42 sg13g2_dfrbpq_1 and one sg13g2_tiehi for their resets.
+
+### 10.2 Synthesis
+
+One Yosys script, block/synth.tcl, synthesises every netlist of this section. It runs the coarse part of `synth` with the hierarchy kept, maps the flip-flops and the rest of the logic onto the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, and flattens the design only then. ABC sees the kit's Liberty alone, so a Scaddle cell enters a netlist only as an instance of the RTL or through the adder map of section 10.4. The area script is Yosys's own `abc -liberty`, and the speed script is the flow's abc_speed.script with the clock period as its delay target. The Scaddle Liberty of the typical corner is read beside the kit's for the cell areas.
+
+### 10.3 Gate-Level Simulation
+
+block/block_tb.v applies one adder vector a clock, counting through all 131,072 values of adder_a, adder_b and adder_ci, and the 256 multiplier vectors over and over in the same clocks. Each output is compared just before the rising edge with the sum or product of the operands applied two clocks earlier, and an X or Z counts as a mismatch. `tclsh block/simulate.tcl` compiles a netlist with Icarus Verilog 13 and -gspecify on verilog/scaddle.v, the kit's sg13g2_udp.v and a copy of the kit's sg13g2_stdcell.v, runs it and passes only when the bench reports all 131,072 adder vectors and all 256 multiplier vectors with no mismatch. The kit's file as shipped makes Icarus print 68 lines of "sorry: ifnone with an edge-sensitive path is not supported", one for each `ifnone` path, so `tclsh block/kit_models.tcl` writes the copy under build/block/models/ with those 68 paths and their `ifnone` lines taken out, and holds every other byte equal to the kit's file. Every specify delay of the kit's models is zero, so the runs check function together with the Scaddle cells' own delays, not the kit's timing.
+
+In the run of `make block` for this landing, every synthesised netlist of sections 10.4 and 10.5 and the routed netlist build/block/6_final.v passed every vector.
+
+### 10.4 Adder Map
+
+Yosys infers no full adder or half adder from `+` and `*`, so yosys/scaddle_map.v maps them onto the Scaddle cells. After the coarse synthesis, `maccmap` turns a multiplication into vector full adders ($fa, whose X output is the carry and Y output the sum) and a final adder ($alu). The map turns each $fa bit and each bit of an adding $alu into scaddle_fa_1, or into scaddle_ha_1 where one input is a constant 0, and leaves a subtracting or comparing $alu to Yosys's own map. block/synth.tcl applies it when SYNTH_ADDER_MAP names the file.
+
+The behavioural RTL of the block, block/behavioural.v, goes through the map under both scripts on every `make block`, and `tclsh block/map_check.tcl` fails the build unless every Scaddle cell that the map instantiates is in the result. Both scripts gave the same netlist in the run of `make block` for this landing, 15 scaddle_fa_1 and 9 scaddle_ha_1 with the same 16 sg13g2_and2_1 and 42 flip-flops, 2,923.0 um2 against 3,122.5 um2 for the same RTL on kit cells alone under the area script. tests/faults/scaddle_map_swap.patch is a deliberate test bug that swaps the carry and the sum of the map, and tests/scaddle_map.test applies it to a copy of the map and requires the exhaustive vectors of the mapped block to fail.
+
+### 10.5 Comparison with the Kit
+
+The comparison is made like with like. The structural block is synthesised once with the Scaddle cells and once with block/kit_equivalents.v, which defines a kit-only module of the same function under each Scaddle cell's name, by the same script and SDC. The behavioural RTL on kit cells alone is given as a reference for the architecture, since Yosys and ABC choose its adder and multiplier themselves.
+
+Area is the chip area of the Yosys statistics. Delay is the largest data arrival at a flip-flop's data pin over the paths that start at a flip-flop's clock pin, clock to output and logic with an ideal clock and no wire load, found by OpenSTA (`sta` with block/timing.tcl) on each corner's Liberty, the kit's sg13g2_stdcell_typ_1p20V_25C.lib with the Scaddle typ_1p20V_27C file and the kit's sg13g2_stdcell_slow_1p08V_125C.lib with the Scaddle slow_1p08V_125C file. Energy is OpenSTA's report_power at the typical corner with the activity of the netlist's own Icarus run over the exhaustive vectors, read from its VCD (block/power.tcl), times the 5.000 ns period, and it holds leakage. OpenSTA gives no switching energy to the clock net and the nets driven by ports, which are the same in every variant. The vectors count upwards, so the activity is that of a counting sequence and not of random data. The tables below are written by `tclsh block/compare.tcl` from the run of `make block`, every `make` writes them again into build/doc/datasheet.md for the rebuilt check, and `make commit-block` rewrites them here.
+
+<!-- begin block/compare.tcl -->
+The table below gives, for each variant and synthesis script, the cell area from the Yosys statistics, the largest register-to-register arrival at the typical and slow corners, and the energy per vector at the typical corner. Each figure is followed by its ratio to the kit variant under the same script.
+
+| Variant | Script | Area (um2) | Area to kit | Typical delay (ns) | To kit | Slow delay (ns) | To kit | Energy per vector (pJ) | To kit |
+|---|---|---|---|---|---|---|---|---|---|
+| scaddle | area | 2864.9 | 0.927 | 1.601 | 0.870 | 2.546 | 0.889 | 3.024 | 1.009 |
+| kit | area | 3091.2 | 1.000 | 1.840 | 1.000 | 2.864 | 1.000 | 2.998 | 1.000 |
+| behavioural | area | 3122.5 | 1.010 | 1.378 | 0.749 | 2.157 | 0.753 | 3.028 | 1.010 |
+| scaddle | speed | 2864.9 | 0.909 | 1.601 | 1.166 | 2.546 | 1.193 | 3.024 | 0.996 |
+| kit | speed | 3151.6 | 1.000 | 1.373 | 1.000 | 2.134 | 1.000 | 3.037 | 1.000 |
+| behavioural | speed | 3608.8 | 1.145 | 1.216 | 0.886 | 1.897 | 0.889 | 3.119 | 1.027 |
+
+The table below gives the same comparison for the logic alone, the cell area less the flip-flops and the combinational share of the energy per vector, because the flip-flops are the same in every variant and dominate both figures.
+
+| Variant | Script | Logic area (um2) | To kit | Logic energy per vector (fJ) | To kit |
+|---|---|---|---|---|---|
+| scaddle | area | 807.4 | 0.781 | 191.5 | 1.069 |
+| kit | area | 1033.6 | 1.000 | 179.2 | 1.000 |
+| behavioural | area | 1064.9 | 1.030 | 204.4 | 1.141 |
+| scaddle | speed | 807.4 | 0.738 | 191.5 | 0.895 |
+| kit | speed | 1094.1 | 1.000 | 213.8 | 1.000 |
+| behavioural | speed | 1551.2 | 1.418 | 274.0 | 1.282 |
+<!-- end block/compare.tcl -->
+
+Under the area script the Scaddle block is smaller and faster than the kit mapping, 0.927 of its area and 0.870 of its delay at the typical corner. Its logic alone takes 0.781 of the area.
+
+Under the speed script the Scaddle block is slower than the kit mapping, by 16.6% at the typical corner and 19.3% at the slow corner, while it keeps 0.909 of the area. The cell behind it is scaddle_fa_1. OpenSTA's report_checks at the typical corner, run for this landing on build/block/synth/scaddle_speed.v and kit_speed.v outside make, puts the worst path of both netlists on the adder's carry chain. There each C to CO step of scaddle_fa_1 takes 172 ps, while the speed script maps the carry of each kit module onto an sg13g2_a21oi_1 and sg13g2_nor2_1 pair of 153 ps. The structural Scaddle block gets the same netlist from both scripts, because its arithmetic is fixed by the instances. A faster carry is a matter for the drive-2 adder fa_2 of step 7 and for the nearest-cell study of step 6.
+
+Under the area script the Scaddle block takes 0.9% more energy per vector than the kit mapping, 3,024.1 fJ against 2,997.7 fJ. Its logic takes 12.3 fJ of the difference, 191.5 fJ against 179.2 fJ, and its flip-flops the other 14.0 fJ, 2,832.6 fJ against 2,818.6 fJ. The cell behind it is again scaddle_fa_1. Its 15 instances take 124.1 fJ of the 146.1 fJ that the Scaddle cells take in that run, as block/power.tcl reports for each Scaddle cell, and its inputs load the flip-flops that drive them with 11.2 fF on A, 10.6 fF on B and 9.1 fF on C at the typical corner. Under the speed script the Scaddle logic takes 0.895 of the kit mapping's energy.
+
+### 10.6 Routed Block
+
+`make block` places and routes the Scaddle netlist of the speed script through OpenROAD-flow-scripts on its ihp-sg13g2 platform with block/config.mk. It reads lef/scaddle.lef and both committed Scaddle Liberty files through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the GDS of the fresh cells through ADDITIONAL_GDS, and it keeps the platform's own routing tracks. The netlist comes from block/synth.tcl through SYNTH_NETLIST_FILES. The die is 150.24 by 151.20 um around a core of 99.84 by 98.28 um, which leaves room for the power ring, the fill is sg13g2_fill_1 and sg13g2_fill_2 only, and detailed routing stops after at most 20 iterations with router seed 7. The figures below are those of build/block/routed.txt from the run of `make -j4 block` for this landing, with the flow on eight threads.
+
+| Figure | Value |
+|---|---|
+| Cell area | 3,630.6 um2 |
+| Utilisation of the core | 37.0% |
+| Wirelength after detailed routing | 3,631 um |
+| Setup slack at the typical corner | 3.247 ns |
+| Hold slack at the typical corner | 0.300 ns |
+| Flow time, all stages | 130 s |
+
+The flow added 42 sg13g2_buf_1, 9 sg13g2_buf_4 and 6 sg13g2_inv_1 in its timing repair and clock tree, and gave every flip-flop a tie cell of its own. In the final DEF 8 Scaddle instances stand in R0 and 14 in MX, and none is mirrored about its vertical axis. The routed check of `signoff run signoff/scaddle.toml` passed the block, with every Scaddle cell used as now drawn, 2,340 devices matched in LVS and no DRC violation.
+
+## 11. Sign-off
+
+`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 10 and its comparison tables, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 10.6. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
 
 The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.

@@ -1,0 +1,5 @@
+# Test block
+
+## 1. Comparison
+
+No markers here.
