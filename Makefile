@@ -130,16 +130,17 @@ $(KIT_MODELS): block/kit_models.tcl
 	tclsh block/kit_models.tcl -out $@
 
 # Synthesis of each variant under the area and the speed script
-build/block/synth/scaddle_%:     BLOCK_SOURCES = block/scaddle_block.v
+build/block/synth/scaddle_%:     BLOCK_SOURCES = block/scaddle_block.v block/arithmetic.v
 build/block/synth/scaddle_%:     BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
-build/block/synth/kit_%:         BLOCK_SOURCES = block/scaddle_block.v block/kit_equivalents.v
-build/block/synth/behavioural_%: BLOCK_SOURCES = block/behavioural.v
-build/block/synth/mapped_%:      BLOCK_SOURCES = block/behavioural.v
+build/block/synth/kit_%:         BLOCK_SOURCES = block/scaddle_block.v block/arithmetic.v block/kit_equivalents.v
+build/block/synth/behavioural_%: BLOCK_SOURCES = block/scaddle_block.v block/behavioural.v
+build/block/synth/mapped_%:      BLOCK_SOURCES = block/scaddle_block.v block/behavioural.v
 build/block/synth/mapped_%:      BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
 build/block/synth/mapped_%:      BLOCK_MAP     = yosys/scaddle_map.v
 
 build/block/synth/%.v build/block/synth/%.stat &: block/synth.tcl block/sdc.tcl $(BLOCK_SDC) block/scaddle_block.v \
-        block/kit_equivalents.v block/behavioural.v yosys/scaddle_map.v lib/scaddle_typ_1p20V_27C.lib
+        block/arithmetic.v block/kit_equivalents.v block/behavioural.v yosys/scaddle_map.v \
+        lib/scaddle_typ_1p20V_27C.lib
 	@mkdir -p build/block/synth
 	TMPDIR=/tmp SYNTH_TOP=scaddle_block SYNTH_SOURCES="$(BLOCK_SOURCES)" SYNTH_SCRIPT=$(lastword $(subst _, ,$*)) \
 	    SYNTH_SDC=$(BLOCK_SDC) SYNTH_KIT_LIBERTY=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \

@@ -166,52 +166,48 @@ proc compare::ratio {figure reference} {
     format %.3f [expr {double($figure) / $reference}]
 }
 
-proc compare::table {figures} {
+# Table rows of each variant and script, each figure in its format
+# and scale and followed by its ratio to the reference
+proc compare::rows {figures columns} {
     variable variants
     variable scripts
     variable reference
     set lines {}
-    lappend lines "The table below gives, for each variant and synthesis script, the cell area from the Yosys statistics, the largest register-to-register arrival at the typical and slow corners, and the energy per vector at the typical corner. Each figure is followed by its ratio to the $reference variant under the same script."
-    lappend lines ""
-    lappend lines "| Variant | Script | Area (um2) | Area to $reference | Typical delay (ns) | To $reference | Slow delay (ns) | To $reference | Energy per vector (pJ) | To $reference |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
     foreach script $scripts {
         set base [dict get $figures $reference $script]
         foreach variant $variants {
             set row [dict get $figures $variant $script]
             set cells [list $variant $script]
-            foreach {figure form scale} {area %.1f 1 typ %.3f 1 slow %.3f 1 energy %.3f 1e-3} {
+            foreach {figure form scale} $columns {
                 lappend cells [format $form [expr {[dict get $row $figure] * $scale}]]
                 lappend cells [ratio [dict get $row $figure] [dict get $base $figure]]
             }
             lappend lines "| [join $cells { | }] |"
         }
     }
+    return $lines
+}
+
+proc compare::table {figures} {
+    variable reference
+    set lines {}
+    lappend lines "The table below gives, for each variant and synthesis script, the cell area from the Yosys statistics, the largest register-to-register arrival at the typical and slow corners, and the energy per vector at the typical corner. Each figure is followed by its ratio to the $reference variant under the same script."
+    lappend lines ""
+    lappend lines "| Variant | Script | Area (um2) | Area to $reference | Typical delay (ns) | To $reference | Slow delay (ns) | To $reference | Energy per vector (pJ) | To $reference |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines {*}[rows $figures {area %.1f 1 typ %.3f 1 slow %.3f 1 energy %.3f 1e-3}]
     join $lines \n
 }
 
 # The arithmetic alone, as the flip-flops are the same in every variant
 proc compare::logic_table {figures} {
-    variable variants
-    variable scripts
     variable reference
     set lines {}
     lappend lines "The table below gives the same comparison for the logic alone, the cell area less the flip-flops and the combinational share of the energy per vector, because the flip-flops are the same in every variant and dominate both figures."
     lappend lines ""
     lappend lines "| Variant | Script | Logic area (um2) | To $reference | Logic energy per vector (fJ) | To $reference |"
     lappend lines "|---|---|---|---|---|---|"
-    foreach script $scripts {
-        set base [dict get $figures $reference $script]
-        foreach variant $variants {
-            set row [dict get $figures $variant $script]
-            set cells [list $variant $script]
-            foreach {figure form} {logic_area %.1f logic_energy %.1f} {
-                lappend cells [format $form [dict get $row $figure]]
-                lappend cells [ratio [dict get $row $figure] [dict get $base $figure]]
-            }
-            lappend lines "| [join $cells { | }] |"
-        }
-    }
+    lappend lines {*}[rows $figures {logic_area %.1f 1 logic_energy %.1f 1}]
     join $lines \n
 }
 

@@ -48,7 +48,7 @@ proc synthesise {adder_map script stem} {
         PDK_ROOT=$pdk_root \
         FLOW_HOME=$flow_home \
         SYNTH_TOP=scaddle_block \
-        SYNTH_SOURCES=[file join $root block behavioural.v] \
+        "SYNTH_SOURCES=[file join $root block scaddle_block.v] [file join $root block behavioural.v]" \
         SYNTH_SCRIPT=$script \
         SYNTH_SDC=[file join $root block scaddle_block.sdc] \
         SYNTH_KIT_LIBERTY=$kit_lib \

@@ -10,6 +10,8 @@ set root    [file dirname [file dirname [file normalize [info script]]]]
 set script  [file join $root block simulate.tcl]
 set cases   [file join $root tests cases block simulate]
 set sdc     [file join $root block scaddle_block.sdc]
+set top     [file join $root block scaddle_block.v]
+set cores   [file join $root block behavioural.v]
 set scratch [file join /tmp simulate_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
@@ -46,8 +48,8 @@ proc mismatch {index} {
 
 # Exit status and output of one RTL run in a folder of its own
 proc run_rtl {name netlist args} {
-    global script scratch sdc
-    run_script $script -netlist $netlist -work [file join $scratch $name] -sdc $sdc -models "" {*}$args
+    global script scratch sdc cores
+    run_script $script -netlist $netlist -work [file join $scratch $name] -sdc $sdc -models $cores {*}$args
 }
 
 #----------------------------------------------------------------------
@@ -126,13 +128,13 @@ test judge-1.16 {mismatch lines without a summary fail and are shown} -body {
 
 test run-2.1 {the behavioural block passes, and its VCD holds the design's scope} -body {
     set vcd [file join $scratch behavioural vcd block.vcd]
-    lassign [run_rtl behavioural [file join $root block behavioural.v] -vcd $vcd] status output
+    lassign [run_rtl behavioural $top -vcd $vcd] status output
     set handle [open $vcd r]
     set header [read $handle 2000]
     close $handle
     list $status $output [regexp {\$scope module block_tb \$end\s+\$scope module dut \$end} $header] \
         [file isfile [file join $scratch behavioural simulate.log]]
-} -match glob -result {0 {simulate: */block/behavioural.v passes, adder 131072 and multiplier 256 vectors checked, mismatches 0} 1 1}
+} -match glob -result {0 {simulate: */block/scaddle_block.v passes, adder 131072 and multiplier 256 vectors checked, mismatches 0} 1 1}
 
 test run-2.2 {a block with deliberate bugs fails and shows the wrong vector} -body {
     lassign [run_rtl wrong [case wrong_block.v]] status output
@@ -164,8 +166,8 @@ test run-2.7 {a run past its time limit fails} -body {
 } -match glob -result {1 {simulate: vvp timed out after 1 s, see */spinning/simulate.log}}
 
 test run-2.8 {the kit's own models with their ifnone paths fail on Icarus's sorry} -body {
-    run_script $script -netlist [file join $root block behavioural.v] -work [file join $scratch sorry] -sdc $sdc \
-        -models [list $kit]
+    run_script $script -netlist $top -work [file join $scratch sorry] -sdc $sdc \
+        -models [list $kit $cores]
 } -match glob -result {1 {simulate: iverilog left out 68 unsupported constructs, see */sorry/compile.log*sorry: ifnone with an edge-sensitive path is not supported.}}
 
 #----------------------------------------------------------------------
@@ -177,25 +179,25 @@ test input-3.1 {a missing netlist fails} -body {
 } -match glob -result {1 {simulate: netlist */absent.v not found}}
 
 test input-3.2 {a missing model file fails} -body {
-    run_script $script -netlist [file join $root block behavioural.v] -work [file join $scratch models] -sdc $sdc \
+    run_script $script -netlist $top -work [file join $scratch models] -sdc $sdc \
         -kit-models [file join $scratch absent_models.v]
 } -match glob -result {1 {simulate: model file */absent_models.v not found}}
 
 test input-3.3 {a missing SDC fails} -body {
-    run_script $script -netlist [file join $root block behavioural.v] -work [file join $scratch nosdc] \
-        -sdc [file join $scratch absent.sdc] -models ""
+    run_script $script -netlist $top -work [file join $scratch nosdc] \
+        -sdc [file join $scratch absent.sdc] -models $cores
 } -match glob -result {1 {simulate: SDC */absent.sdc not found}}
 
 test input-3.4 {an SDC without a clock fails} -body {
-    run_script $script -netlist [file join $root block behavioural.v] -work [file join $scratch noclock] \
-        -sdc [case no_clock.sdc] -models ""
+    run_script $script -netlist $top -work [file join $scratch noclock] \
+        -sdc [case no_clock.sdc] -models $cores
 } -match glob -result {1 {simulate: SDC */no_clock.sdc holds 0 create_clock lines, and one is needed}}
 
 test input-3.5 {a missing iverilog fails} -body {
     set saved $env(PATH)
     set env(PATH) [file join $scratch nobin]
     try {
-        run_rtl notool [file join $root block behavioural.v]
+        run_rtl notool $top
     } finally {
         set env(PATH) $saved
     }
@@ -203,7 +205,7 @@ test input-3.5 {a missing iverilog fails} -body {
 
 test input-3.6 {a VCD path that is a folder fails and the folder stays} -body {
     file mkdir [file join $scratch folder.vcd keep]
-    lassign [run_rtl folder [file join $root block behavioural.v] -vcd [file join $scratch folder.vcd]] status output
+    lassign [run_rtl folder $top -vcd [file join $scratch folder.vcd]] status output
     list $status $output [file isdirectory [file join $scratch folder.vcd keep]]
 } -match glob -result {1 {simulate: VCD */folder.vcd is a folder} 1}
 
@@ -212,7 +214,7 @@ test input-3.6 {a VCD path that is a folder fails and the folder stays} -body {
 #----------------------------------------------------------------------
 
 test usage-4.1 {a run without -work is a usage error} -body {
-    lindex [run_script $script -netlist [file join $root block behavioural.v] -sdc $sdc] 0
+    lindex [run_script $script -netlist $top -sdc $sdc] 0
 } -result 2
 
 test usage-4.2 {-models with -kit-models is a usage error} -body {

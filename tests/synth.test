@@ -20,7 +20,7 @@ proc synthesise {name args} {
     global root scratch kit_lib flow_home
     set settings [dict merge [dict create \
         SYNTH_TOP          scaddle_block \
-        SYNTH_SOURCES      [file join $root block scaddle_block.v] \
+        SYNTH_SOURCES      [list [file join $root block scaddle_block.v] [file join $root block arithmetic.v]] \
         SYNTH_SCRIPT       area \
         SYNTH_SDC          [file join $root block scaddle_block.sdc] \
         SYNTH_KIT_LIBERTY  $kit_lib \
@@ -81,7 +81,8 @@ test netlist-2.1 {the structural block keeps its Scaddle instances and gets kit 
 
 test netlist-2.2 {the kit equivalents leave no Scaddle cell and no hierarchy} -body {
     lassign [synthesise kit SYNTH_CELL_LIBERTY "" \
-        SYNTH_SOURCES [list [file join $root block scaddle_block.v] [file join $root block kit_equivalents.v]]] \
+        SYNTH_SOURCES [list [file join $root block scaddle_block.v] [file join $root block arithmetic.v] \
+                           [file join $root block kit_equivalents.v]]] \
         status - netlist
     list $status [instances $netlist {scaddle_\w+}] [llength [regexp -all -inline -line {^module } $netlist]] \
         [instances $netlist sg13g2_dfrbpq_1]

@@ -401,7 +401,7 @@ verilog/scaddle.v is written by `tclsh char/verilog.tcl` from the typical Libert
 
 ### 10.1 Structure
 
-The test block, block/scaddle_block.v, is an 8-bit ripple adder and a 4 by 4 unsigned multiplier side by side, with every input and output held in a kit flip-flop so that every path inside runs from register to register. The adder chains eight scaddle_fa_1 from a carry-in. The multiplier forms its 16 partial products in AND gates and reduces them in a Dadda tree, where two scaddle_ha_1 bring every column to three bits and four scaddle_fa_1 bring them to two. A ripple of two scaddle_ha_1 and three scaddle_fa_1 adds the two rows, and its top bit is a scaddle_maj3_1 carry with a sum of two scaddle_xor2_2, so that every Scaddle cell appears in the block. The block's ports are listed in the table below.
+The test block is an 8-bit ripple adder and a 4 by 4 unsigned multiplier side by side, with every input and output held in a kit flip-flop so that every path inside runs from register to register. Its top, block/scaddle_block.v, holds the registers, and block/arithmetic.v holds the adder and the multiplier on Scaddle cells. The adder chains eight scaddle_fa_1 from a carry-in. The multiplier forms its 16 partial products in AND gates and reduces them in a Dadda tree, where two scaddle_ha_1 bring every column to three bits and four scaddle_fa_1 bring them to two. A ripple of two scaddle_ha_1 and three scaddle_fa_1 adds the two rows, and its top bit is a scaddle_maj3_1 carry with a sum of two scaddle_xor2_2, so that every Scaddle cell appears in the block. The block's ports are listed in the table below.
 
 | Port | Width | Direction | Function |
 |---|---|---|---|
@@ -428,11 +428,11 @@ In the run of `make block` for this landing, every synthesised netlist of sectio
 
 Yosys infers no full adder or half adder from `+` and `*`, so yosys/scaddle_map.v maps them onto the Scaddle cells. After the coarse synthesis, `maccmap` turns a multiplication into vector full adders ($fa, whose X output is the carry and Y output the sum) and a final adder ($alu). The map turns each $fa bit and each bit of an adding $alu into scaddle_fa_1, or into scaddle_ha_1 where one input is a constant 0, and leaves a subtracting or comparing $alu to Yosys's own map. block/synth.tcl applies it when SYNTH_ADDER_MAP names the file.
 
-The behavioural RTL of the block, block/behavioural.v, goes through the map under both scripts on every `make block`, and `tclsh block/map_check.tcl` fails the build unless every Scaddle cell that the map instantiates is in the result. Both scripts gave the same netlist in the run of `make block` for this landing, 15 scaddle_fa_1 and 9 scaddle_ha_1 with the same 16 sg13g2_and2_1 and 42 flip-flops, 2,923.0 um2 against 3,122.5 um2 for the same RTL on kit cells alone under the area script. tests/faults/scaddle_map_swap.patch is a deliberate test bug that swaps the carry and the sum of the map, and tests/scaddle_map.test applies it to a copy of the map and requires the exhaustive vectors of the mapped block to fail.
+The block's top with the behavioural adder and multiplier of block/behavioural.v, which hold only `+` and `*`, goes through the map under both scripts on every `make block`, and `tclsh block/map_check.tcl` fails the build unless every Scaddle cell that the map instantiates is in the result. Both scripts gave the same netlist in the run of `make block` for this landing, 15 scaddle_fa_1 and 9 scaddle_ha_1 with the same 16 sg13g2_and2_1 and 42 flip-flops, 2,923.0 um2 against 3,151.5 um2 for the same RTL on kit cells alone under the area script. tests/faults/scaddle_map_swap.patch is a deliberate test bug that swaps the carry and the sum of the map, and tests/scaddle_map.test applies it to a copy of the map and requires the exhaustive vectors of the mapped block to fail.
 
 ### 10.5 Comparison with the Kit
 
-The comparison is made like with like. The structural block is synthesised once with the Scaddle cells and once with block/kit_equivalents.v, which defines a kit-only module of the same function under each Scaddle cell's name, by the same script and SDC. The behavioural RTL on kit cells alone is given as a reference for the architecture, since Yosys and ABC choose its adder and multiplier themselves.
+The comparison is made like with like. The structural block is synthesised once with the Scaddle cells and once with block/kit_equivalents.v, which defines a kit-only module of the same function under each Scaddle cell's name, by the same script and SDC. The top with the behavioural adder and multiplier on kit cells alone is given as a reference for the architecture, since Yosys and ABC choose their structure themselves.
 
 Area is the chip area of the Yosys statistics. Delay is the largest data arrival at a flip-flop's data pin over the paths that start at a flip-flop's clock pin, clock to output and logic with an ideal clock and no wire load, found by OpenSTA (`sta` with block/timing.tcl) on each corner's Liberty, the kit's sg13g2_stdcell_typ_1p20V_25C.lib with the Scaddle typ_1p20V_27C file and the kit's sg13g2_stdcell_slow_1p08V_125C.lib with the Scaddle slow_1p08V_125C file. Energy is OpenSTA's report_power at the typical corner with the activity of the netlist's own Icarus run over the exhaustive vectors, read from its VCD (block/power.tcl), times the 5.000 ns period, and it holds leakage. OpenSTA gives no switching energy to the clock net and the nets driven by ports, which are the same in every variant. The vectors count upwards, so the activity is that of a counting sequence and not of random data. The tables below are written by `tclsh block/compare.tcl` from the run of `make block`, every `make` writes them again into build/doc/datasheet.md for the rebuilt check, and `make commit-block` rewrites them here.
 
@@ -443,10 +443,10 @@ The table below gives, for each variant and synthesis script, the cell area from
 |---|---|---|---|---|---|---|---|---|---|
 | scaddle | area | 2864.9 | 0.927 | 1.601 | 0.870 | 2.546 | 0.889 | 3.024 | 1.009 |
 | kit | area | 3091.2 | 1.000 | 1.840 | 1.000 | 2.864 | 1.000 | 2.998 | 1.000 |
-| behavioural | area | 3122.5 | 1.010 | 1.378 | 0.749 | 2.157 | 0.753 | 3.028 | 1.010 |
+| behavioural | area | 3151.5 | 1.020 | 1.358 | 0.738 | 2.143 | 0.748 | 3.037 | 1.013 |
 | scaddle | speed | 2864.9 | 0.909 | 1.601 | 1.166 | 2.546 | 1.193 | 3.024 | 0.996 |
 | kit | speed | 3151.6 | 1.000 | 1.373 | 1.000 | 2.134 | 1.000 | 3.037 | 1.000 |
-| behavioural | speed | 3608.8 | 1.145 | 1.216 | 0.886 | 1.897 | 0.889 | 3.119 | 1.027 |
+| behavioural | speed | 3851.6 | 1.222 | 1.175 | 0.855 | 1.829 | 0.857 | 3.223 | 1.061 |
 
 The table below gives the same comparison for the logic alone, the cell area less the flip-flops and the combinational share of the energy per vector, because the flip-flops are the same in every variant and dominate both figures.
 
@@ -454,10 +454,10 @@ The table below gives the same comparison for the logic alone, the cell area les
 |---|---|---|---|---|---|
 | scaddle | area | 807.4 | 0.781 | 191.5 | 1.069 |
 | kit | area | 1033.6 | 1.000 | 179.2 | 1.000 |
-| behavioural | area | 1064.9 | 1.030 | 204.4 | 1.141 |
+| behavioural | area | 1094.0 | 1.058 | 212.1 | 1.184 |
 | scaddle | speed | 807.4 | 0.738 | 191.5 | 0.895 |
 | kit | speed | 1094.1 | 1.000 | 213.8 | 1.000 |
-| behavioural | speed | 1551.2 | 1.418 | 274.0 | 1.282 |
+| behavioural | speed | 1794.1 | 1.640 | 381.7 | 1.785 |
 <!-- end block/compare.tcl -->
 
 Under the area script the Scaddle block is smaller and faster than the kit mapping, 0.927 of its area and 0.870 of its delay at the typical corner. Its logic alone takes 0.781 of the area.
@@ -468,7 +468,7 @@ Under the area script the Scaddle block takes 0.9% more energy per vector than t
 
 ### 10.6 Routed Block
 
-`make block` places and routes the Scaddle netlist of the speed script through OpenROAD-flow-scripts on its ihp-sg13g2 platform with block/config.mk. It reads lef/scaddle.lef and both committed Scaddle Liberty files through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the GDS of the fresh cells through ADDITIONAL_GDS, and it keeps the platform's own routing tracks. The netlist comes from block/synth.tcl through SYNTH_NETLIST_FILES. The die is 150.24 by 151.20 um around a core of 99.84 by 98.28 um, which leaves room for the power ring, the fill is sg13g2_fill_1 and sg13g2_fill_2 only, and detailed routing stops after at most 20 iterations with router seed 7. The figures below are those of build/block/routed.txt from the run of `make -j4 block` for this landing, with the flow on eight threads.
+`make block` places and routes the Scaddle netlist of the speed script through OpenROAD-flow-scripts on its ihp-sg13g2 platform with block/config.mk. It reads lef/scaddle.lef and both committed Scaddle Liberty files through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the GDS of the fresh cells through ADDITIONAL_GDS, and it keeps the platform's own routing tracks. The netlist comes from block/synth.tcl through SYNTH_NETLIST_FILES. The die is 150.24 by 151.20 um around a core of 99.84 by 98.28 um, which leaves room for the power ring, the fill is sg13g2_fill_1 and sg13g2_fill_2 only, and detailed routing stops after at most 20 iterations with router seed 7. The figures below are those of build/block/routed.txt from the run of `make -j4 block` for this landing, with the flow on eight threads. The flow times the block on its platform's own copies of the kit's Liberty, revision 0.1.3, while section 10.5 reads revision 0.1.4 under PDK_ROOT, so the slacks of this table come from the older files.
 
 | Figure | Value |
 |---|---|
