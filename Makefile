@@ -74,7 +74,8 @@ build/lib/scaddle_%.lib: $(EXTRACTED) build/lef/scaddle.lef $(CHAR)
 
 verilog: build/verilog/scaddle.v
 
-build/verilog/scaddle.v: build/lib/scaddle_typ_1p20V_27C.lib char/verilog.tcl char/liberty_read.tcl common/files.tcl
+build/verilog/scaddle.v: build/lib/scaddle_typ_1p20V_27C.lib char/verilog.tcl char/liberty_read.tcl common/files.tcl \
+                         common/options.tcl
 	@mkdir -p build/verilog
 	tclsh char/verilog.tcl -lib $< -out $@
 
@@ -88,11 +89,12 @@ build/doc/datasheet.pins.md: build/lef/scaddle.lef layout/kit_edges.tcl layout/p
 	    -document doc/datasheet.md -out $@
 
 build/doc/datasheet.char.md: build/doc/datasheet.pins.md $(LIBERTY) char/datasheet.tcl char/liberty_read.tcl \
-                             common/files.tcl
+                             common/files.tcl common/options.tcl
 	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
 	    -document build/doc/datasheet.pins.md -out $@
 
-build/doc/datasheet.md: build/doc/datasheet.char.md build/block/comparison.md block/compare.tcl common/files.tcl
+build/doc/datasheet.md: build/doc/datasheet.char.md build/block/comparison.md block/compare.tcl common/files.tcl \
+                        common/options.tcl
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
 	    -document build/doc/datasheet.char.md -out $@
 
@@ -126,7 +128,7 @@ MAP_CHECKS   = $(MAPPED:%=build/block/synth/%.cells)
 
 block: build/block/routed.txt $(BLOCK_SIMS) $(MAP_CHECKS) build/block/comparison.md
 
-$(KIT_MODELS): block/kit_models.tcl
+$(KIT_MODELS): block/kit_models.tcl common/options.tcl
 	tclsh block/kit_models.tcl -out $@
 
 # Synthesis of each variant under the area and the speed script
@@ -149,7 +151,7 @@ build/block/synth/%.v build/block/synth/%.stat &: block/synth.tcl block/sdc.tcl 
 	    yosys -q -l build/block/synth/$*.log -c block/synth.tcl > /dev/null
 
 # Every cell that the adder map targets must be in its netlist
-build/block/synth/%.cells: build/block/synth/%.stat yosys/scaddle_map.v block/map_check.tcl
+build/block/synth/%.cells: build/block/synth/%.stat yosys/scaddle_map.v block/map_check.tcl common/options.tcl
 	tclsh block/map_check.tcl -map yosys/scaddle_map.v -stat $< > $@
 
 # Place and route, from the committed LEF and Liberty. The flow's own
@@ -170,18 +172,20 @@ build/block/6_final.odb build/block/6_final.gds build/block/6_final.def build/bl
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def \
 	    $(BLOCK_RESULTS)/6_final.v build/block/
 
-build/block/routed.txt: build/block/6_final.def block/routed_report.tcl
+build/block/routed.txt: build/block/6_final.def block/routed_report.tcl common/files.tcl common/options.tcl
 	tclsh block/routed_report.tcl -run $(BLOCK_FLOW) -design scaddle_block -out $@
 
 # Exhaustive vectors on every netlist, with the activity of the
 # compared ones kept for their energy
-build/block/sim/%/passed: build/block/synth/%.v $(KIT_MODELS) block/block_tb.v block/simulate.tcl verilog/scaddle.v
+build/block/sim/%/passed: build/block/synth/%.v $(KIT_MODELS) block/block_tb.v block/simulate.tcl verilog/scaddle.v \
+        common/options.tcl
 	rm -rf build/block/sim/$*
 	tclsh block/simulate.tcl -netlist $< -work build/block/sim/$* -sdc $(BLOCK_SDC) -kit-models $(KIT_MODELS) \
 	    $(if $(filter $*,$(COMPARED)),-vcd build/block/sim/$*/block.vcd)
 	touch $@
 
-build/block/sim/routed/passed: build/block/6_final.v $(KIT_MODELS) block/block_tb.v block/simulate.tcl verilog/scaddle.v
+build/block/sim/routed/passed: build/block/6_final.v $(KIT_MODELS) block/block_tb.v block/simulate.tcl verilog/scaddle.v \
+        common/options.tcl
 	rm -rf build/block/sim/routed
 	tclsh block/simulate.tcl -netlist $< -work build/block/sim/routed -sdc $(BLOCK_SDC) -kit-models $(KIT_MODELS)
 	touch $@
@@ -208,7 +212,7 @@ build/block/power/%.rpt: build/block/synth/%.v build/block/sim/%/passed block/po
 	    POWER_VCD=build/block/sim/$*/block.vcd POWER_SCOPE=block_tb/dut POWER_REPORT=$@ \
 	    sta -no_init -no_splash -exit block/power.tcl
 
-build/block/comparison.md: $(BLOCK_TIMING) $(BLOCK_POWER) block/compare.tcl common/files.tcl
+build/block/comparison.md: $(BLOCK_TIMING) $(BLOCK_POWER) block/compare.tcl common/files.tcl common/options.tcl
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power -out $@
 
 #----------------------------------------------------------------------

@@ -15,6 +15,7 @@ namespace eval compare {
 }
 
 source [file join $compare::root common files.tcl]
+source [file join $compare::root common options.tcl]
 
 proc compare::fail {message} {
     error $message {} COMPARE
@@ -219,21 +220,7 @@ proc compare::main {arguments} {
     variable begin_marker
     variable end_marker
     set usage "usage: tclsh block/compare.tcl -synth DIR -timing DIR -power DIR -out FILE ?-document FILE?"
-    if {[llength $arguments] % 2} {
-        error $usage {} USAGE
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        if {$option ni {-synth -timing -power -out -document} || [dict exists $options $option]} {
-            error $usage {} USAGE
-        }
-        dict set options $option $value
-    }
-    foreach option {-synth -timing -power -out} {
-        if {![dict exists $options $option]} {
-            error $usage {} USAGE
-        }
-    }
+    set options [options::parse $arguments {-synth -timing -power -out -document} {-synth -timing -power -out} $usage]
 
     set figures [collect [dict get $options -synth] [dict get $options -timing] [dict get $options -power]]
     set table   "[table $figures]\n\n[logic_table $figures]"

@@ -3,6 +3,7 @@
 #======================================================================
 
 namespace eval kit_models {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
     variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable kit [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell verilog sg13g2_stdcell.v]
 
@@ -10,6 +11,8 @@ namespace eval kit_models {
     variable alone_pattern  {^\s*ifnone\s*$}
     variable edge_pattern   {^\s*\(\s*(posedge|negedge)\s+[A-Za-z_][A-Za-z0-9_]*\s*[*=]>.*;\s*$}
 }
+
+source [file join $kit_models::root common options.tcl]
 
 proc kit_models::fail {message} {
     error $message {} KIT_MODELS
@@ -146,16 +149,7 @@ proc kit_models::write {out kit} {
 proc kit_models::main {arguments} {
     variable kit
     set usage "usage: tclsh block/kit_models.tcl -out FILE|-check COPY ?-kit KIT_V?"
-    if {[llength $arguments] % 2} {
-        error $usage {} USAGE
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        if {$option ni {-out -check -kit} || [dict exists $options $option]} {
-            error $usage {} USAGE
-        }
-        dict set options $option $value
-    }
+    set options [options::parse $arguments {-out -check -kit} {} $usage]
     if {[dict exists $options -out] == [dict exists $options -check]} {
         error $usage {} USAGE
     }

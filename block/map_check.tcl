@@ -13,6 +13,7 @@ namespace eval map_check {
 }
 
 source [file join $map_check::root common files.tcl]
+source [file join $map_check::root common options.tcl]
 
 proc map_check::fail {message} {
     error $message {} MAP_CHECK
@@ -127,16 +128,7 @@ proc map_check::report {found} {
 
 proc map_check::main {arguments} {
     set usage "usage: tclsh block/map_check.tcl -map MAP -stat STAT"
-    if {[llength $arguments] != 4} {
-        error $usage {} USAGE
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        if {$option ni {-map -stat} || [dict exists $options $option]} {
-            error $usage {} USAGE
-        }
-        dict set options $option $value
-    }
+    set options [options::parse $arguments {-map -stat} {-map -stat} $usage]
 
     set map  [dict get $options -map]
     set stat [dict get $options -stat]

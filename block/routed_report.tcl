@@ -4,9 +4,8 @@
 
 package require json
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] common files.tcl]
-
 namespace eval routed_report {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 
     # DEF orientation and its name in OpenROAD
     variable orients {
@@ -31,8 +30,11 @@ namespace eval routed_report {
     }
 }
 
+source [file join $routed_report::root common files.tcl]
+source [file join $routed_report::root common options.tcl]
+
 proc routed_report::fail {message} {
-    return -code error -errorcode {ROUTED_REPORT} "routed_report.tcl: $message"
+    return -code error -errorcode {ROUTED_REPORT} $message
 }
 
 #----------------------------------------------------------------------
@@ -186,29 +188,18 @@ proc routed_report::text {run design} {
 
 proc routed_report::main {arguments} {
     set usage "usage: tclsh block/routed_report.tcl -run FOLDER -design NAME -out FILE"
-    if {[llength $arguments] % 2} {
-        fail $usage
-    }
-    set options [dict create]
-    foreach {name value} $arguments {
-        if {$name ni {-run -design -out}} {
-            fail $usage
-        }
-        dict set options $name $value
-    }
-    foreach name {-run -design -out} {
-        if {![dict exists $options $name]} {
-            fail $usage
-        }
-    }
+    set options [options::parse $arguments {-run -design -out} {-run -design -out} $usage]
     set report [text [dict get $options -run] [dict get $options -design]]
     files::write_text [dict get $options -out] $report
     puts -nonewline $report
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    if {[catch {routed_report::main $argv} message]} {
-        puts stderr $message
+    if {[catch {routed_report::main $argv} message options]} {
+        puts stderr "routed_report: $message"
+        if {[lindex [dict get $options -errorcode] 0] eq "USAGE"} {
+            exit 2
+        }
         exit 1
     }
 }

@@ -22,6 +22,7 @@ namespace eval simulate {
 }
 
 source [file join $simulate::root common files.tcl]
+source [file join $simulate::root common options.tcl]
 source [file join $simulate::root block sdc.tcl]
 
 proc simulate::fail {message} {
@@ -203,21 +204,8 @@ proc simulate::main {arguments} {
     variable cells
     variable timeout
     set usage "usage: tclsh block/simulate.tcl -netlist NETLIST -work DIR -sdc SDC ?-vcd FILE? ?-kit-models COPY | -models FILES? ?-timeout SECONDS?"
-    if {[llength $arguments] % 2} {
-        error $usage {} USAGE
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        if {$option ni {-netlist -work -sdc -vcd -kit-models -models -timeout} || [dict exists $options $option]} {
-            error $usage {} USAGE
-        }
-        dict set options $option $value
-    }
-    foreach option {-netlist -work -sdc} {
-        if {![dict exists $options $option]} {
-            error $usage {} USAGE
-        }
-    }
+    set options [options::parse $arguments {-netlist -work -sdc -vcd -kit-models -models -timeout} \
+                     {-netlist -work -sdc} $usage]
     if {[dict exists $options -kit-models] && [dict exists $options -models]} {
         error $usage {} USAGE
     }

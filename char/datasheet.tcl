@@ -13,6 +13,7 @@ namespace eval datasheet {
 }
 
 source [file join $datasheet::root char liberty_read.tcl]
+source [file join $datasheet::root common options.tcl]
 
 proc datasheet::fail {message} {
     error $message {} DATASHEET
@@ -149,21 +150,7 @@ proc datasheet::tables {typical slow} {
 
 proc datasheet::main {arguments} {
     set usage "usage: tclsh char/datasheet.tcl -typical LIB -slow LIB -document FILE -out FILE"
-    if {[llength $arguments] % 2} {
-        fail $usage
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        if {$option ni {-typical -slow -document -out}} {
-            fail $usage
-        }
-        dict set options $option $value
-    }
-    foreach option {-typical -slow -document -out} {
-        if {![dict exists $options $option]} {
-            fail $usage
-        }
-    }
+    set options [options::parse $arguments {-typical -slow -document -out} {-typical -slow -document -out} $usage]
     variable begin_marker
     variable end_marker
     set table [tables [figures [dict get $options -typical]] [figures [dict get $options -slow]]]

@@ -18,6 +18,7 @@ namespace eval verilog {
 }
 
 source [file join $verilog::root char liberty_read.tcl]
+source [file join $verilog::root common options.tcl]
 
 proc verilog::fail {message} {
     error $message {} VERILOG
@@ -498,16 +499,7 @@ proc verilog::write {library source out} {
 
 proc verilog::main {arguments} {
     set usage "usage: tclsh char/verilog.tcl -lib LIBERTY -out FILE"
-    if {[llength $arguments] != 4} {
-        fail $usage
-    }
-    set options [dict create]
-    foreach {option value} $arguments {
-        if {$option ni {-lib -out} || [dict exists $options $option]} {
-            fail $usage
-        }
-        dict set options $option $value
-    }
+    set options [options::parse $arguments {-lib -out} {-lib -out} $usage]
 
     set path    [dict get $options -lib]
     set out     [dict get $options -out]

@@ -131,7 +131,7 @@ test report-4.2 {a missing metrics file fails} -body {
 
 test report-4.3 {an option left out is a usage error} -body {
     run_script [file join $root block routed_report.tcl] -run [file join $cases run] -design case_block
-} -match glob -result {1 {routed_report.tcl: usage:*}}
+} -match glob -result {2 {routed_report: usage:*}}
 
 file delete -force $scratch
 cleanupTests

@@ -47,9 +47,10 @@ proc mismatch {index} {
 }
 
 # Exit status and output of one RTL run in a folder of its own
-proc run_rtl {name netlist args} {
-    global script scratch sdc cores
-    run_script $script -netlist $netlist -work [file join $scratch $name] -sdc $sdc -models $cores {*}$args
+# The block's own top with the adder and multiplier of one file
+proc run_rtl {name arithmetic args} {
+    global script scratch sdc top
+    run_script $script -netlist $top -work [file join $scratch $name] -sdc $sdc -models $arithmetic {*}$args
 }
 
 #----------------------------------------------------------------------
@@ -128,7 +129,7 @@ test judge-1.16 {mismatch lines without a summary fail and are shown} -body {
 
 test run-2.1 {the behavioural block passes, and its VCD holds the design's scope} -body {
     set vcd [file join $scratch behavioural vcd block.vcd]
-    lassign [run_rtl behavioural $top -vcd $vcd] status output
+    lassign [run_rtl behavioural $cores -vcd $vcd] status output
     set handle [open $vcd r]
     set header [read $handle 2000]
     close $handle
@@ -137,7 +138,7 @@ test run-2.1 {the behavioural block passes, and its VCD holds the design's scope
 } -match glob -result {0 {simulate: */block/scaddle_block.v passes, adder 131072 and multiplier 256 vectors checked, mismatches 0} 1 1}
 
 test run-2.2 {a block with deliberate bugs fails and shows the wrong vector} -body {
-    lassign [run_rtl wrong [case wrong_block.v]] status output
+    lassign [run_rtl wrong [case wrong_arithmetic.v]] status output
     set log [slurp [file join $scratch wrong simulate.log]]
     list $status [lindex [split $output \n] 0] [lindex [split $output \n] 1] [lindex [split $output \n] end] \
         [regexp -all {multiplier_a 13 multiplier_b 11, expected multiplier_product 143, got 15} $log] \
@@ -146,11 +147,12 @@ test run-2.2 {a block with deliberate bugs fails and shows the wrong vector} -bo
 
 # The bench samples 4.75 ns after the edge that loads the outputs
 test run-2.3 {a product bit that settles 4.7 ns after the edge passes} -body {
-    run_rtl late_4p7 [case late_4p7.v]
+    run_script $script -netlist [case late_4p7.v] -work [file join $scratch late_4p7] -sdc $sdc -models ""
 } -match glob -result {0 {simulate: */late_4p7.v passes, adder 131072 and multiplier 256 vectors checked, mismatches 0}}
 
 test run-2.4 {a product bit that settles 4.8 ns after the edge fails} -body {
-    lindex [split [lindex [run_rtl late_4p8 [case late_4p8.v]] 1] \n] 0
+    set result [run_script $script -netlist [case late_4p8.v] -work [file join $scratch late_4p8] -sdc $sdc -models ""]
+    lindex [split [lindex $result 1] \n] 0
 } -result {simulate: the bench reports mismatches 7168}
 
 test run-2.5 {a netlist that does not compile fails} -body {
@@ -158,11 +160,11 @@ test run-2.5 {a netlist that does not compile fails} -body {
 } -match glob -result {1 {simulate: iverilog exited with status *, see */syntax/compile.log*syntax error*}}
 
 test run-2.6 {a simulator that stops with a non-zero status fails} -body {
-    run_rtl fatal [case fatal_block.v]
+    run_rtl fatal [case fatal_arithmetic.v]
 } -match glob -result {1 {simulate: vvp exited with status 1, see */fatal/simulate.log*deliberate stop*}}
 
 test run-2.7 {a run past its time limit fails} -body {
-    run_rtl spinning [case spinning_block.v] -timeout 1
+    run_rtl spinning [case spinning_arithmetic.v] -timeout 1
 } -match glob -result {1 {simulate: vvp timed out after 1 s, see */spinning/simulate.log}}
 
 test run-2.8 {the kit's own models with their ifnone paths fail on Icarus's sorry} -body {
@@ -175,7 +177,7 @@ test run-2.8 {the kit's own models with their ifnone paths fail on Icarus's sorr
 #----------------------------------------------------------------------
 
 test input-3.1 {a missing netlist fails} -body {
-    run_rtl absent [file join $scratch absent.v]
+    run_script $script -netlist [file join $scratch absent.v] -work [file join $scratch absent] -sdc $sdc -models $cores
 } -match glob -result {1 {simulate: netlist */absent.v not found}}
 
 test input-3.2 {a missing model file fails} -body {
@@ -197,7 +199,7 @@ test input-3.5 {a missing iverilog fails} -body {
     set saved $env(PATH)
     set env(PATH) [file join $scratch nobin]
     try {
-        run_rtl notool $top
+        run_rtl notool $cores
     } finally {
         set env(PATH) $saved
     }
@@ -205,7 +207,7 @@ test input-3.5 {a missing iverilog fails} -body {
 
 test input-3.6 {a VCD path that is a folder fails and the folder stays} -body {
     file mkdir [file join $scratch folder.vcd keep]
-    lassign [run_rtl folder $top -vcd [file join $scratch folder.vcd]] status output
+    lassign [run_rtl folder $cores -vcd [file join $scratch folder.vcd]] status output
     list $status $output [file isdirectory [file join $scratch folder.vcd keep]]
 } -match glob -result {1 {simulate: VCD */folder.vcd is a folder} 1}
 

@@ -1,12 +1,12 @@
 //======================================================================
-// syntax_error.v    Test block that Icarus cannot compile
+// syntax_error.v    Adder that Icarus cannot compile
 //======================================================================
 
 // Deliberate test bug: the port list is not closed.
 
-module scaddle_block (
-    input  wire       clk,
-    input  wire [7:0] adder_a
+module adder8 (
+    input  wire [7:0] a,
+    input  wire [7:0] b
 
-    always @(posedge clk)
+    assign sum = a + b;
 endmodule
