@@ -152,6 +152,51 @@ test window-3.3 {an allowance shorter than half the ramp is widened} -body {
     dict get [deck::timing 0.6 0.1] window
 } -result 1.005
 
+# Screened point of a state from output, edge, delay and transition
+proc screened_point {state figures} {
+    set outputs {}
+    foreach {output edge delay transition} $figures {
+        dict set outputs $output $edge [dict create delay $delay transition $transition]
+    }
+    dict create state $state outputs $outputs
+}
+
+proc rounded {allowances} {
+    dict map {state edges} $allowances {
+        lmap edge $edges {format %.3f $edge}
+    }
+}
+
+# 0.5 ns, then 2.3 transitions of 0.1 ns to 98% of the swing
+test window-3.4 {a screened edge ends 2.3 transitions after its delay} -body {
+    rounded [characterise::grid_allowances case_inv_1 A [list \
+        [screened_point {} {Y rise 0.5 0.1}]]]
+} -result {{} 0.730}
+
+test window-3.5 {a negative screened delay counts as none} -body {
+    rounded [characterise::grid_allowances case_inv_1 A [list \
+        [screened_point {} {Y rise -0.05 0.1}]]]
+} -result {{} 0.230}
+
+test window-3.6 {the longer edge of a point is taken, given first} -body {
+    rounded [characterise::grid_allowances case_inv_1 A [list \
+        [screened_point {} {Y rise 0.5 0.1  Y fall 0.2 0.05}]]]
+} -result {{} 0.730}
+
+test window-3.7 {the longer edge of a point is taken, given second} -body {
+    rounded [characterise::grid_allowances case_inv_1 A [list \
+        [screened_point {} {Y fall 0.2 0.05  Y rise 0.5 0.1}]]]
+} -result {{} 0.730}
+
+# CO follows B only where A is 1
+test window-3.8 {each state keeps its own points in order, taking the longest output} -body {
+    rounded [characterise::grid_allowances scaddle_ha_1 B [list \
+        [screened_point {A 0} {S rise 0.30 0.10  S fall 0.20 0.10}] \
+        [screened_point {A 1} {S rise 0.25 0.10  CO rise 0.40 0.20}] \
+        [screened_point {A 0} {S rise 0.60 0.20  S fall 0.50 0.10}] \
+        [screened_point {A 1} {S rise 0.70 0.30  CO rise 0.10 0.10}]]]
+} -result {{A 0} {0.530 1.060} {A 1} {0.860 1.390}}
+
 # A rising output in window 1 and a falling one in window 2, at 1.2 V
 # and 0.1 pF, with the input's midpoints at 0.51 ns and 2.01 ns
 proc synthetic {args} {

@@ -663,5 +663,11 @@ test fail-6.23 {a related_pin of two pins fails} -body {
     outcome [variant two_cells.lib {related_pin : "A";} {related_pin : "A B";}]
 } -match glob -result {1 {verilog: cell scaddle_test_xor2 pin X: timing group of line * has related_pin "A B", not one pin} 0}
 
+test fail-6.24 {a delay of exactly zero at the delay point is written} -body {
+    lassign [run_writer [variant two_cells.lib {"0.0718354, 0.20564131,} {"0.0718354, 0.0,}]] status output text
+    set first [lindex [regexp -inline -line {^\s*if .*$} $text] 0]
+    list $status $output [string trim $first]
+} -result {0 {} {if ((B == 1'b0)) (A => X) = (0.0, 0.1549354);}}
+
 file delete -force $scratch
 cleanupTests
