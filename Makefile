@@ -12,6 +12,9 @@ export PDK_ROOT FLOW_HOME
 # The block's netlists and reports are kept between runs
 .SECONDARY:
 
+# The benchmark's rules find each kernel's SDC from the netlist stem
+.SECONDEXPANSION:
+
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Central cells first, so that their faults show first
@@ -20,16 +23,17 @@ CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1 scaddle_fa_1
 # Corners characterised on every landing
 CORNERS = typ_1p20V_27C slow_1p08V_125C
 
-GDS       = $(CELLS:%=build/gds/%.gds)
-CDL       = $(CELLS:%=build/cdl/%.cdl)
-RAW_LEF   = $(CELLS:%=build/lef/raw/%.lef)
-EXTRACTED = $(CELLS:%=build/extracted/%.spice)
-LIBERTY   = $(CORNERS:%=build/lib/scaddle_%.lib)
-CHAR      = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.tcl char/pool.tcl char/liberty.tcl \
-            common/files.tcl
+GDS          = $(CELLS:%=build/gds/%.gds)
+CDL          = $(CELLS:%=build/cdl/%.cdl)
+RAW_LEF      = $(CELLS:%=build/lef/raw/%.lef)
+EXTRACTED    = $(CELLS:%=build/extracted/%.spice)
+LIBERTY      = $(CORNERS:%=build/lib/scaddle_%.lib)
+CHAR         = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.tcl char/pool.tcl char/liberty.tcl \
+               common/files.tcl
+BENCH_REPORT = benchmark/report.tcl block/compare.tcl block/map_check.tcl common/files.tcl common/options.tcl
 
-.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views block signoff test kit-edges \
-        pin-table commit-views commit-block clean
+.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views block bench bench-route signoff test kit-edges \
+        pin-table commit-views commit-block commit-bench clean
 
 all: signoff
 
@@ -93,10 +97,14 @@ build/doc/datasheet.char.md: build/doc/datasheet.pins.md $(LIBERTY) char/datashe
 	tclsh char/datasheet.tcl -typical build/lib/scaddle_typ_1p20V_27C.lib -slow build/lib/scaddle_slow_1p08V_125C.lib \
 	    -document build/doc/datasheet.pins.md -out $@
 
-build/doc/datasheet.md: build/doc/datasheet.char.md build/block/comparison.md block/compare.tcl common/files.tcl \
-                        common/options.tcl
+build/doc/datasheet.block.md: build/doc/datasheet.char.md build/block/comparison.md block/compare.tcl \
+                              common/files.tcl common/options.tcl
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
 	    -document build/doc/datasheet.char.md -out $@
+
+build/doc/datasheet.md: build/doc/datasheet.block.md build/bench/benchmark.md $(BENCH_REPORT)
+	tclsh benchmark/report.tcl -synth build/bench/synth -timing build/bench/timing \
+	    -document build/doc/datasheet.block.md -out $@
 
 # A fresh measurement of the kit, which [[rebuilt]] holds to the record
 edges:
@@ -116,9 +124,9 @@ KIT_MODELS   = build/block/models/sg13g2_stdcell.v
 BLOCK_SDC    = block/scaddle_block.sdc
 BLOCK_CORNER = typ slow
 
-# Netlists of the comparison, and the adder map's own pair
+# Netlists of the comparison, and the adder map's own in both forms
 COMPARED    = $(foreach variant,scaddle kit behavioural,$(variant)_area $(variant)_speed)
-MAPPED      = mapped_area mapped_speed
+MAPPED      = $(foreach form,carry_save ripple,$(form)_area $(form)_speed)
 SYNTHESISED = $(COMPARED) $(MAPPED)
 
 BLOCK_TIMING = $(foreach netlist,$(COMPARED),$(BLOCK_CORNER:%=build/block/timing/$(netlist)_%.rpt))
@@ -131,24 +139,30 @@ block: build/block/routed.txt $(BLOCK_SIMS) $(MAP_CHECKS) build/block/comparison
 $(KIT_MODELS): block/kit_models.tcl common/options.tcl
 	tclsh block/kit_models.tcl -out $@
 
+SYNTH = yosys/synth.tcl common/sdc.tcl yosys/scaddle_map.v lib/scaddle_typ_1p20V_27C.lib
+
 # Synthesis of each variant under the area and the speed script
 build/block/synth/scaddle_%:     BLOCK_SOURCES = block/scaddle_block.v block/arithmetic.v
 build/block/synth/scaddle_%:     BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
 build/block/synth/kit_%:         BLOCK_SOURCES = block/scaddle_block.v block/arithmetic.v block/kit_equivalents.v
 build/block/synth/behavioural_%: BLOCK_SOURCES = block/scaddle_block.v block/behavioural.v
-build/block/synth/mapped_%:      BLOCK_SOURCES = block/scaddle_block.v block/behavioural.v
-build/block/synth/mapped_%:      BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
-build/block/synth/mapped_%:      BLOCK_MAP     = yosys/scaddle_map.v
+build/block/synth/carry_save_%:  BLOCK_SOURCES = block/scaddle_block.v block/behavioural.v
+build/block/synth/carry_save_%:  BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
+build/block/synth/carry_save_%:  BLOCK_MAP     = yosys/scaddle_map.v
+build/block/synth/carry_save_%:  BLOCK_FORM    = carry_save
+build/block/synth/ripple_%:      BLOCK_SOURCES = block/scaddle_block.v block/behavioural.v
+build/block/synth/ripple_%:      BLOCK_CELLS   = lib/scaddle_typ_1p20V_27C.lib
+build/block/synth/ripple_%:      BLOCK_MAP     = yosys/scaddle_map.v
+build/block/synth/ripple_%:      BLOCK_FORM    = ripple
 
-build/block/synth/%.v build/block/synth/%.stat &: block/synth.tcl block/sdc.tcl $(BLOCK_SDC) block/scaddle_block.v \
-        block/arithmetic.v block/kit_equivalents.v block/behavioural.v yosys/scaddle_map.v \
-        lib/scaddle_typ_1p20V_27C.lib
+build/block/synth/%.v build/block/synth/%.stat &: $(SYNTH) $(BLOCK_SDC) block/scaddle_block.v block/arithmetic.v \
+        block/kit_equivalents.v block/behavioural.v
 	@mkdir -p build/block/synth
 	TMPDIR=/tmp SYNTH_TOP=scaddle_block SYNTH_SOURCES="$(BLOCK_SOURCES)" SYNTH_SCRIPT=$(lastword $(subst _, ,$*)) \
 	    SYNTH_SDC=$(BLOCK_SDC) SYNTH_KIT_LIBERTY=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
-	    SYNTH_CELL_LIBERTY="$(BLOCK_CELLS)" SYNTH_ADDER_MAP="$(BLOCK_MAP)" \
+	    SYNTH_CELL_LIBERTY="$(BLOCK_CELLS)" SYNTH_ADDER_MAP="$(BLOCK_MAP)" SYNTH_MAP_FORM="$(BLOCK_FORM)" \
 	    SYNTH_NETLIST=build/block/synth/$*.v SYNTH_STAT=build/block/synth/$*.stat \
-	    yosys -q -l build/block/synth/$*.log -c block/synth.tcl > /dev/null
+	    yosys -q -l build/block/synth/$*.log -c yosys/synth.tcl > /dev/null
 
 # Every cell that the adder map targets must be in its netlist
 build/block/synth/%.cells: build/block/synth/%.stat yosys/scaddle_map.v block/map_check.tcl common/options.tcl
@@ -216,6 +230,86 @@ build/block/comparison.md: $(BLOCK_TIMING) $(BLOCK_POWER) block/compare.tcl comm
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power -out $@
 
 #----------------------------------------------------------------------
+# Arithmetic benchmark
+#----------------------------------------------------------------------
+
+BENCH_KERNELS  = adder16 multiplier8x8_signed multiplier16x16 mac16x16
+BENCH_NETLISTS = $(foreach kernel,$(BENCH_KERNELS),$(foreach form,kit carry_save ripple,\
+                     $(kernel)/$(form)_area $(kernel)/$(form)_speed))
+BENCH_TIMING   = $(foreach netlist,$(BENCH_NETLISTS),$(BLOCK_CORNER:%=build/bench/timing/$(netlist)_%.rpt))
+BENCH_SIMS     = $(BENCH_NETLISTS:%=build/bench/sim/%/passed)
+
+# Kernel, script and form of a netlist stem such as mac16x16/ripple_speed,
+# and the Scaddle views that its form reads
+bench_kernel  = $(patsubst %/,%,$(dir $(1)))
+bench_script  = $(lastword $(subst _, ,$(notdir $(1))))
+bench_form    = $(patsubst %_$(call bench_script,$(1)),%,$(notdir $(1)))
+bench_scaddle = $(if $(filter kit,$(call bench_form,$(1))),,$(2))
+
+bench: build/bench/benchmark.md $(BENCH_SIMS)
+
+build/bench/synth/%.v build/bench/synth/%.stat &: $(SYNTH) benchmark/kernels.v benchmark/$$(call bench_kernel,$$*).sdc
+	@mkdir -p $(dir build/bench/synth/$*)
+	TMPDIR=/tmp SYNTH_TOP=$(call bench_kernel,$*) SYNTH_SOURCES=benchmark/kernels.v \
+	    SYNTH_SCRIPT=$(call bench_script,$*) SYNTH_SDC=benchmark/$(call bench_kernel,$*).sdc \
+	    SYNTH_KIT_LIBERTY=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    SYNTH_CELL_LIBERTY="$(call bench_scaddle,$*,lib/scaddle_typ_1p20V_27C.lib)" \
+	    SYNTH_ADDER_MAP="$(call bench_scaddle,$*,yosys/scaddle_map.v)" \
+	    SYNTH_MAP_FORM="$(call bench_scaddle,$*,$(call bench_form,$*))" \
+	    SYNTH_NETLIST=build/bench/synth/$*.v SYNTH_STAT=build/bench/synth/$*.stat \
+	    yosys -q -l build/bench/synth/$*.log -c yosys/synth.tcl > /dev/null
+
+define bench_timing
+	@mkdir -p $(dir $@)
+	TIMING_NETLIST=$< TIMING_TOP=$(call bench_kernel,$*) TIMING_LIBERTY="$(1)" \
+	    TIMING_SDC=benchmark/$(call bench_kernel,$*).sdc TIMING_CORNER=$(2) TIMING_REPORT=$@ \
+	    sta -no_init -no_splash -exit block/timing.tcl > $(basename $@).log 2>&1 || { cat $(basename $@).log; exit 1; }
+endef
+
+build/bench/timing/%_typ.rpt: build/bench/synth/%.v block/timing.tcl benchmark/$$(call bench_kernel,$$*).sdc \
+        $(TYP_LIBERTY)
+	$(call bench_timing,$(TYP_LIBERTY),typ)
+
+build/bench/timing/%_slow.rpt: build/bench/synth/%.v block/timing.tcl benchmark/$$(call bench_kernel,$$*).sdc \
+        $(SLOW_LIBERTY)
+	$(call bench_timing,$(SLOW_LIBERTY),slow)
+
+build/bench/sim/%/passed: build/bench/synth/%.v benchmark/kernels.v benchmark/kernel_tb.v benchmark/simulate.tcl \
+        block/simulate.tcl verilog/scaddle.v $(KIT_MODELS) common/options.tcl
+	rm -rf build/bench/sim/$*
+	tclsh benchmark/simulate.tcl -kernel $(call bench_kernel,$*) -rtl benchmark/kernels.v -netlist $< \
+	    -work build/bench/sim/$* -kit-models $(KIT_MODELS)
+	touch $@
+
+build/bench/benchmark.md: $(BENCH_TIMING) $(BENCH_NETLISTS:%=build/bench/synth/%.stat) $(BENCH_SIMS) $(BENCH_REPORT)
+	tclsh benchmark/report.tcl -synth build/bench/synth -timing build/bench/timing -out $@
+
+# One kernel placed and routed by the user's recipe, with the same
+# kernel on kit cells alone beside it. CI leaves it out for its time.
+ROUTE_KERNEL  = mac16x16
+ROUTE_NETLIST = carry_save_speed kit_speed
+
+bench-route: $(ROUTE_NETLIST:%=build/bench/route/%/routed.txt)
+	PDK=ihp-sg13g2 signoff run signoff/$(ROUTE_KERNEL).toml --only routed
+
+build/bench/route/%/6_final.odb build/bench/route/%/6_final.gds build/bench/route/%/6_final.def &: \
+        build/bench/synth/$(ROUTE_KERNEL)/%.v benchmark/config.mk benchmark/$(ROUTE_KERNEL).sdc $(GDS) lef/scaddle.lef \
+        lib/scaddle_typ_1p20V_27C.lib lib/scaddle_slow_1p08V_125C.lib
+	rm -rf build/bench/route/$*
+	mkdir -p build/bench/route/$*
+	cp $< build/bench/route/$*/$(ROUTE_KERNEL).v
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL PDK=ihp-sg13g2 TMPDIR=/tmp make -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/benchmark/config.mk BENCH_KERNEL=$(ROUTE_KERNEL) \
+	    BENCH_RUN=$(CURDIR)/build/bench/route/$* WORK_HOME=$(CURDIR)/build/bench/route/$* NUM_CORES=$$(nproc) finish \
+	    > build/bench/route/$*/flow.log 2>&1 || { tail -30 build/bench/route/$*/flow.log; exit 1; }
+	cp $(foreach view,odb gds def,build/bench/route/$*/results/ihp-sg13g2/$(ROUTE_KERNEL)/base/6_final.$(view)) \
+	    build/bench/route/$*/
+
+build/bench/route/%/routed.txt: build/bench/route/%/6_final.def block/routed_report.tcl common/files.tcl common/options.tcl
+	tclsh block/routed_report.tcl -run build/bench/route/$* -design $(ROUTE_KERNEL) -out $@ \
+	    $(if $(filter kit_%,$*),-reference yes)
+
+#----------------------------------------------------------------------
 # Checks
 #----------------------------------------------------------------------
 
@@ -249,6 +343,12 @@ commit-views: $(LIBERTY) build/verilog/scaddle.v
 # block, its scripts or the committed views
 commit-block: build/block/comparison.md
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
+	    -document doc/datasheet.md -out doc/datasheet.md
+
+# The committed datasheet's benchmark tables, after a change of the
+# kernels, the map or the committed views
+commit-bench: build/bench/benchmark.md
+	tclsh benchmark/report.tcl -synth build/bench/synth -timing build/bench/timing \
 	    -document doc/datasheet.md -out doc/datasheet.md
 
 clean:

@@ -6,8 +6,8 @@ ifeq ($(BLOCK_RUN),)
   $(error BLOCK_RUN must name the run folder; start the flow with make block)
 endif
 
-BLOCK_HOME   := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-PROJECT_HOME := $(patsubst %/,%,$(dir $(BLOCK_HOME)))
+BLOCK_HOME := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SCADDLE    := $(patsubst %/,%,$(dir $(BLOCK_HOME)))
 
 #----------------------------------------------------------------------
 # Design
@@ -17,7 +17,7 @@ export PLATFORM        = ihp-sg13g2
 export DESIGN_NAME     = scaddle_block
 export DESIGN_NICKNAME = scaddle_block
 
-# The netlist comes from block/synth.tcl under the speed script
+# The netlist comes from yosys/synth.tcl under the speed script
 export SYNTH_NETLIST_FILES = $(BLOCK_RUN)/scaddle_block.v
 export VERILOG_FILES       = $(BLOCK_RUN)/scaddle_block.v
 export SDC_FILE            = $(BLOCK_HOME)/scaddle_block.sdc
@@ -28,10 +28,15 @@ export SDC_FILE            = $(BLOCK_HOME)/scaddle_block.sdc
 
 # The platform builds LIB_FILES from the ADDITIONAL_*_LIBS lists and
 # ignores ADDITIONAL_LIBS. It reads no fast Liberty.
-export ADDITIONAL_LEFS      = $(PROJECT_HOME)/lef/scaddle.lef
-export ADDITIONAL_GDS       = $(sort $(wildcard $(PROJECT_HOME)/build/gds/scaddle_*.gds))
-export ADDITIONAL_TYP_LIBS  = $(PROJECT_HOME)/lib/scaddle_typ_1p20V_27C.lib
-export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/lib/scaddle_slow_1p08V_125C.lib
+# FILL_CELLS leaves out the kit's decap cells, which break rule M1.b
+# beside some kit cells.
+# begin scaddle views
+export ADDITIONAL_LEFS      += $(SCADDLE)/lef/scaddle.lef
+export ADDITIONAL_GDS       += $(sort $(wildcard $(SCADDLE)/build/gds/scaddle_*.gds))
+export ADDITIONAL_TYP_LIBS  += $(SCADDLE)/lib/scaddle_typ_1p20V_27C.lib
+export ADDITIONAL_SLOW_LIBS += $(SCADDLE)/lib/scaddle_slow_1p08V_125C.lib
+export FILL_CELLS            = sg13g2_fill_1 sg13g2_fill_2
+# end scaddle views
 
 #----------------------------------------------------------------------
 # Floorplan and placement
@@ -41,9 +46,6 @@ export ADDITIONAL_SLOW_LIBS = $(PROJECT_HOME)/lib/scaddle_slow_1p08V_125C.lib
 export DIE_AREA      = 0 0 150.24 151.2
 export CORE_AREA     = 25.44 26.46 125.28 124.74
 export PLACE_DENSITY = 0.60
-
-# The kit's decap cells break rule M1.b beside some cells
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 #----------------------------------------------------------------------
 # Routing

@@ -18,15 +18,18 @@ namespace eval routed_report {
     # Cells that only fill the rows
     variable filler {^sg13g2_(fill|decap)_}
 
-    # Flow metrics quoted, with the stage file that holds each
+    # Flow metrics quoted, with the stage file that holds each and the
+    # scale from the flow's unit
     variable metrics {
-        die_area_um2     6_report  finish__design__die__area
-        core_area_um2    6_report  finish__design__core__area
-        cell_area_um2    6_report  finish__design__instance__area__stdcell
-        utilisation      6_report  finish__design__instance__utilization
-        wirelength_um    5_2_route detailedroute__route__wirelength
-        setup_slack_ns   6_report  finish__timing__setup__ws
-        hold_slack_ns    6_report  finish__timing__hold__ws
+        die_area_um2     6_report  finish__design__die__area               1
+        core_area_um2    6_report  finish__design__core__area              1
+        cell_area_um2    6_report  finish__design__instance__area__stdcell 1
+        utilisation      6_report  finish__design__instance__utilization   1
+        wirelength_um    5_2_route detailedroute__route__wirelength        1
+        route_violations 5_2_route detailedroute__route__drc_errors        1
+        setup_slack_ns   6_report  finish__timing__setup__ws               1
+        hold_slack_ns    6_report  finish__timing__hold__ws                1
+        power_mw         6_report  finish__power__total                    1e3
     }
 }
 
@@ -45,9 +48,16 @@ proc routed_report::fail {message} {
 proc routed_report::components {path} {
     variable orients
     set text [files::read_text $path DEF ROUTED_REPORT]
-    if {![regexp {\nCOMPONENTS (\d+) ;(.*?)\nEND COMPONENTS} $text - count body]} {
+
+    # Tcl's regexp takes minutes to match across a DEF of a few MB, so
+    # the section is cut out by plain search first.
+    set start [string first "\nCOMPONENTS " $text]
+    set end   [string first "\nEND COMPONENTS" $text $start]
+    if {$start < 0 || $end < 0
+            || ![regexp {^\nCOMPONENTS (\d+) ;} [string range $text $start [expr {$start + 40}]] head count]} {
         fail "$path has no COMPONENTS section"
     }
+    set body [string range $text [expr {$start + [string length $head]}] [expr {$end - 1}]]
     set result {}
     foreach entry [split $body ";"] {
         set words [regexp -all -inline {\S+} $entry]
@@ -137,7 +147,9 @@ proc routed_report::elapsed {path} {
 # Report
 #----------------------------------------------------------------------
 
-proc routed_report::text {run design} {
+# A reference run is the same design on kit cells alone, and must hold
+# no Scaddle cell
+proc routed_report::text {run design {reference no}} {
     variable metrics
     set logs    [file join $run logs ihp-sg13g2 $design base]
     set results [file join $run results ihp-sg13g2 $design base]
@@ -147,15 +159,18 @@ proc routed_report::text {run design} {
     set lines      {}
 
     lappend lines "Flow figures"
-    foreach {name stage key} $metrics {
-        set value [metric [file join $logs $stage.json] $key]
+    foreach {name stage key scale} $metrics {
+        set value [expr {[metric [file join $logs $stage.json] $key] * $scale}]
         lappend lines [format "  %-16s %12.4f" $name $value]
     }
 
     lappend lines "" "Cells in 6_final.def, fill left out"
     set scaddle [lsort [lsearch -all -inline [dict keys $counts] scaddle_*]]
     set kit     [lsort [lsearch -all -inline -not [dict keys $counts] scaddle_*]]
-    if {![llength $scaddle]} {
+    if {$reference && [llength $scaddle]} {
+        fail "[file join $results 6_final.def] holds [join $scaddle {, }], and a reference run holds no Scaddle cell"
+    }
+    if {!$reference && ![llength $scaddle]} {
         fail "[file join $results 6_final.def] holds no Scaddle cell"
     }
     foreach master [concat $scaddle $kit] {
@@ -187,9 +202,16 @@ proc routed_report::text {run design} {
 #----------------------------------------------------------------------
 
 proc routed_report::main {arguments} {
-    set usage "usage: tclsh block/routed_report.tcl -run FOLDER -design NAME -out FILE"
-    set options [options::parse $arguments {-run -design -out} {-run -design -out} $usage]
-    set report [text [dict get $options -run] [dict get $options -design]]
+    set usage "usage: tclsh block/routed_report.tcl -run FOLDER -design NAME -out FILE ?-reference yes|no?"
+    set options [options::parse $arguments {-run -design -out -reference} {-run -design -out} $usage]
+    set reference no
+    if {[dict exists $options -reference]} {
+        set reference [dict get $options -reference]
+        if {$reference ni {yes no}} {
+            error $usage {} USAGE
+        }
+    }
+    set report [text [dict get $options -run] [dict get $options -design] $reference]
     files::write_text [dict get $options -out] $report
     puts -nonewline $report
 }

@@ -23,7 +23,7 @@ namespace eval simulate {
 
 source [file join $simulate::root common files.tcl]
 source [file join $simulate::root common options.tcl]
-source [file join $simulate::root block sdc.tcl]
+source [file join $simulate::root common sdc.tcl]
 
 proc simulate::fail {message} {
     error $message {} SIMULATE
@@ -33,13 +33,26 @@ proc simulate::fail {message} {
 # Log
 #----------------------------------------------------------------------
 
+# The first mismatch lines of a log, each on a line of its own, and a
+# count of the rest
+proc simulate::listing {mismatches} {
+    variable shown
+    if {![llength $mismatches]} {
+        return ""
+    }
+    set listing "\n[join [lrange $mismatches 0 [expr {$shown - 1}]] \n]"
+    if {[llength $mismatches] > $shown} {
+        append listing "\n... and [expr {[llength $mismatches] - $shown}] more mismatch lines"
+    }
+    return $listing
+}
+
 # Counts of the bench's one summary line, or an error naming what is
 # missing, garbled or short. The first mismatch lines come with it.
 proc simulate::judge {text} {
     variable summary_pattern
     variable adder_vectors
     variable multiplier_vectors
-    variable shown
     set summaries  {}
     set mismatches {}
     foreach line [split $text \n] {
@@ -53,13 +66,7 @@ proc simulate::judge {text} {
         }
     }
 
-    set listing {}
-    if {[llength $mismatches]} {
-        set listing "\n[join [lrange $mismatches 0 [expr {$shown - 1}]] \n]"
-        if {[llength $mismatches] > $shown} {
-            append listing "\n... and [expr {[llength $mismatches] - $shown}] more mismatch lines"
-        }
-    }
+    set listing [listing $mismatches]
 
     if {![llength $summaries]} {
         fail "no summary line from the bench$listing"
@@ -129,8 +136,10 @@ proc simulate::tail_lines {text count} {
 # Run
 #----------------------------------------------------------------------
 
-proc simulate::simulate {netlist work sdc models vcd limit} {
-    variable bench
+# Log of one Icarus run of a bench on a netlist, compiled with the
+# given models, bench parameters and further iverilog options, after
+# every check of the compile and of the run's exit
+proc simulate::icarus {bench top parameters flags netlist models work vcd limit} {
     set iverilog [tool iverilog]
     set vvp      [tool vvp]
     tool timeout
@@ -144,12 +153,9 @@ proc simulate::simulate {netlist work sdc models vcd limit} {
             fail "model file $path not found"
         }
     }
-    if {[catch {sdc::period $sdc} period]} {
-        fail $period
-    }
 
     file mkdir $work
-    set image       [file join $work block_tb.vvp]
+    set image       [file join $work $top.vvp]
     set compile_log [file join $work compile.log]
     set run_log     [file join $work simulate.log]
     file delete -force $image $compile_log $run_log
@@ -163,8 +169,11 @@ proc simulate::simulate {netlist work sdc models vcd limit} {
     }
 
     # The bench's timescale carries on into a netlist that has none
-    set command [list $iverilog -g2012 -gspecify -s block_tb -P block_tb.PERIOD=$period \
-                     -o $image {*}$models $bench $netlist]
+    set command [list $iverilog -g2012 {*}$flags -s $top]
+    foreach {name value} $parameters {
+        lappend command -P $top.$name=$value
+    }
+    lappend command -o $image {*}$models $bench $netlist
     lassign [run $compile_log $limit $command] status text
     if {$status ne "ok" || ![file isfile $image]} {
         fail "iverilog $status, see $compile_log[tail_lines $text 10]"
@@ -177,6 +186,13 @@ proc simulate::simulate {netlist work sdc models vcd limit} {
         fail "iverilog left out [llength $sorry] unsupported constructs, see $compile_log[tail_lines [join [lrange $sorry 0 9] \n] 10]"
     }
 
+    # Icarus pads or cuts a port of the wrong width with a warning, which
+    # would hide a netlist bit that the bench never compares
+    set widths [regexp -all -inline -line {^.*warning: Port .* expects .* given .*$} $text]
+    if {[llength $widths]} {
+        fail "iverilog found [llength $widths] ports of another width than the bench gives, see $compile_log[tail_lines [join [lrange $widths 0 9] \n] 10]"
+    }
+
     set command [list $vvp -n $image]
     if {$vcd ne {}} {
         lappend command +vcd=$vcd
@@ -185,11 +201,20 @@ proc simulate::simulate {netlist work sdc models vcd limit} {
     if {$status ne "ok"} {
         fail "vvp $status, see $run_log[tail_lines $text 10]"
     }
-    if {[catch {judge $text} counts]} {
-        fail "$counts\nsee $run_log"
-    }
     if {$vcd ne {} && (![file isfile $vcd] || [file size $vcd] == 0)} {
         fail "vvp wrote no VCD $vcd"
+    }
+    return $text
+}
+
+proc simulate::simulate {netlist work sdc models vcd limit} {
+    variable bench
+    if {[catch {sdc::period $sdc} period]} {
+        fail $period
+    }
+    set text [icarus $bench block_tb [list PERIOD $period] -gspecify $netlist $models $work $vcd $limit]
+    if {[catch {judge $text} counts]} {
+        fail "$counts\nsee [file join $work simulate.log]"
     }
     return $counts
 }

@@ -168,12 +168,13 @@ proc timing::lines {pairs} {
 
 # The setup time is the period less the required time, as the clock is
 # ideal and has no uncertainty.
-proc timing::report {netlist corner libraries period records} {
+proc timing::report {netlist design corner libraries period records} {
     set picked [latest $records]
     set arrival [number $picked arrival]
     set slack   [number $picked slack]
     lines [list \
         netlist        $netlist \
+        design         $design \
         corner         $corner \
         libraries      [join $libraries] \
         period_ns      [format %.4f $period] \
@@ -193,7 +194,8 @@ proc timing::main {} {
     set libraries [read_libraries [dict get $settings LIBERTY] $corner]
     set netlist [dict get $settings NETLIST]
     set period [read_design $netlist [dict get $settings TOP] [dict get $settings SDC]]
-    set text [report [file rootname [file tail $netlist]] $corner $libraries $period [register_paths]]
+    set text [report [file rootname [file tail $netlist]] [dict get $settings TOP] $corner $libraries $period \
+                  [register_paths]]
     files::write_text [dict get $settings REPORT] $text
 }
 

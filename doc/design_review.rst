@@ -382,3 +382,96 @@ below gives its findings, from Scaddle Design Review, section 5.
      - Open. The recomputed budget does not close for cmpr42_1 with a
        conditional arc for each side state, listed in signoff/pending.
 
+
+
+5. Review of step 7 and the map repair
+======================================
+
+One reviewer read the changed parts of the plan for step 7 and the map
+repair, and probed the adder map on three open arithmetic designs that are
+not part of the project. The table below gives that probe's failing case
+as M1 and the findings of Scaddle Design Review, section 7, as U1 to U5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - Under the speed script, an 8-bit and a 16 by 16 multiply-accumulate
+       synthesised through the adder map came out 0.767x and 0.731x the
+       area of kit cells alone, and 0.582 and 1.271 ns short of their
+       clocks where the kit-only netlists had 0.571 and 1.242 ns of slack.
+       The map had turned each accumulator ($alu) into a ripple of
+       scaddle_fa_1 at 170 to 190 ps a bit.
+     - serious
+     - The default form of yosys/scaddle_map.v maps only the carry-save
+       $fa cells and leaves every $alu to Yosys and ABC. The ripple form
+       (SYNTH_MAP_FORM=ripple) keeps the old map for designs bound by
+       area. The user's script is yosys/synth.tcl, and the README gives
+       the recipe and says what the flow's ADDER_MAP_FILE does.
+     - tests/scaddle_map.test (SAT proofs of both forms on 16 cases with
+       their cell counts, both forms of the block on every vector, and a
+       deliberate swap in each part of the map), tests/recipe.test (the
+       README's recipe on the block) and ``make bench``, whose table in
+       Scaddle Cell Library Datasheet, section 11, sets both forms beside
+       kit cells alone on four kernels.
+     - Partly fixed. The accumulators no longer ripple, but under the
+       speed script the carry-save form is still 1.11x to 1.21x the
+       kit-only delay on every kernel that multiplies, because of the
+       scaddle_fa_1 sum path in the tree. Each missed target is a row of
+       signoff/pending for fa_2 and cmpr42_1 (step 7).
+   * - U1
+     - 1,100 to 2,700 transients a corner at 0.9 s on 2 cores is 16.5 to
+       40.5 minutes for both corners, and the whole CI 52 to 76 minutes
+       against the 55 minutes at which .ci/run stops.
+     - serious
+     - The figures were corrected, and the issue of cmpr42_1 starts with a
+       measured projection of the whole CI on 2 cores.
+     - The projection of the cmpr42_1 issue. Not made yet (step 7).
+     - Open, listed in signoff/pending as the ten-cell budget.
+   * - U2
+     - With only the fastest S-rise and S-fall arcs of fa_1, both positive
+       unate, OpenSTA took the default arc for A rise to S fall, 141 ps
+       optimistic for hold on two fa_1 in series.
+     - serious
+     - A wide cell gets the fastest state of each pin, output, output edge
+       and sense, up to four arcs on a non-unate pair.
+     - The characterisation of cmpr42_1. Not built yet (step 7).
+     - Open. Today every sensitising state has its own arc.
+   * - U3
+     - A specify block with only ``if (B == 1'b0) (A => Y)`` let Icarus
+       switch Y at B = 1 with no delay.
+     - serious
+     - The Verilog writer writes the default arc as an ifnone path where
+       the conditions leave a state uncovered.
+     - The Verilog writer, once a cell has uncovered states (cmpr42_1,
+       step 7).
+     - Open. No cell of this landing leaves a state uncovered.
+   * - U4
+     - A pending row cannot stand in for the 60-minute limit, because
+       .ci/run stops at 55 minutes whatever the list holds.
+     - serious
+     - The projection must come under 55 minutes before cmpr42_1 is drawn,
+       with three named cuts in order.
+     - The projection of the cmpr42_1 issue (step 7).
+     - Open.
+   * - U5
+     - A 16 by 16 multiply-accumulate through the carry-save form holds 224
+       fa_1 and 75 ha_1 and no maj3_1 or xor2_2, so the library's routed
+       check, which wants every row cell in its block, cannot pass it.
+     - minor
+     - The routed kernel is judged by a configuration of its own,
+       signoff/mac16x16.toml, that lists only the cells it holds.
+     - ``make bench-route``, which routes mac16x16 by the README's recipe
+       and runs the routed check of signoff/mac16x16.toml on it. CI leaves
+       it out for its time.
+     - Fixed. In the run of ``make -j2 bench-route`` for this landing the
+       kernel routed with 0 violations, and the routed check of
+       signoff/mac16x16.toml passed it with 13,098 devices matched in LVS
+       and no DRC violation.

@@ -170,11 +170,18 @@ test probe-2.4 {the worst slack is over register paths, not the output port path
     list [expr {[dict get $fields worst_slack_ns] eq $least}] [expr {$port_slack < $least}]
 } -result {1 1}
 
-test probe-2.5 {the report names netlist, corner, libraries and both edges of two pins} -body {
+test probe-2.5 {the report names netlist, design, corner, libraries and both edges of two pins} -body {
     set fields [probe_report names]
-    list [dict keys $fields] [dict get $fields netlist] [dict get $fields corner] \
+    list [dict keys $fields] [dict get $fields netlist] [dict get $fields design] [dict get $fields corner] \
         [dict get $fields libraries] [dict get $fields paths]
-} -result {{netlist corner libraries period_ns paths arrival_ns setup_ns slack_ns startpoint endpoint edge worst_slack_ns} timing_probe typ sg13g2_stdcell_typ_1p20V_25C 4}
+} -result {{netlist design corner libraries period_ns paths arrival_ns setup_ns slack_ns startpoint endpoint edge worst_slack_ns} timing_probe timing_probe typ sg13g2_stdcell_typ_1p20V_25C 4}
+
+test probe-2.7 {the report names the netlist by its file and the design by its top} -body {
+    set netlist [file join $scratch renamed_netlist.v]
+    file copy -force [case timing_probe.v] $netlist
+    set fields [probe_report renamed TIMING_NETLIST $netlist]
+    list [dict get $fields netlist] [dict get $fields design]
+} -result {renamed_netlist timing_probe}
 
 test probe-2.6 {the slow corner gives a larger figure} -body {
     set typical_fields [probe_report typical_corner]

@@ -71,10 +71,26 @@ test def-1.7 {a DEF without components fails} -body {
     failure {routed_report::components [file join $run $def_path]}
 } -match glob -result {ROUTED_REPORT {*has no COMPONENTS section}}
 
+test def-1.11 {a COMPONENTS section without its end fails} -body {
+    set run [run_with $def_path [string map {"END COMPONENTS" "END COMPONENT"} $def_text]]
+    failure {routed_report::components [file join $run $def_path]}
+} -match glob -result {ROUTED_REPORT {*has no COMPONENTS section}}
+
 test def-1.8 {a block without a Scaddle cell fails} -body {
     set run [run_with $def_path [regsub -all {scaddle_\w+} $def_text sg13g2_inv_1]]
     failure {routed_report::text $run case_block}
 } -match glob -result {ROUTED_REPORT {*holds no Scaddle cell}}
+
+test def-1.9 {a reference run without a Scaddle cell passes} -body {
+    set run [run_with $def_path [regsub -all {scaddle_\w+} $def_text sg13g2_inv_1]]
+    set text [routed_report::text $run case_block yes]
+    list [regexp -line {^  sg13g2_inv_1\s+3$} $text] [regexp {scaddle_} $text]
+} -result {1 0}
+
+test def-1.10 {a reference run with one Scaddle cell fails} -body {
+    set run [run_with $def_path [regsub -all {scaddle_(maj3_1|xor2_2)} $def_text sg13g2_inv_1]]
+    failure {routed_report::text $run case_block yes}
+} -match glob -result {ROUTED_REPORT {*holds scaddle_fa_1, and a reference run holds no Scaddle cell}}
 
 #----------------------------------------------------------------------
 # Metrics and times
@@ -116,11 +132,13 @@ test time-3.2 {a log without its time line fails} -body {
 test report-4.1 {the report gives figures, cells, orientations and the total time} -body {
     set text [routed_report::text [file join $cases run] case_block]
     list [regexp -line {^  wirelength_um\s+400\.0000$} $text] \
+         [regexp -line {^  route_violations\s+0\.0000$} $text] \
+         [regexp -line {^  power_mw\s+1\.2500$} $text] \
          [regexp -line {^  scaddle_fa_1\s+1$} $text] \
          [regexp -line {^  MY\s+1$} $text] \
          [regexp -line {^  total\s+3724\.5 s$} $text] \
          [regexp {sg13g2_fill_2} $text]
-} -result {1 1 1 1 0}
+} -result {1 1 1 1 1 1 0}
 
 test report-4.2 {a missing metrics file fails} -body {
     set run [file join $scratch nometrics]
@@ -132,6 +150,17 @@ test report-4.2 {a missing metrics file fails} -body {
 test report-4.3 {an option left out is a usage error} -body {
     run_script [file join $root block routed_report.tcl] -run [file join $cases run] -design case_block
 } -match glob -result {2 {routed_report: usage:*}}
+
+test report-4.4 {a reference setting other than yes or no is a usage error} -body {
+    run_script [file join $root block routed_report.tcl] -run [file join $cases run] -design case_block \
+        -out [file join $scratch report.txt] -reference maybe
+} -match glob -result {2 {routed_report: usage:*}}
+
+test report-4.5 {a run without its power figure fails} -body {
+    set text [slurp [file join $cases run $report_path]]
+    set run [run_with $report_path [regsub {,\s*"finish__power__total": [^\n]*} $text ""]]
+    failure {routed_report::text $run case_block}
+} -match glob -result {ROUTED_REPORT {*has no number finish__power__total}}
 
 file delete -force $scratch
 cleanupTests

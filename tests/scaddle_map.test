@@ -9,12 +9,14 @@ source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 set root      [file dirname [file dirname [file normalize [info script]]]]
 set map       [file join $root yosys scaddle_map.v]
 set fault     [file join $root tests faults scaddle_map_swap.patch]
+set ripple_fault [file join $root tests faults scaddle_map_ripple_swap.patch]
 set scratch   [file join /tmp scaddle_map_test_[pid]]
 set pdk_root  [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
 set kit_lib   [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
 set models    [file join $scratch models sg13g2_stdcell.v]
 set swapped   [file join $scratch swapped yosys scaddle_map.v]
+set ripple_swapped [file join $scratch ripple_swapped yosys scaddle_map.v]
 set cases     [file join $root tests cases block map]
 file delete -force $scratch
 file mkdir $scratch
@@ -39,8 +41,8 @@ proc run_child {limit settings args} {
     list $status [string trim $output]
 }
 
-# Exit status and output of block/synth.tcl on the behavioural block
-proc synthesise {adder_map script stem} {
+# Exit status and output of yosys/synth.tcl on the behavioural block
+proc synthesise {adder_map form script stem} {
     global root pdk_root flow_home kit_lib synth_limit
     set settings [list \
         TMPDIR=/tmp \
@@ -54,10 +56,11 @@ proc synthesise {adder_map script stem} {
         SYNTH_KIT_LIBERTY=$kit_lib \
         SYNTH_CELL_LIBERTY=[file join $root lib scaddle_typ_1p20V_27C.lib] \
         SYNTH_ADDER_MAP=$adder_map \
+        SYNTH_MAP_FORM=$form \
         SYNTH_NETLIST=$stem.v \
         SYNTH_STAT=$stem.stat]
     file mkdir [file dirname $stem]
-    run_child $synth_limit $settings yosys -q -l $stem.log -c [file join $root block synth.tcl]
+    run_child $synth_limit $settings yosys -q -l $stem.log -c [file join $root yosys synth.tcl]
 }
 
 proc map_check {adder_map stem} {
@@ -74,10 +77,10 @@ proc simulate {stem} {
 }
 
 # Exit status and error lines of a Yosys proof that one module of a case
-# file maps onto the given counts of full adders, half adders and ALUs
-# left to Yosys, and equals Yosys's own map of it. Verilog cases pass
-# through the coarse steps of block/synth.tcl first.
-proc prove {name adder_map file top full half alus} {
+# file maps, in the given form, onto the given counts of full adders,
+# half adders and ALUs left to Yosys, and equals Yosys's own map of it.
+# Verilog cases pass through the coarse steps of yosys/synth.tcl first.
+proc prove {name adder_map form file top full half alus} {
     global root scratch synth_limit
     if {[file extension $file] eq ".il"} {
         set read [list "read_rtlil $file" "hierarchy -top $top"]
@@ -95,7 +98,7 @@ proc prove {name adder_map file top full half alus} {
         design -stash gold
 
         design -load start
-        techmap -map MAP
+        techmap DEFINES -map MAP
         opt -fast -purge
         select -assert-none t:$fa t:$__*
         select -assert-count ALUS t:$alu
@@ -115,9 +118,10 @@ proc prove {name adder_map file top full half alus} {
         miter -equiv -flatten -make_assert gold gate miter
         sat -verify -prove-asserts miter
     }
-    set text [string map [list READ [join $read "\n        "] TOP $top MAP $adder_map FULL $full \
+    set defines [dict get {carry_save {} ripple {-D SCADDLE_RIPPLE}} $form]
+    set text [string map [list READ [join $read "\n        "] TOP $top MAP $adder_map DEFINES $defines FULL $full \
         HALF $half ALUS $alus MODELS [file join $root verilog scaddle.v]] $template]
-    set stem [file join $scratch proof ${name}_$top]
+    set stem [file join $scratch proof ${name}_${form}_$top]
     spill $stem.ys $text
     lassign [run_child $synth_limit {} yosys -q -l $stem.log -s $stem.ys] status output
     list $status [lsearch -all -inline -glob [split $output \n] ERROR:*]
@@ -146,19 +150,27 @@ test tools-1.2 {the kit models are copied without their ifnone paths} -body {
 # Fault
 #----------------------------------------------------------------------
 
-test fault-2.1 {the patch says it is a deliberate test bug} -body {
-    lindex [split [slurp $fault] \n] 0
-} -match glob -result {Deliberate test bug:*}
+test fault-2.1 {both patches say they are deliberate test bugs} -body {
+    list [lindex [split [slurp $fault] \n] 0] [lindex [split [slurp $ripple_fault] \n] 0]
+} -match glob -result {{Deliberate test bug:*} {Deliberate test bug:*}}
 
-# The swapped copy serves every later test that names it
+# Each swapped copy serves every later test that names it
 set product [slurp $map]
-file mkdir [file dirname $swapped]
-file copy -force $map $swapped
-set patched [run_child 60 {} patch -p1 -d [file join $scratch swapped] -i $fault]
+foreach {copy patch} [list $swapped $fault $ripple_swapped $ripple_fault] {
+    file mkdir [file dirname $copy]
+    file copy -force $map $copy
+    lappend patched [lindex [run_child 60 {} patch -p1 -d [file dirname [file dirname $copy]] -i $patch] 0]
+}
 
-test fault-2.2 {the patch swaps carry and sum in a copy and leaves the product alone} -body {
+test fault-2.2 {the patch swaps the carry and sum of \$fa in a copy and leaves the product alone} -body {
     set expected [string map [list {.S(Y[i]), .CO(X[i])} {.S(X[i]), .CO(Y[i])}] $product]
     list [lindex $patched 0] [expr {[slurp $swapped] eq $expected}] \
+        [expr {$expected ne $product}] [expr {[slurp $map] eq $product}]
+} -result {0 1 1 1}
+
+test fault-2.3 {the ripple patch swaps the carry and sum of \$alu in a copy and leaves the product alone} -body {
+    set expected [string map [list {.S(Y[i]), .CO(carry[i+1])} {.S(carry[i+1]), .CO(Y[i])}] $product]
+    list [lindex $patched 1] [expr {[slurp $ripple_swapped] eq $expected}] \
         [expr {$expected ne $product}] [expr {[slurp $map] eq $product}]
 } -result {0 1 1 1}
 
@@ -166,20 +178,26 @@ test fault-2.2 {the patch swaps carry and sum in a copy and leaves the product a
 # Real map
 #----------------------------------------------------------------------
 
-foreach script {area speed} number {3 4} {
-    set stem [file join $scratch synth mapped_$script]
+# The carry-save form maps only the multiplier's tree, and the ripple
+# form the adder and the multiplier's last adder as well
+set number 2
+foreach form {carry_save ripple} {
+    foreach script {area speed} {
+        incr number
+        set stem [file join $scratch synth ${form}_$script]
 
-    test real-$number.1 "the block synthesises through the map under the $script script" -body {
-        lindex [synthesise $map $script $stem] 0
-    } -result 0
+        test real-$number.1 "the block synthesises through the $form map under the $script script" -body {
+            lindex [synthesise $map $form $script $stem] 0
+        } -result 0
 
-    test real-$number.2 "every cell of the map is in the $script stat" -body {
-        map_check $map $stem
-    } -match glob -result "0 {map_check: cells of * in *\n  scaddle_fa_1 *\n  scaddle_ha_1 *}"
+        test real-$number.2 "every cell of the map is in the $form $script stat" -body {
+            map_check $map $stem
+        } -match glob -result "0 {map_check: cells of * in *\n  scaddle_fa_1 *\n  scaddle_ha_1 *}"
 
-    test real-$number.3 "the $script netlist passes every vector" -body {
-        simulate $stem
-    } -match glob -result "0 {simulate: * passes, adder 131072 and multiplier 256 vectors checked, mismatches 0}"
+        test real-$number.3 "the $form $script netlist passes every vector" -body {
+            simulate $stem
+        } -match glob -result "0 {simulate: * passes, adder 131072 and multiplier 256 vectors checked, mismatches 0}"
+    }
 }
 
 #----------------------------------------------------------------------
@@ -188,61 +206,104 @@ foreach script {area speed} number {3 4} {
 
 set stem [file join $scratch synth swapped_speed]
 
-test swap-5.1 {the block synthesises through the swapped map} -body {
-    lindex [synthesise $swapped speed $stem] 0
+test swap-7.1 {the block synthesises through the swapped map} -body {
+    lindex [synthesise $swapped carry_save speed $stem] 0
 } -result 0
 
 # The swap leaves the cell counts as they were, so only the vectors
 # can catch it
-test swap-5.2 {the map check alone passes the swapped map} -body {
+test swap-7.2 {the map check alone passes the swapped map} -body {
     lindex [map_check $swapped $stem] 0
 } -result 0
 
-test swap-5.3 {the swapped netlist fails the multiplier vectors} -body {
+test swap-7.3 {the swapped netlist fails the multiplier vectors} -body {
     simulate $stem
 } -match glob -result {1 {simulate: *block_tb: mismatch, multiplier_a *}}
+
+set stem [file join $scratch synth ripple_swapped_speed]
+
+test swap-7.4 {the block synthesises through the ripple-swapped map in the ripple form} -body {
+    lindex [synthesise $ripple_swapped ripple speed $stem] 0
+} -result 0
+
+test swap-7.5 {the ripple-swapped netlist fails the adder vectors} -body {
+    simulate $stem
+} -match glob -result {1 {simulate: *block_tb: mismatch, adder_a *}}
 
 #----------------------------------------------------------------------
 # Proofs
 #----------------------------------------------------------------------
 
-# Case file, module, full adders, half adders and ALUs left to Yosys.
-# Bits with a constant 0 input become half adders or wires, and an ALU
-# that subtracts or compares stays for Yosys's own map.
+# Form, case file, module, full adders, half adders and ALUs left to
+# Yosys. Bits with a constant 0 input become half adders or wires, and
+# an ALU that subtracts or compares stays for Yosys's own map in both
+# forms. The carry-save form leaves every ALU to Yosys.
 set proofs {
-    adders.v add_carry         8  0  0
-    adders.v add_constant      1  7  0
-    adders.v add_signed        6  1  0
-    adders.v add_truncated     3  1  0
-    adders.v multiply         21  2  0
-    adders.v multiply_signed  21  8  0
-    adders.v multiply_add     31  4  0
-    adders.v subtract          0  0  1
-    adders.v compare           0  0  1
-    cells.il alu_outputs       7  0  0
-    cells.il alu_signed_carry  6  0  0
-    cells.il alu_constant      1  2  0
-    cells.il alu_truncated     3  0  0
-    cells.il alu_subtract      0  0  1
-    cells.il fa_constants      2  3  0
-    cells.il fa_chain          0  6  0
+    carry_save adders.v add_carry         0  0  1
+    carry_save adders.v add_constant      0  0  1
+    carry_save adders.v add_signed        0  0  1
+    carry_save adders.v add_truncated     0  0  1
+    carry_save adders.v multiply         15  1  1
+    carry_save adders.v multiply_signed  16  7  1
+    carry_save adders.v multiply_add     24  3  1
+    carry_save adders.v subtract          0  0  1
+    carry_save adders.v compare           0  0  1
+    carry_save cells.il alu_outputs       0  0  1
+    carry_save cells.il alu_signed_carry  0  0  1
+    carry_save cells.il alu_constant      0  0  1
+    carry_save cells.il alu_truncated     0  0  1
+    carry_save cells.il alu_subtract      0  0  1
+    carry_save cells.il fa_constants      2  3  0
+    carry_save cells.il fa_chain          0  6  0
+    ripple     adders.v add_carry         8  0  0
+    ripple     adders.v add_constant      1  7  0
+    ripple     adders.v add_signed        6  1  0
+    ripple     adders.v add_truncated     3  1  0
+    ripple     adders.v multiply         21  2  0
+    ripple     adders.v multiply_signed  21  8  0
+    ripple     adders.v multiply_add     31  4  0
+    ripple     adders.v subtract          0  0  1
+    ripple     adders.v compare           0  0  1
+    ripple     cells.il alu_outputs       7  0  0
+    ripple     cells.il alu_signed_carry  6  0  0
+    ripple     cells.il alu_constant      1  2  0
+    ripple     cells.il alu_truncated     3  0  0
+    ripple     cells.il alu_subtract      0  0  1
+    ripple     cells.il fa_constants      2  3  0
+    ripple     cells.il fa_chain          0  6  0
 }
 
 set number 0
-foreach {file top full half alus} $proofs {
+foreach {form file top full half alus} $proofs {
     incr number
-    test proof-6.$number "$top maps onto $full full and $half half adders and equals Yosys's map" -body {
-        prove real $map [file join $cases $file] $top $full $half $alus
+    test proof-8.$number "$top in the $form form maps onto $full full and $half half adders and equals Yosys's map" -body {
+        prove real $map $form [file join $cases $file] $top $full $half $alus
     } -result {0 {}}
 }
 
-# The swapped map must fail the proof, or the proofs above could pass
-# an adder whose outputs are crossed
-foreach {file top full half alus} {adders.v multiply 21 2 0 cells.il fa_constants 2 3 0} {
+# Each swapped map must fail the proofs of the part it swaps, or the
+# proofs above could pass an adder whose outputs are crossed
+foreach {copy form file top full half alus} [list \
+    $swapped        carry_save adders.v multiply      15  1  1 \
+    $swapped        ripple     adders.v multiply      21  2  0 \
+    $swapped        ripple     cells.il fa_constants   2  3  0 \
+    $ripple_swapped ripple     adders.v add_carry      8  0  0 \
+    $ripple_swapped ripple     cells.il alu_outputs    7  0  0] {
     incr number
-    test proof-6.$number "$top through the swapped map fails the proof" -body {
-        prove swapped $swapped [file join $cases $file] $top $full $half $alus
+    test proof-8.$number "$top in the $form form through the [file tail [file dirname [file dirname $copy]]] map fails the proof" -body {
+        prove [file tail [file dirname [file dirname $copy]]] $copy $form [file join $cases $file] $top $full $half $alus
     } -match glob -result {1 *proof did fail*}
+}
+
+# The \$fa swap leaves a case of \$alu cells alone, and the ripple swap
+# one of \$fa cells, so each part of the map needs its own patch.
+foreach {copy form file top full half alus} [list \
+    $swapped        ripple     cells.il alu_outputs    7  0  0 \
+    $ripple_swapped ripple     cells.il fa_constants   2  3  0] {
+    incr number
+    test proof-8.$number "$top in the $form form through the [file tail [file dirname [file dirname $copy]]] map still passes the proof" -body {
+        prove [file tail [file dirname [file dirname $copy]]] $copy $form [file join $cases $file] $top $full $half $alus
+    } -result {0 {}}
 }
 
 file delete -force $scratch

@@ -10,7 +10,7 @@ set root    [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join /tmp sdc_test_[pid]]
 file delete -force $scratch
 file mkdir $scratch
-source [file join $root block sdc.tcl]
+source [file join $root common sdc.tcl]
 
 # Path of an SDC holding the given lines
 proc sdc_file {name args} {

@@ -6,6 +6,11 @@
 // A bit with one constant 0 input is a half adder, and a bit with two
 // is a wire and a 0 carry. A constant 1 stays a cell input.
 
+// Only the carry-save $fa cells are mapped unless SCADDLE_RIPPLE is
+// defined (techmap -D SCADDLE_RIPPLE). Each adding $alu then becomes a
+// ripple of Scaddle cells, which is smaller and slower than the adder
+// that ABC builds from kit gates.
+
 //----------------------------------------------------------------------
 // One bit
 //----------------------------------------------------------------------
@@ -80,8 +85,10 @@ module _scaddle_fa (A, B, C, X, Y);
 endmodule
 
 //----------------------------------------------------------------------
-// Adding ALU
+// Adding ALU, ripple form only
 //----------------------------------------------------------------------
+
+`ifdef SCADDLE_RIPPLE
 
 // An ALU whose BI is not a constant 0 subtracts or compares, and is
 // left to Yosys's own map
@@ -143,3 +150,4 @@ module _scaddle_alu (A, B, CI, BI, X, Y, CO);
         end
     endgenerate
 endmodule
+`endif

@@ -1,5 +1,5 @@
 #======================================================================
-# sdc.tcl    Clock period read from the block's SDC
+# sdc.tcl    Clock period read from an SDC file
 #======================================================================
 
 namespace eval sdc {}

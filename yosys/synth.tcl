@@ -1,10 +1,10 @@
 #======================================================================
-# synth.tcl    Yosys synthesis of the test block variants
+# synth.tcl    Yosys synthesis of a design with Scaddle cells
 #======================================================================
 
 yosys -import
 
-source [file join [file dirname [info script]] sdc.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] common sdc.tcl]
 
 # Settings come from the environment, as in the flow's own scripts
 foreach name {SYNTH_TOP SYNTH_SOURCES SYNTH_SCRIPT SYNTH_SDC SYNTH_KIT_LIBERTY SYNTH_NETLIST SYNTH_STAT} {
@@ -17,13 +17,32 @@ set script     $::env(SYNTH_SCRIPT)
 set kit        $::env(SYNTH_KIT_LIBERTY)
 set cells      [expr {[info exists ::env(SYNTH_CELL_LIBERTY)] ? $::env(SYNTH_CELL_LIBERTY) : ""}]
 set adder_map  [expr {[info exists ::env(SYNTH_ADDER_MAP)] ? $::env(SYNTH_ADDER_MAP) : ""}]
-set scripts    [file join $::env(FLOW_HOME) scripts]
+set form       [expr {[info exists ::env(SYNTH_MAP_FORM)] && $::env(SYNTH_MAP_FORM) ne "" ? $::env(SYNTH_MAP_FORM) : "carry_save"}]
+
+# The carry-save form maps only the $fa cells of multiplier and
+# multi-operand trees, and the ripple form every adding $alu as well.
+switch -- $form {
+    carry_save { set form_defines {} }
+    ripple     { set form_defines {-D SCADDLE_RIPPLE} }
+    default    { error "synth.tcl: SYNTH_MAP_FORM is $form, and carry_save or ripple is needed" }
+}
+if {$form ne "carry_save" && $adder_map eq ""} {
+    error "synth.tcl: SYNTH_MAP_FORM is $form, and no SYNTH_ADDER_MAP is set"
+}
+if {$adder_map ne "" && $cells eq ""} {
+    error "synth.tcl: SYNTH_ADDER_MAP is set, and SYNTH_CELL_LIBERTY must name the Scaddle Liberty"
+}
 
 # The area script is Yosys's own ABC script, and the speed script is
 # the flow's, with the clock period as its delay target.
 switch -- $script {
     area    { set abc_script "" }
-    speed   { set abc_script [file join $scripts abc_speed.script] }
+    speed   {
+        if {![info exists ::env(FLOW_HOME)] || $::env(FLOW_HOME) eq ""} {
+            error "synth.tcl: FLOW_HOME is not set, and the speed script is the flow's"
+        }
+        set abc_script [file join $::env(FLOW_HOME) scripts abc_speed.script]
+    }
     default { error "synth.tcl: SYNTH_SCRIPT is $script, and area or speed is needed" }
 }
 foreach path [concat $::env(SYNTH_SOURCES) $kit $cells $adder_map $abc_script] {
@@ -60,7 +79,7 @@ if {$adder_map ne ""} {
     maccmap
     opt_expr -fine
     opt -fast
-    techmap -map $adder_map
+    techmap {*}$form_defines -map $adder_map
     opt -fast -purge
 }
 

@@ -416,7 +416,7 @@ The constraints in block/scaddle_block.sdc give one clock of 5.000 ns on clk, 1.
 
 ### 10.2 Synthesis
 
-One Yosys script, block/synth.tcl, synthesises every netlist of this section. It runs the coarse part of `synth` with the hierarchy kept, maps the flip-flops and the rest of the logic onto the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, and flattens the design only then. ABC sees the kit's Liberty alone, so a Scaddle cell enters a netlist only as an instance of the RTL or through the adder map of section 10.4. The area script is Yosys's own `abc -liberty`, and the speed script is the flow's abc_speed.script with the clock period as its delay target. The Scaddle Liberty of the typical corner is read beside the kit's for the cell areas.
+One Yosys script, yosys/synth.tcl, synthesises every netlist of this section. It is the script that a user of the library runs, as the README describes, and the block calls it like any design. It runs the coarse part of `synth` with the hierarchy kept, maps the flip-flops and the rest of the logic onto the kit's typical Liberty, sg13g2_stdcell_typ_1p20V_25C.lib, and flattens the design only then. ABC sees the kit's Liberty alone, so a Scaddle cell enters a netlist only as an instance of the RTL or through the adder map of section 10.4. The area script is Yosys's own `abc -liberty`, and the speed script is the flow's abc_speed.script with the clock period as its delay target. The Scaddle Liberty of the typical corner is read beside the kit's for the cell areas.
 
 ### 10.3 Gate-Level Simulation
 
@@ -426,9 +426,13 @@ In the run of `make block` for this landing, every synthesised netlist of sectio
 
 ### 10.4 Adder Map
 
-Yosys infers no full adder or half adder from `+` and `*`, so yosys/scaddle_map.v maps them onto the Scaddle cells. After the coarse synthesis, `maccmap` turns a multiplication into vector full adders ($fa, whose X output is the carry and Y output the sum) and a final adder ($alu). The map turns each $fa bit and each bit of an adding $alu into scaddle_fa_1, or into scaddle_ha_1 where one input is a constant 0, and leaves a subtracting or comparing $alu to Yosys's own map. block/synth.tcl applies it when SYNTH_ADDER_MAP names the file.
+Yosys infers no full adder or half adder from `+` and `*`, so yosys/scaddle_map.v maps them onto the Scaddle cells. After the coarse synthesis, `maccmap` turns a multiplication or a sum of several operands into vector full adders ($fa, whose X output is the carry and Y output the sum) and a final adder ($alu). The map has two forms, which yosys/synth.tcl applies when SYNTH_ADDER_MAP names the file. The carry-save form, the default, turns each $fa bit into scaddle_fa_1, or into scaddle_ha_1 where one input is a constant 0, and leaves every $alu to Yosys and ABC. The ripple form, chosen by SYNTH_MAP_FORM=ripple, which defines SCADDLE_RIPPLE for the map, also turns each bit of an adding $alu into a Scaddle cell. Both forms leave a subtracting or comparing $alu to Yosys's own map.
 
-The block's top with the behavioural adder and multiplier of block/behavioural.v, which hold only `+` and `*`, goes through the map under both scripts on every `make block`, and `tclsh block/map_check.tcl` fails the build unless every Scaddle cell that the map instantiates is in the result. Both scripts gave the same netlist in the run of `make block` for this landing, 15 scaddle_fa_1 and 9 scaddle_ha_1 with the same 16 sg13g2_and2_1 and 42 flip-flops, 2,923.0 um2 against 3,151.5 um2 for the same RTL on kit cells alone under the area script. tests/faults/scaddle_map_swap.patch is a deliberate test bug that swaps the carry and the sum of the map, and tests/scaddle_map.test applies it to a copy of the map and requires the exhaustive vectors of the mapped block to fail.
+The carry-save form became the default after the adder map of the first landing, which was the ripple form alone, was found to slow real designs down. Under the speed script, an 8-bit and a 16 by 16 multiply-accumulate came out 0.73x to 0.77x smaller but 1.2 to 2.5 ns slower than on kit cells alone, because each accumulator became a ripple of scaddle_fa_1 where ABC builds a faster adder from kit gates. The benchmark of section 11 measures both forms on kernels of the project's own.
+
+The block's top with the behavioural adder and multiplier of block/behavioural.v, which hold only `+` and `*`, goes through the map in both forms under both scripts on every `make block`, and `tclsh block/map_check.tcl` fails the build unless every Scaddle cell that the map instantiates is in the result. In the run of `make block` for this landing, the carry-save form gave 3 scaddle_fa_1 and 7 scaddle_ha_1 in the multiplier, with the adder left to ABC, at 3,122.6 um2 under the area script and 3,389.1 um2 under the speed script. The ripple form gave 15 scaddle_fa_1 and 9 scaddle_ha_1 at 2,923.0 um2 under both scripts, against 3,151.5 um2 for the same RTL on kit cells alone under the area script. Every one of these netlists passed every vector.
+
+tests/scaddle_map.test proves each form equal to Yosys's own map by SAT on 16 cases (adders with a carry, a constant and signed operands, truncated sums, unsigned and signed multipliers, a multiply-add, a subtractor, a comparator and hand-written $alu and $fa cells), and counts the Scaddle cells and the $alu cells left in each. Two deliberate test bugs guard the two parts of the map. tests/faults/scaddle_map_swap.patch swaps the carry and the sum of the $fa part, and tests/faults/scaddle_map_ripple_swap.patch those of the $alu part. The test applies each to a copy of the map and requires the proofs of the part it swaps and the exhaustive vectors of the mapped block to fail.
 
 ### 10.5 Comparison with the Kit
 
@@ -468,7 +472,7 @@ Under the area script the Scaddle block takes 0.9% more energy per vector than t
 
 ### 10.6 Routed Block
 
-`make block` places and routes the Scaddle netlist of the speed script through OpenROAD-flow-scripts on its ihp-sg13g2 platform with block/config.mk. It reads lef/scaddle.lef and both committed Scaddle Liberty files through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the GDS of the fresh cells through ADDITIONAL_GDS, and it keeps the platform's own routing tracks. The netlist comes from block/synth.tcl through SYNTH_NETLIST_FILES. The die is 150.24 by 151.20 um around a core of 99.84 by 98.28 um, which leaves room for the power ring, the fill is sg13g2_fill_1 and sg13g2_fill_2 only, and detailed routing stops after at most 20 iterations with router seed 7. The figures below are those of build/block/routed.txt from the run of `make -j4 block` for this landing, with the flow on eight threads. The flow times the block on its platform's own copies of the kit's Liberty, revision 0.1.3, while section 10.5 reads revision 0.1.4 under PDK_ROOT, so the slacks of this table come from the older files.
+`make block` places and routes the Scaddle netlist of the speed script through OpenROAD-flow-scripts on its ihp-sg13g2 platform with block/config.mk. It reads lef/scaddle.lef and both committed Scaddle Liberty files through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS, and the GDS of the fresh cells through ADDITIONAL_GDS, and it keeps the platform's own routing tracks. The netlist comes from yosys/synth.tcl through SYNTH_NETLIST_FILES. The die is 150.24 by 151.20 um around a core of 99.84 by 98.28 um, which leaves room for the power ring, the fill is sg13g2_fill_1 and sg13g2_fill_2 only, and detailed routing stops after at most 20 iterations with router seed 7. The figures below are those of build/block/routed.txt from the run of `make -j8` for this landing, with the flow on eight threads beside other jobs of that run. The flow times the block on its platform's own copies of the kit's Liberty, revision 0.1.3, while section 10.5 reads revision 0.1.4 under PDK_ROOT, so the slacks of this table come from the older files.
 
 | Figure | Value |
 |---|---|
@@ -477,12 +481,99 @@ Under the area script the Scaddle block takes 0.9% more energy per vector than t
 | Wirelength after detailed routing | 3,631 um |
 | Setup slack at the typical corner | 3.247 ns |
 | Hold slack at the typical corner | 0.300 ns |
-| Flow time, all stages | 130 s |
+| Power at the typical corner, the flow's default activity | 0.688 mW |
+| Flow time, all stages | 41 s |
 
 The flow added 42 sg13g2_buf_1, 9 sg13g2_buf_4 and 6 sg13g2_inv_1 in its timing repair and clock tree, and gave every flip-flop a tie cell of its own. In the final DEF 8 Scaddle instances stand in R0 and 14 in MX, and none is mirrored about its vertical axis. The routed check of `signoff run signoff/scaddle.toml` passed the block, with every Scaddle cell used as now drawn, 2,340 devices matched in LVS and no DRC violation.
 
-## 11. Sign-off
+## 11. Arithmetic Benchmark
 
-`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 10 and its comparison tables, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 10.6. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+### 11.1 Kernels
+
+The benchmark measures the adder map on arithmetic kernels of the project's own, in benchmark/kernels.v, because the test block is too small to show how the map serves a real datapath. Every kernel holds its operands a and b and its result y in flip-flops with an active-low asynchronous reset rst_n, so that every timed path runs from register to register. The kernels and the clock periods of their SDC files in benchmark/ are given in the table below. Each SDC also puts 20% of the period on the input and output ports, drives the inputs with sg13g2_buf_4 and loads the outputs with 5 fF.
+
+| Kernel | Function | Operands | Result | Period (ns) |
+|---|---|---|---|---|
+| adder16 | y = a + b | 16 bits unsigned | 17 bits | 2.000 |
+| multiplier8x8_signed | y = a * b | 8 bits signed | 16 bits | 3.000 |
+| multiplier16x16 | y = a * b | 16 bits unsigned | 32 bits | 5.000 |
+| mac16x16 | y = y + a * b | 16 bits unsigned | 32-bit accumulator, wrapping | 5.000 |
+
+### 11.2 Method
+
+`make bench` synthesises each kernel with yosys/synth.tcl three times under each script, on kit cells alone, through the carry-save form of the map and through the ripple form. Area is the chip area of the Yosys statistics, and delay is the largest register-to-register arrival at each CI corner, found by OpenSTA with block/timing.tcl on the same Liberty as section 10.5. `tclsh benchmark/simulate.tcl` runs every netlist beside its RTL in Icarus Verilog with benchmark/kernel_tb.v, which drives both from the same random operands (20,000 cycles from seed 1, one operand in eight at an extreme value, and one cycle of reset in the middle of the run) and requires the two results to agree before every rising clock edge. That run compiles without specify delays, so it checks function and leaves timing to OpenSTA. `tclsh benchmark/report.tcl` writes the tables below, every `make` writes them again into build/doc/datasheet.md for the rebuilt check, and `make commit-bench` rewrites them here. CI runs the whole benchmark and prints its tables.
+
+### 11.3 Results
+
+<!-- begin benchmark/report.tcl -->
+The table below gives, for each kernel, synthesis script and form of the adder map, the cell area from the Yosys statistics, the largest register-to-register arrival at the typical and slow corners and the Scaddle cells of the netlist. Each figure is followed by its ratio to the kit netlist of the same kernel and script.
+
+| Kernel | Script | Form | Area (um2) | To kit | Typical delay (ns) | To kit | Slow delay (ns) | To kit | Scaddle cells |
+|---|---|---|---|---|---|---|---|---|---|
+| adder16 | area | kit | 3215.1 | 1.000 | 2.026 | 1.000 | 3.161 | 1.000 | none |
+| adder16 | area | carry_save | 3215.1 | 1.000 | 2.026 | 1.000 | 3.161 | 1.000 | none |
+| adder16 | area | ripple | 2939.3 | 0.914 | 2.869 | 1.416 | 4.552 | 1.440 | 15 scaddle_fa_1, 1 scaddle_ha_1 |
+| adder16 | speed | kit | 3583.4 | 1.000 | 1.579 | 1.000 | 2.462 | 1.000 | none |
+| adder16 | speed | carry_save | 3583.4 | 1.000 | 1.579 | 1.000 | 2.462 | 1.000 | none |
+| adder16 | speed | ripple | 2939.3 | 0.820 | 2.869 | 1.817 | 4.552 | 1.849 | 15 scaddle_fa_1, 1 scaddle_ha_1 |
+| multiplier8x8_signed | area | kit | 5455.4 | 1.000 | 2.718 | 1.000 | 4.210 | 1.000 | none |
+| multiplier8x8_signed | area | carry_save | 5514.0 | 1.011 | 2.814 | 1.035 | 4.394 | 1.044 | 66 scaddle_fa_1, 24 scaddle_ha_1 |
+| multiplier8x8_signed | area | ripple | 5347.0 | 0.980 | 3.180 | 1.170 | 5.052 | 1.200 | 77 scaddle_fa_1, 25 scaddle_ha_1 |
+| multiplier8x8_signed | speed | kit | 8078.8 | 1.000 | 2.183 | 1.000 | 3.402 | 1.000 | none |
+| multiplier8x8_signed | speed | carry_save | 5847.7 | 0.724 | 2.433 | 1.114 | 3.849 | 1.131 | 66 scaddle_fa_1, 24 scaddle_ha_1 |
+| multiplier8x8_signed | speed | ripple | 5376.1 | 0.665 | 3.193 | 1.462 | 5.073 | 1.491 | 77 scaddle_fa_1, 25 scaddle_ha_1 |
+| multiplier16x16 | area | kit | 17703.6 | 1.000 | 5.310 | 1.000 | 8.227 | 1.000 | none |
+| multiplier16x16 | area | carry_save | 15324.4 | 0.866 | 4.540 | 0.855 | 7.189 | 0.874 | 192 scaddle_fa_1, 81 scaddle_ha_1 |
+| multiplier16x16 | area | ripple | 14827.3 | 0.838 | 6.133 | 1.155 | 9.747 | 1.185 | 220 scaddle_fa_1, 82 scaddle_ha_1 |
+| multiplier16x16 | speed | kit | 24946.1 | 1.000 | 3.453 | 1.000 | 5.406 | 1.000 | none |
+| multiplier16x16 | speed | carry_save | 16997.1 | 0.681 | 4.144 | 1.200 | 6.557 | 1.213 | 192 scaddle_fa_1, 81 scaddle_ha_1 |
+| multiplier16x16 | speed | ripple | 15582.1 | 0.625 | 6.130 | 1.775 | 9.741 | 1.802 | 220 scaddle_fa_1, 82 scaddle_ha_1 |
+| mac16x16 | area | kit | 19093.6 | 1.000 | 5.588 | 1.000 | 8.582 | 1.000 | none |
+| mac16x16 | area | carry_save | 16296.9 | 0.854 | 4.613 | 0.825 | 7.258 | 0.846 | 224 scaddle_fa_1, 75 scaddle_ha_1 |
+| mac16x16 | area | ripple | 15799.8 | 0.827 | 6.278 | 1.123 | 9.975 | 1.162 | 252 scaddle_fa_1, 76 scaddle_ha_1 |
+| mac16x16 | speed | kit | 26912.2 | 1.000 | 3.487 | 1.000 | 5.420 | 1.000 | none |
+| mac16x16 | speed | carry_save | 17969.6 | 0.668 | 4.144 | 1.189 | 6.557 | 1.210 | 224 scaddle_fa_1, 75 scaddle_ha_1 |
+| mac16x16 | speed | ripple | 16554.6 | 0.615 | 6.275 | 1.800 | 9.970 | 1.839 | 252 scaddle_fa_1, 76 scaddle_ha_1 |
+
+The table below sets the carry_save form under the speed script against its targets on every kernel that multiplies. A ratio to the kit netlist at or below its target meets it.
+
+| Kernel | Figure | To kit | Target | Outcome |
+|---|---|---|---|---|
+| multiplier8x8_signed | Area | 0.724 | 0.85 | met |
+| multiplier8x8_signed | Typical delay | 1.114 | 1.00 | missed |
+| multiplier8x8_signed | Slow delay | 1.131 | 1.00 | missed |
+| multiplier16x16 | Area | 0.681 | 0.85 | met |
+| multiplier16x16 | Typical delay | 1.200 | 1.00 | missed |
+| multiplier16x16 | Slow delay | 1.213 | 1.00 | missed |
+| mac16x16 | Area | 0.668 | 0.85 | met |
+| mac16x16 | Typical delay | 1.189 | 1.00 | missed |
+| mac16x16 | Slow delay | 1.210 | 1.00 | missed |
+<!-- end benchmark/report.tcl -->
+
+The carry-save form meets its area target on every kernel that multiplies and misses its delay target on each. Under the speed script the multipliers and the multiply-accumulate come out 0.67x to 0.72x the area of the kit-only netlists and 1.11x to 1.21x their delay. OpenSTA's report_checks at the typical corner, run for this landing on build/bench/synth/mac16x16/carry_save_speed.v outside make, puts the worst path of the 16 by 16 multiply-accumulate through six scaddle_fa_1 from A to S in the carry-save tree, 0.25 to 0.28 ns each, before the final adder that ABC builds from kit gates, while the speed script restructures the kit-only tree for depth at 1.4 times the area of its area-script netlist. A smaller but slower design is not the result that the map is for, so each missed target stands in signoff/pending with its figure, and the faster full adder scaddle_fa_2 and the compressor scaddle_cmpr42_1 of step 7 are judged by these rows.
+
+Under the area script the carry-save form is both smaller and faster on the 16-bit kernels (0.85x to 0.87x the area and 0.83x to 0.87x the delay), where Yosys's own ABC script gives a slower kit-only tree. On the signed 8 by 8 multiplier it is larger and slower than kit cells alone, 1.011x the area and 1.035x to 1.044x the delay. Its carry-save netlist forms the partial products in 61 sg13g2_and2_1 ahead of 66 scaddle_fa_1 and 24 scaddle_ha_1, while ABC's kit-only netlist has 11 sg13g2_and2_1 and folds the other partial products into its adder gates. Why the folding wins on this kernel and not on the 16-bit ones was not analysed here. The 16-bit adder takes no Scaddle cell in the carry-save form, as intended, and gives the kit-only netlist. The ripple form is the smallest netlist of every kernel and the slowest, 1.12x to 1.85x the kit-only delay.
+
+### 11.4 Routed Kernel
+
+`make bench-route` places and routes the mac16x16 netlist of the carry-save form under the speed script through OpenROAD-flow-scripts by the recipe of the README, with benchmark/config.mk, and the kit-only netlist of the same kernel and script beside it with the same settings. Both run in folders of their own under build/bench/route/ at a core utilisation of 50%, with 25 um between core and die for the power ring, fill cells sg13g2_fill_1 and sg13g2_fill_2 only, at most 20 iterations of detailed routing and router seed 7. The figures below are those of block/routed_report.tcl on the two runs of `make -j2 bench-route` for this landing, each flow on eight threads. The slacks come from the flow's own timing at its typical corner, on the platform's copies of the kit's Liberty (revision 0.1.3), with the clock tree built, and the power is the flow's report_power at that corner with its default activity.
+
+| Figure | Carry-save form | Kit cells alone | Ratio |
+|---|---|---|---|
+| Cell area (um2) | 19,022.2 | 26,718.9 | 0.712 |
+| Die area (um2) | 57,396.2 | 79,529.6 | 0.722 |
+| Wirelength (um) | 30,623 | 52,600 | 0.582 |
+| Violations after detailed routing | 0 | 0 | |
+| Setup slack (ns) | 0.471 | 0.500 | |
+| Hold slack (ns) | 0.298 | 0.348 | |
+| Power (mW) | 9.134 | 8.779 | 1.040 |
+
+The carry-save kernel holds 224 scaddle_fa_1 and 75 scaddle_ha_1, 140 of them in R0 and 159 in MX, and none mirrored about its vertical axis. The routed check of `signoff run signoff/mac16x16.toml --only routed` passed it, with both cells used as now drawn, 13,098 devices matched in LVS and no violation in the kit's KLayout DRC deck. That configuration lists only scaddle_fa_1 and scaddle_ha_1, because the library's own routed check wants every row cell in its block and the kernel holds no other. After routing the carry-save kernel is 0.71x the cell area of the kit-only kernel with 29 ps less setup slack at its 5.000 ns clock, and it takes 4.0% more power.
+
+Two earlier runs of the same kernel failed and led to the settings above. With the platform's 17.5 um between core and die, two Metal3 routes of input and output pins kept a spacing violation to the power ring's vias through all 20 iterations. With the platform's default fill, which adds sg13g2_decap_4 and sg13g2_decap_8, the routed carry-save kernel failed the KLayout DRC deck once on rule M1.b, between an sg13g2_decap_4 and the sg13g2_and2_1 beside it. Neither place involved a Scaddle cell.
+
+## 12. Sign-off
+
+`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 10 and its comparison tables and the benchmark of section 11, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 10.6. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
 
 The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.
