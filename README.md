@@ -100,7 +100,7 @@ The benchmark of the Scaddle Cell Library Datasheet, section 11, measures both f
 | Design | Setting |
 |---|---|
 | Multipliers and sums of several operands with timing margin | carry-save form: 0.67x to 0.72x the area under the speed script, but 1.11x to 1.21x the delay |
-| The same under the area script | carry-save form: smaller and faster on the 16-bit kernels, larger and slower on the signed 8 by 8 multiplier |
+| The same under the area script | carry-save form: smaller and faster on the 16 by 16 kernels, larger and slower on the signed 8 by 8 multiplier |
 | Designs bound by area alone | ripple form: the smallest netlist, 1.12x to 1.85x the delay |
 | Designs bound by delay | SYNTH_ADDER_MAP left empty, which gives kit cells alone |
 

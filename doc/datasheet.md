@@ -552,7 +552,7 @@ The table below sets the carry_save form under the speed script against its targ
 
 The carry-save form meets its area target on every kernel that multiplies and misses its delay target on each. Under the speed script the multipliers and the multiply-accumulate come out 0.67x to 0.72x the area of the kit-only netlists and 1.11x to 1.21x their delay. OpenSTA's report_checks at the typical corner, run for this landing on build/bench/synth/mac16x16/carry_save_speed.v outside make, puts the worst path of the 16 by 16 multiply-accumulate through six scaddle_fa_1 from A to S in the carry-save tree, 0.25 to 0.28 ns each, before the final adder that ABC builds from kit gates, while the speed script restructures the kit-only tree for depth at 1.4 times the area of its area-script netlist. A smaller but slower design is not the result that the map is for, so each missed target stands in signoff/pending with its figure, and the faster full adder scaddle_fa_2 and the compressor scaddle_cmpr42_1 of step 7 are judged by these rows.
 
-Under the area script the carry-save form is both smaller and faster on the 16-bit kernels (0.85x to 0.87x the area and 0.83x to 0.87x the delay), where Yosys's own ABC script gives a slower kit-only tree. On the signed 8 by 8 multiplier it is larger and slower than kit cells alone, 1.011x the area and 1.035x to 1.044x the delay. Its carry-save netlist forms the partial products in 61 sg13g2_and2_1 ahead of 66 scaddle_fa_1 and 24 scaddle_ha_1, while ABC's kit-only netlist has 11 sg13g2_and2_1 and folds the other partial products into its adder gates. Why the folding wins on this kernel and not on the 16-bit ones was not analysed here. The 16-bit adder takes no Scaddle cell in the carry-save form, as intended, and gives the kit-only netlist. The ripple form is the smallest netlist of every kernel and the slowest, 1.12x to 1.85x the kit-only delay.
+Under the area script the carry-save form is both smaller and faster on the two 16 by 16 kernels (0.85x to 0.87x the area and 0.82x to 0.87x the delay), where Yosys's own ABC script gives a slower kit-only tree. On the signed 8 by 8 multiplier it is larger and slower than kit cells alone, 1.011x the area and 1.035x to 1.044x the delay. Its carry-save netlist forms the partial products in 61 sg13g2_and2_1 ahead of 66 scaddle_fa_1 and 24 scaddle_ha_1, while ABC's kit-only netlist has 11 sg13g2_and2_1 and folds the other partial products into its adder gates. Why the folding wins on this kernel and not on the 16 by 16 ones was not analysed here. The 16-bit adder takes no Scaddle cell in the carry-save form, as intended, and gives the kit-only netlist. The ripple form is the smallest netlist of every kernel and the slowest, 1.12x to 1.85x the kit-only delay.
 
 ### 11.4 Routed Kernel
 
