@@ -192,13 +192,9 @@ proc report::main {arguments} {
     set options [options::parse $arguments {-synth -timing -out -document} {-synth -timing -out} $usage]
 
     set figures [collect [dict get $options -synth] [dict get $options -timing]]
-    set text "[table $figures]\n\n[target_table [judge_targets $figures]]"
-    if {[dict exists $options -document]} {
-        set text [files::splice [dict get $options -document] $begin_marker $end_marker $text REPORT]
-    } else {
-        append text \n
-    }
-    files::write_text [dict get $options -out] $text
+    set table    "[table $figures]\n\n[target_table [judge_targets $figures]]"
+    set document [expr {[dict exists $options -document] ? [dict get $options -document] : ""}]
+    files::write_table [dict get $options -out] $document $begin_marker $end_marker $table REPORT
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

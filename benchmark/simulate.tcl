@@ -75,19 +75,7 @@ proc kernel::prepare {kernel netlist work} {
 # what is missing, garbled or short
 proc kernel::judge {text expected} {
     variable summary_pattern
-    set summaries  {}
-    set mismatches {}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[string match "kernel_tb: mismatch*" $line]} {
-            lappend mismatches $line
-        } elseif {[regexp $summary_pattern $line -> checked total count]} {
-            lappend summaries [list $checked $total $count]
-        } elseif {[string match "kernel_tb:*" $line]} {
-            fail "unrecognised bench line \"$line\""
-        }
-    }
-
+    lassign [simulate::bench_lines $text kernel_tb $summary_pattern] summaries mismatches
     set listing [simulate::listing $mismatches]
     if {[llength $summaries] != 1} {
         fail "[llength $summaries] summary lines from the bench, and one is expected$listing"

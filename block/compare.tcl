@@ -224,12 +224,8 @@ proc compare::main {arguments} {
 
     set figures [collect [dict get $options -synth] [dict get $options -timing] [dict get $options -power]]
     set table   "[table $figures]\n\n[logic_table $figures]"
-    if {[dict exists $options -document]} {
-        set text [files::splice [dict get $options -document] $begin_marker $end_marker $table COMPARE]
-    } else {
-        set text "$table\n"
-    }
-    files::write_text [dict get $options -out] $text
+    set document [expr {[dict exists $options -document] ? [dict get $options -document] : ""}]
+    files::write_table [dict get $options -out] $document $begin_marker $end_marker $table COMPARE
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

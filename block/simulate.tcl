@@ -47,25 +47,31 @@ proc simulate::listing {mismatches} {
     return $listing
 }
 
+# Summary lines, each as the groups of its pattern, and mismatch lines
+# of a bench's log. Any other line that the bench prints fails.
+proc simulate::bench_lines {text bench summary_pattern} {
+    set summaries  {}
+    set mismatches {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[string match "$bench: mismatch*" $line]} {
+            lappend mismatches $line
+        } elseif {[llength [set groups [regexp -inline $summary_pattern $line]]]} {
+            lappend summaries [lrange $groups 1 end]
+        } elseif {[string match "$bench:*" $line]} {
+            fail "unrecognised bench line \"$line\""
+        }
+    }
+    list $summaries $mismatches
+}
+
 # Counts of the bench's one summary line, or an error naming what is
 # missing, garbled or short. The first mismatch lines come with it.
 proc simulate::judge {text} {
     variable summary_pattern
     variable adder_vectors
     variable multiplier_vectors
-    set summaries  {}
-    set mismatches {}
-    foreach line [split $text \n] {
-        set line [string trimright $line]
-        if {[string match "block_tb: mismatch*" $line]} {
-            lappend mismatches $line
-        } elseif {[regexp $summary_pattern $line -> adder adder_total multiplier multiplier_total count]} {
-            lappend summaries [list $adder $adder_total $multiplier $multiplier_total $count]
-        } elseif {[string match "block_tb:*" $line]} {
-            fail "unrecognised bench line \"$line\""
-        }
-    }
-
+    lassign [bench_lines $text block_tb $summary_pattern] summaries mismatches
     set listing [listing $mismatches]
 
     if {![llength $summaries]} {

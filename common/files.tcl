@@ -38,3 +38,14 @@ proc files::splice {path begin_marker end_marker table {code FILES}} {
     set tail [string range $text $end end]
     return "$head\n$table\n$tail"
 }
+
+# A table written on its own, or spliced into a copy of a document
+# where one is given
+proc files::write_table {out document begin_marker end_marker table {code FILES}} {
+    if {$document ne ""} {
+        set text [splice $document $begin_marker $end_marker $table $code]
+    } else {
+        set text "$table\n"
+    }
+    write_text $out $text
+}

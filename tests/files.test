@@ -58,5 +58,24 @@ test splice-2.4 {a missing document fails} -body {
     failure {files::splice [file join $scratch absent.md] $begin $end "new"}
 } -match glob -result {FILES {document */absent.md not found}}
 
+test table-3.1 {a table without a document is written on its own with a final newline} -body {
+    files::write_table [file join $scratch table.md] "" $begin $end "| a |"
+    slurp [file join $scratch table.md]
+} -result "| a |\n"
+
+test table-3.2 {a table with a document is spliced into a copy, and the document is kept} -body {
+    set document [file join $scratch document.md]
+    spill $document "head\n$begin\nold\n$end\ntail\n"
+    files::write_table [file join $scratch spliced.md] $document $begin $end "| a |" COMPARE
+    list [slurp [file join $scratch spliced.md]] [slurp $document]
+} -result [list "head\n$begin\n| a |\n$end\ntail\n" "head\n$begin\nold\n$end\ntail\n"]
+
+test table-3.3 {a document without the markers fails with the caller's code and writes nothing} -body {
+    set document [file join $scratch unmarked.md]
+    spill $document "head\n"
+    list [failure {files::write_table [file join $scratch none.md] $document $begin $end "| a |" REPORT}] \
+        [file exists [file join $scratch none.md]]
+} -match glob -result {{REPORT {*unmarked.md: no "<!-- begin x -->" followed by "<!-- end x -->"}} 0}
+
 file delete -force $scratch
 cleanupTests
