@@ -32,8 +32,8 @@ CHAR         = char/characterise.tcl char/cells.tcl char/corners.tcl char/deck.t
                common/files.tcl
 BENCH_REPORT = benchmark/report.tcl block/compare.tcl block/map_check.tcl common/files.tcl common/options.tcl
 
-.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views block bench bench-route signoff test kit-edges \
-        pin-table commit-views commit-block commit-bench clean
+.PHONY: all cdl layout lef pins edges kit-mapping extract lib verilog views block bench bench-route study figures \
+        signoff test kit-edges pin-table commit-views commit-block commit-bench commit-study clean
 
 all: signoff
 
@@ -102,9 +102,29 @@ build/doc/datasheet.block.md: build/doc/datasheet.char.md build/block/comparison
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
 	    -document build/doc/datasheet.char.md -out $@
 
-build/doc/datasheet.md: build/doc/datasheet.block.md build/bench/benchmark.md $(BENCH_REPORT)
+build/doc/datasheet.bench.md: build/doc/datasheet.block.md build/bench/benchmark.md $(BENCH_REPORT)
 	tclsh benchmark/report.tcl -synth build/bench/synth -timing build/bench/timing \
 	    -document build/doc/datasheet.block.md -out $@
+
+build/doc/datasheet.noise.md: build/doc/datasheet.bench.md build/study/noise_margins.md
+	tclsh study/noise_report.tcl -results build/study/noise -cells "$(CELLS)" -out build/study/noise_margins.md \
+	    -document build/doc/datasheet.bench.md -datasheet $@
+
+build/doc/datasheet.kit.md: build/doc/datasheet.noise.md build/study/nearest_kit_cell.md study/nearest_kit.tcl
+	tclsh study/nearest_kit.tcl -report build/study/nearest_kit_cell.md -document build/doc/datasheet.noise.md \
+	    -datasheet $@
+
+build/doc/datasheet.delay.md: build/doc/datasheet.kit.md build/study/stage_delay.md study/excerpt.tcl
+	tclsh study/excerpt.tcl -report build/study/stage_delay.md -section "Estimate Against Transient" \
+	    -tag stage_delay -document build/doc/datasheet.kit.md -out $@
+
+build/doc/datasheet.gap.md: build/doc/datasheet.delay.md build/study/stage_delay.md study/excerpt.tcl
+	tclsh study/excerpt.tcl -report build/study/stage_delay.md -section "Largest Gap" -tag stage_gap \
+	    -document build/doc/datasheet.delay.md -out $@
+
+build/doc/datasheet.md: build/doc/datasheet.gap.md build/study/cv_over_i.md study/excerpt.tcl
+	tclsh study/excerpt.tcl -report build/study/cv_over_i.md -section Figures -tag cv_over_i \
+	    -document build/doc/datasheet.gap.md -out $@
 
 # A fresh measurement of the kit, which [[rebuilt]] holds to the record
 edges:
@@ -114,6 +134,65 @@ edges:
 # A fresh mapping of the functions onto the kit, which [[rebuilt]] holds to the report
 kit-mapping:
 	tclsh study/kit_mapping.tcl -out build/study/kit_mapping.md
+
+#----------------------------------------------------------------------
+# Study
+#----------------------------------------------------------------------
+
+STUDY_TEMPS  = -40 27 125 150
+NOISE_RUNS   = $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),\
+                   $(STUDY_TEMPS:%=build/study/noise/$(cell)/$(corner)/%/margins.txt)))
+NOISE        = study/noise.tcl study/extracted.tcl char/deck.tcl char/corners.tcl common/files.tcl common/options.tcl
+STUDY_REPORT = study/noise_report.tcl char/corners.tcl char/deck.tcl common/files.tcl common/options.tcl
+
+# Cell, corner and temperature of a run folder such as scaddle_fa_1/typ_1p20V_27C/-40
+study_part = $(word $(2),$(subst /, ,$(1)))
+
+KIT_CELLS     = sg13g2_xor2_1 sg13g2_xnor2_1 sg13g2_inv_2 sg13g2_and2_1 sg13g2_nand2_1 sg13g2_o21ai_1 sg13g2_a21o_1
+KIT_EXTRACTED = $(KIT_CELLS:%=build/extracted/%.spice)
+KIT_VIEWS     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
+NEAREST_KIT   = study/nearest_kit.tcl study/nearest_kit_netlist.tcl study/kit_mapping.tcl study/kit_functions.v \
+                char/liberty_read.tcl common/options.tcl $(CHAR)
+
+STAGE_DELAY   = study/stage_delay.tcl study/cv_over_i.tcl study/benches.tcl study/extracted.tcl char/deck.tcl \
+                char/corners.tcl char/pool.tcl common/files.tcl common/options.tcl
+STUDY_CHAINS  = scaddle_fa_1 scaddle_maj3_1
+
+study: build/study/noise_margins.md build/study/nearest_kit_cell.md build/study/stage_delay.md \
+       build/study/cv_over_i.md figures
+
+# One bench run for each cell, CI corner and temperature, as signoff
+# runs it on its own extraction
+build/study/noise/%/margins.txt: build/extracted/$$(call study_part,$$*,1).spice $(NOISE)
+	PDK=ihp-sg13g2 tclsh study/noise.tcl -cell $(call study_part,$*,1) -netlist $< \
+	    -corner $(call study_part,$*,2) -temp $(call study_part,$*,3) -work build/study/noise/$* > /dev/null
+
+build/study/noise_margins.md: $(NOISE_RUNS) $(STUDY_REPORT)
+	tclsh study/noise_report.tcl -results build/study/noise -cells "$(CELLS)" -out $@
+
+# The kit cells of the nearest-kit comparison, extracted as the Scaddle
+# cells are
+$(KIT_EXTRACTED) &: signoff/kit_cells.toml $(KIT_VIEWS)
+	PDK=ihp-sg13g2 signoff extract signoff/kit_cells.toml $(KIT_CELLS)
+	for netlist in $(KIT_EXTRACTED); do test -s $$netlist || exit 1; done
+
+build/study/nearest_kit_cell.md: $(EXTRACTED) $(KIT_EXTRACTED) lef/scaddle.lef $(NEAREST_KIT)
+	tclsh study/nearest_kit.tcl -out $@ -data build/study/nearest_kit_cell.tsv
+
+build/study/stage_delay.md build/study/stage_delay.tsv &: $(EXTRACTED) $(STAGE_DELAY)
+	PDK=ihp-sg13g2 tclsh study/stage_delay.tcl -out build/study/stage_delay.md -data build/study/stage_delay.tsv \
+	    -work build/study/stage_delay
+
+build/study/cv_over_i.md: $(EXTRACTED) $(STAGE_DELAY)
+	PDK=ihp-sg13g2 tclsh study/cv_over_i.tcl -out $@ -work build/study/cv_over_i
+
+# Drawn by every make study into doc/figures and committed with the
+# reports
+figures: $(NOISE_RUNS) build/study/stage_delay.tsv study/plots.tcl char/corners.tcl common/files.tcl \
+         common/options.tcl
+	tclsh study/plots.tcl -noise build/study/noise -cells "$(CELLS)" -stage-delay build/study/stage_delay.tsv \
+	    -chains "$(STUDY_CHAINS)" -bit 1 -out doc/figures
 
 #----------------------------------------------------------------------
 # Test block
@@ -315,11 +394,11 @@ build/bench/route/%/routed.txt: build/bench/route/%/6_final.def block/routed_rep
 
 views: cdl layout lef pins edges kit-mapping extract lib verilog
 
-signoff: views block
+signoff: views block study
 	PDK=ihp-sg13g2 signoff run signoff/scaddle.toml
 
-# The hold test simulates the extracted full adder
-test: build/extracted/scaddle_fa_1.spice
+# The hold and noise tests simulate extracted cells
+test: $(EXTRACTED) $(KIT_EXTRACTED)
 	tclsh tests/all.tcl
 
 # The committed record is regenerated only when the kit changes
@@ -349,6 +428,22 @@ commit-block: build/block/comparison.md
 # kernels, the map or the committed views
 commit-bench: build/bench/benchmark.md
 	tclsh benchmark/report.tcl -synth build/bench/synth -timing build/bench/timing \
+	    -document doc/datasheet.md -out doc/datasheet.md
+
+# The committed study reports and the datasheet's study tables, after
+# a change of cells or study scripts
+commit-study: study
+	cp build/study/noise_margins.md build/study/nearest_kit_cell.md build/study/stage_delay.md \
+	    build/study/cv_over_i.md study/reports/
+	tclsh study/noise_report.tcl -results build/study/noise -cells "$(CELLS)" -out build/study/noise_margins.md \
+	    -document doc/datasheet.md -datasheet doc/datasheet.md
+	tclsh study/nearest_kit.tcl -report build/study/nearest_kit_cell.md -document doc/datasheet.md \
+	    -datasheet doc/datasheet.md
+	tclsh study/excerpt.tcl -report build/study/stage_delay.md -section "Estimate Against Transient" \
+	    -tag stage_delay -document doc/datasheet.md -out doc/datasheet.md
+	tclsh study/excerpt.tcl -report build/study/stage_delay.md -section "Largest Gap" -tag stage_gap \
+	    -document doc/datasheet.md -out doc/datasheet.md
+	tclsh study/excerpt.tcl -report build/study/cv_over_i.md -section Figures -tag cv_over_i \
 	    -document doc/datasheet.md -out doc/datasheet.md
 
 clean:

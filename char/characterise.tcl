@@ -445,13 +445,25 @@ proc characterise::lef_areas {path} {
     set text [files::read_text $path LEF CHARACTERISE]
     set areas {}
     set macro {}
+    set site {}
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             MACRO {
-                set macro [lindex $words 1]
+                # PROPERTYDEFINITIONS also has MACRO lines, of four words
+                if {[llength $words] == 2} {
+                    set macro [lindex $words 1]
+                }
+            }
+            SITE {
+                if {$macro eq {} && [llength $words] == 2} {
+                    set site [lindex $words 1]
+                }
             }
             SIZE {
+                if {$site ne {}} {
+                    continue
+                }
                 if {$macro eq {} || ![regexp {^SIZE ([0-9.]+) BY ([0-9.]+) ;$} [join $words] - width height]} {
                     fail "LEF $path has a SIZE line that can't be read: [string trim $line]"
                 }
@@ -460,6 +472,9 @@ proc characterise::lef_areas {path} {
             END {
                 if {[lindex $words 1] eq $macro} {
                     set macro {}
+                }
+                if {[lindex $words 1] eq $site} {
+                    set site {}
                 }
             }
         }

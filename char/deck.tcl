@@ -238,6 +238,12 @@ proc deck::lsequence {count} {
 # Results
 #----------------------------------------------------------------------
 
+# A finite number. Tcl takes nan and inf for doubles, and a measure
+# over a broken waveform can print either.
+proc deck::finite {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
+}
+
 # Every expected value must appear once as a number. ngspice exits 0
 # when a measure fails, so a missing value is the only sign of it.
 proc deck::read_values {log expected} {
@@ -255,7 +261,7 @@ proc deck::read_values {log expected} {
     set values {}
     set missing {}
     foreach key $expected {
-        if {![dict exists $found $key] || ![string is double -strict [dict get $found $key]]} {
+        if {![dict exists $found $key] || ![finite [dict get $found $key]]} {
             lappend missing $key
         } else {
             dict set values $key [dict get $found $key]

@@ -93,8 +93,15 @@ that covers it.
      - C(V) is the total node capacitance found by simulating the extracted
        netlist. Its input share is checked against the Liberty pin
        capacitance.
-     - The stage-delay driver of the study and its comparison with transient
-       delay. Not built yet. It lands with the study (step 6).
+     - study/stage_delay.tcl finds C(V) from a 5 ns ramp on the extracted
+       netlist with the driving stage held off. Test hand-8.1 of
+       tests/stage_delay.test holds the ramp's capacitance of the fa_1 carry
+       input C within 20% of the Liberty pin capacitance (9.59 fF against
+       9.11 fF in its last run), and hand-8.2 holds the estimate of the fa_1
+       CO inverter within 15% of a trapezoid sum written out in the test. The
+       report Stage Delay of the Carry Chains sets every bit's estimate beside
+       its transient delay, 0.97 to 1.26 times it in the run of ``make study``
+       for the study's landing, and run-7.4 fails a factor of two.
    * - R6
      - The same behavioural RTL came to 1,058 um2 under ``abc -liberty`` and
        2,016 um2 under the stock ORFS speed script, a factor of 1.91. ABC also
@@ -275,13 +282,15 @@ and its status in this landing.
        fall delay and energy at equal slew and load with the nearest kit cell
        or its kit mapping, extracted the same way.
      - The datasheet and the comparison report of the study.
-     - Partly handled. The datasheet gives the width in sites of
-       scaddle_xor2_2 against sg13g2_xor2_1 and sg13g2_xnor2_1 with
-       sg13g2_inv_2, and of scaddle_ha_1, scaddle_maj3_1 and scaddle_fa_1
-       against the kit cells that ``make kit-mapping`` maps their functions
-       onto. The delay
-       and energy comparison is not built yet (step 6), listed in
-       signoff/pending.
+     - study/nearest_kit.tcl extracts the kit cells with ``signoff extract
+       signoff/kit_cells.toml`` and runs both sides through the
+       characterisation decks at equal slew and load at both CI corners. Its
+       report Scaddle Cells against the Nearest Kit Cells and section 12.5 of
+       Scaddle Cell Library Datasheet name all four central cells slower and
+       hungrier than their kit side at some arc and load, and none larger.
+       Test kit-9.2 of tests/nearest_kit.test, which holds the bench's
+       sg13g2_xor2_1 delays within 15% of the kit's Liberty, fails at 18.6 ps
+       and 1 fF and stands in tests/misses and signoff/pending.
 
 
 3. Route probe of the central cells
@@ -475,3 +484,71 @@ as M1 and the findings of Scaddle Design Review, section 7, as U1 to U5.
        kernel routed with 0 violations, and the routed check of
        signoff/mac16x16.toml passed it with 13,098 devices matched in LVS
        and no DRC violation.
+
+
+6. Findings of the study
+========================
+
+The study of step 6 read the characterisation code and the plan while its
+benches were built, and ran its benches against the kit's Liberty. The
+table below gives what it found as N1 to N5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 25 18 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - N1
+     - ``deck::read_values`` took a printed nan or inf for a value, because
+       Tcl's ``string is double`` accepts both, so a measure over a broken
+       waveform would have passed the count of expected values.
+     - serious
+     - A value must be a finite number in plain or exponent form.
+     - Test log-6.6 of tests/characterise.test.
+     - Fixed.
+   * - N2
+     - ``extracted::variant`` refused a new port that equals a node name,
+       but compared names case by case while ngspice folds them to lower
+       case, so a net named Sweep would have merged with the port sweep.
+     - minor
+     - Names are compared in lower case.
+     - Test cut-3.5 of tests/noise.test.
+     - Fixed.
+   * - N3
+     - Scaddle Architecture, section 6, reports that a bench of the
+       nearest-kit kind came within 15% of the kit's Liberty for
+       sg13g2_xor2_1 at all 48 points tried. The bench of
+       study/nearest_kit.tcl comes out 15.2% and 16.5% below the Liberty
+       for the rise of A and B at 18.6 ps and 1 fF, and 3 of 392 points of
+       the whole grid, all at 1 fF, fall 15% to 16.5% below it, with a mean
+       error of 2.9%.
+     - minor
+     - None yet. A smaller time step changed nothing.
+     - Test kit-9.2 of tests/nearest_kit.test, a listed miss in
+       tests/misses.
+     - Open, a row of signoff/pending.
+   * - N4
+     - The characterisation pool writes ngspice's standard output and
+       error into one run.log, so a warning printed in the middle of a
+       value line turns into a missing value. The stage-delay decks hit
+       this with singular-matrix warnings before they wrote their own log
+       with ``ngspice -o``.
+     - minor
+     - None in characterisation yet. The run fails, with a message that
+       names a missing value rather than the warning.
+     - Nothing. The study's own decks write their log with ``-o``.
+     - Open, a row of signoff/pending.
+   * - N5
+     - ``characterise::lef_areas`` takes the line ``MACRO CatenaDesignType
+       STRING ;`` of the kit's LEF property definitions for a macro and
+       gives it the site's size.
+     - minor
+     - A MACRO line counts only with the macro's name alone after it, and a
+       SIZE line inside a SITE is passed over.
+     - Test area-3.9 of tests/characterise.test.
+     - Fixed.

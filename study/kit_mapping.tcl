@@ -153,17 +153,20 @@ proc kit_mapping::measure {text module} {
 # Mapping
 #----------------------------------------------------------------------
 
-# Stat file of one module mapped by abc onto the Liberty
+# Stat file of one module mapped by abc onto the Liberty. The mapped
+# netlist is left beside it as FUNCTION.v.
 proc kit_mapping::map_function {verilog function library scratch} {
     set stat [file join $scratch $function.stat]
-    file delete $stat
+    set netlist [file join $scratch $function.v]
+    file delete $stat $netlist
     set commands [join [list \
         "read_verilog $verilog" \
         "hierarchy -top $function" \
         "synth -top $function -flatten" \
         "abc -liberty $library" \
         "opt_clean" \
-        "tee -q -o $stat stat -liberty $library"] "; "]
+        "tee -q -o $stat stat -liberty $library" \
+        "write_verilog -noattr $netlist"] "; "]
     if {[catch {exec yosys -q -p $commands < /dev/null 2>@1} output]} {
         regsub {\n?child process exited abnormally$} $output {} output
         error "yosys failed on $function of $verilog:\n[string trim $output]"

@@ -59,6 +59,49 @@ proc driver::run_file {path} {
 }
 
 #----------------------------------------------------------------------
+# Listed misses
+#----------------------------------------------------------------------
+
+# The misses file of a test folder holds one failing test a line, as
+# FILE:TEST and its reason. A missing file lists none.
+proc driver::read_misses {folder} {
+    set path [file join $folder misses]
+    set misses [dict create]
+    if {![file exists $path]} {
+        return $misses
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+\.test):(\S+)\s+(\S.*)$} $line - file name reason]} {
+            error "misses line $number is not FILE.test:TEST and a reason: $line"
+        }
+        if {[dict exists $misses $file $name]} {
+            error "misses line $number lists $file:$name a second time"
+        }
+        dict set misses $file $name $reason
+    }
+    return $misses
+}
+
+# Names of the tests that tcltest reports as failed
+proc driver::failed_names {output} {
+    set names {}
+    foreach line [split $output \n] {
+        if {[regexp {^==== (\S+) FAILED$} $line - name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+#----------------------------------------------------------------------
 # Folder
 #----------------------------------------------------------------------
 
@@ -75,14 +118,46 @@ proc driver::main {folder} {
         return 1
     }
 
+    if {[catch {read_misses $folder} misses]} {
+        puts "all.tcl: $misses"
+        puts "0 passed, 1 failed"
+        return 1
+    }
+
     set passed  0
     set failed  0
     set skipped 0
+    set missed  0
     set width [tcl::mathfunc::max {*}[lmap path $files {string length [file tail $path]}]]
     foreach path $files {
         set result [run_file $path]
         lassign [dict get $result counts] - file_passed file_skipped file_failed
         set problem [dict get $result problem]
+
+        # A listed miss that fails is counted apart, and one that no
+        # longer fails must leave the list
+        set name   [file tail $path]
+        set listed [expr {[dict exists $misses $name] ? [dict keys [dict get $misses $name]] : {}}]
+        set names  [failed_names [dict get $result output]]
+        set file_missed 0
+        set stale {}
+        if {![dict get $result summary]} {
+        } elseif {[llength $names] != $file_failed} {
+            if {$problem eq {}} {
+                set problem "reported $file_failed failed but named [llength $names]"
+            }
+        } else {
+            foreach test $listed {
+                if {$test in $names} {
+                    incr file_missed
+                } else {
+                    lappend stale $test
+                }
+            }
+        }
+        incr file_failed [expr {[llength $stale] - $file_missed}]
+        incr missed $file_missed
+        dict unset misses $name
 
         # A file whose counts can't be trusted adds one failure of its own.
         set extra [expr {$problem ne {}}]
@@ -90,10 +165,16 @@ proc driver::main {folder} {
         incr skipped $file_skipped
         incr failed  [expr {$file_failed + $extra}]
 
-        if {$problem ne {} || $file_failed || $file_skipped} {
+        if {$problem ne {} || $file_failed || $file_skipped || $file_missed} {
             puts [string trimright [dict get $result output]]
         }
+        foreach test $stale {
+            puts "$name: listed miss $test did not fail, so it leaves tests/misses"
+        }
         set line "$file_passed passed, $file_failed failed"
+        if {$file_missed} {
+            append line ", $file_missed listed misses"
+        }
         if {$file_skipped} {
             append line ", $file_skipped skipped"
         }
@@ -105,8 +186,18 @@ proc driver::main {folder} {
         puts [format "%-*s  %s" $width [file tail $path] $line]
     }
 
+    dict for {name tests} $misses {
+        foreach test [dict keys $tests] {
+            puts "all.tcl: listed miss $name:$test names no test file here"
+            incr failed
+        }
+    }
+
     # Skipping is not allowed in this project.
     set closing "$passed passed, $failed failed"
+    if {$missed} {
+        append closing ", $missed listed misses"
+    }
     if {$skipped} {
         append closing ", $skipped skipped"
     }

@@ -329,6 +329,11 @@ test log-6.3 {a value never printed is missing} -body {
     lindex [deck::read_values [file join $scratch good.log] {a b c}] 1
 } -result c
 
+test log-6.6 {nan and inf count as missing} -body {
+    spill [file join $scratch nan.log] "value a nan\nvalue b -inf\nvalue c 2.5e-12\n"
+    lindex [deck::read_values [file join $scratch nan.log] {a b c}] 1
+} -result {a b}
+
 test log-6.4 {a value printed twice fails} -body {
     spill [file join $scratch twice.log] "value a 1\nvalue a 2\n"
     failure {deck::read_values [file join $scratch twice.log] {a}}
@@ -376,6 +381,22 @@ test area-3.6 {area is the LEF size, as counted by hand} -body {
 test area-3.7 {a SIZE line that can't be read fails} -body {
     failure {characterise::lef_areas [case case_garbled.lef]}
 } -match glob -result {LEF * has a SIZE line that can't be read: SIZE 4.800 3.780 ;}
+
+test area-3.9 {neither a macro line of the property definitions nor a site is a macro} -body {
+    spill [file join $scratch properties.lef] [join {
+        "PROPERTYDEFINITIONS"
+        "  MACRO CatenaDesignType STRING ;"
+        "END PROPERTYDEFINITIONS"
+        "SITE CoreSite"
+        "  SIZE 0.480 BY 3.780 ;"
+        "END CoreSite"
+        "MACRO case_inv_1"
+        "  SIZE 4.800 BY 3.780 ;"
+        "END case_inv_1"
+    } \n]\n
+    set areas [characterise::lef_areas [file join $scratch properties.lef]]
+    list [dict keys $areas] [format %.4f [dict get $areas case_inv_1]]
+} -result {case_inv_1 18.1440}
 
 test area-3.8 {a missing LEF fails} -body {
     failure {characterise::lef_areas [case case_absent.lef]}

@@ -188,5 +188,57 @@ test folder-4.4 {two folder arguments fail} -body {
     run_driver [file join $scratch passing] [file join $scratch mixed]
 } -result {2 {usage: tclsh tests/all.tcl ?FOLDER?}}
 
+#----------------------------------------------------------------------
+# Listed misses
+#----------------------------------------------------------------------
+
+test misses-5.1 {a listed miss that fails is counted apart and passes the run} -body {
+    set dir [folder listed]
+    fake_test [file join $dir some.test] 1 1
+    spill [file join $dir misses] "some.test:fail-1  fails on purpose\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] [regexp -line {^some\.test +1 passed, 0 failed, 1 listed misses$} $output]
+} -result {0 {1 passed, 0 failed, 1 listed misses} 1}
+
+test misses-5.2 {a listed miss that passes fails the run} -body {
+    set dir [folder stale]
+    fake_test [file join $dir some.test] 2 0
+    spill [file join $dir misses] "some.test:pass-1  listed by mistake\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] [regexp -line {^some\.test: listed miss pass-1 did not fail} $output]
+} -result {1 {2 passed, 1 failed} 1}
+
+test misses-5.3 {a failure beside a listed miss still fails, in either order of the tests} -body {
+    set dir [folder beside]
+    fake_test [file join $dir some.test] 0 2
+    spill [file join $dir misses] "some.test:fail-2  fails on purpose\n"
+    set first [run_driver $dir]
+    spill [file join $dir misses] "some.test:fail-1  fails on purpose\n"
+    list $first [run_driver $dir]
+} -match glob -result {{1 {*0 passed, 1 failed, 1 listed misses}} {1 {*0 passed, 1 failed, 1 listed misses}}}
+
+test misses-5.4 {a garbled misses line fails} -body {
+    set dir [folder garbled_misses]
+    fake_test [file join $dir some.test] 1 0
+    spill [file join $dir misses] "some.test fail-1\n"
+    run_driver $dir
+} -result {1 {all.tcl: misses line 1 is not FILE.test:TEST and a reason: some.test fail-1
+0 passed, 1 failed}}
+
+test misses-5.5 {a miss listed twice fails} -body {
+    set dir [folder twice]
+    fake_test [file join $dir some.test] 0 1
+    spill [file join $dir misses] "some.test:fail-1  once\nsome.test:fail-1  twice\n"
+    lindex [run_driver $dir] 0
+} -result 1
+
+test misses-5.6 {a miss of a file that is not there fails} -body {
+    set dir [folder absent_file]
+    fake_test [file join $dir some.test] 1 0
+    spill [file join $dir misses] "other.test:fail-1  gone\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] [regexp -line {^all.tcl: listed miss other.test:fail-1 names no test file here$} $output]
+} -result {1 {1 passed, 1 failed} 1}
+
 file delete -force $scratch
 cleanupTests

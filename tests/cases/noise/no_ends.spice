@@ -1,0 +1,4 @@
+* A subcircuit cut short, written for the reader tests
+.subckt no_ends Y A VDD VSS
+X0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+X1 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u

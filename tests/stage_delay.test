@@ -1,0 +1,486 @@
+#======================================================================
+# stage_delay.test    Tests of the stage-delay study study/stage_delay.tcl
+#======================================================================
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
+
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set script  [file join $root study stage_delay.tcl]
+set cases   [file join $root tests cases stage_delay]
+set scratch [file join /tmp stage_delay_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(SCADDLE_JOBS) 2
+source $script
+source [file join $root char liberty_read.tcl]
+
+set extracted [file join $root build extracted]
+set typical   [dict create corner typ_1p20V_27C section mos_tt vdd 1.20 temp 27 tag typ_1p20V_27C/27C]
+
+#----------------------------------------------------------------------
+# Helpers
+#----------------------------------------------------------------------
+
+proc failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no failure"
+}
+
+# Exit code and output of one stage_delay.tcl run, with env changes
+# given as pairs; an empty value unsets the variable
+proc run_study {changes args} {
+    global script
+    set saved [dict create]
+    foreach {name value} $changes {
+        dict set saved $name [expr {[info exists ::env($name)] ? $::env($name) : {}}]
+        if {$value eq {}} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    try {
+        run_script $script {*}$args
+    } finally {
+        dict for {name value} $saved {
+            if {$value eq {}} {
+                unset -nocomplain ::env($name)
+            } else {
+                set ::env($name) $value
+            }
+        }
+    }
+}
+
+# Table of constant value at every step of 0.05 V from low to high
+proc flat {low high value} {
+    set table {}
+    for {set j [expr {round($low * 20)}]} {$j <= round($high * 20)} {incr j} {
+        lappend table [list [expr {$j / 20.0}] $value]
+    }
+    return $table
+}
+
+proc with_point {table v value} {
+    lmap point $table {
+        if {abs([lindex $point 0] - $v) < 1e-9} {
+            list [lindex $point 0] $value
+        } else {
+            set point
+        }
+    }
+}
+
+# Crossings of a chain whose every stage takes 50 ps, with each node
+# settled at its rail, and changes given as key value pairs
+proc chain_values {changes} {
+    set values {}
+    foreach edge {rise fall} start {1e-10 1.6e-9} {
+        for {set k 0} {$k <= 4} {incr k} {
+            dict set values ${edge}_c${k}_t [expr {$start + $k * 100e-12}]
+            dict set values ${edge}_c${k}_v [expr {$edge eq "rise" ? 1.2 : 0.0}]
+            if {$k < 4} {
+                dict set values ${edge}_m${k}_t [expr {$start + $k * 100e-12 + 50e-12}]
+                dict set values ${edge}_m${k}_v [expr {$edge eq "rise" ? 0.0 : 1.2}]
+            }
+        }
+    }
+    dict merge $values $changes
+}
+
+set case_chain [dict create name case_chain inner_net cob carry_out CO]
+
+proc gap_row {estimate transient where} {
+    dict create chain case_chain bit 1 stage $where corner typ_1p20V_27C temp 27 edge rise \
+        estimate $estimate transient $transient
+}
+
+proc log_job {name expected} {
+    global cases
+    dict create name $name folder [file join $cases logs $name] expected $expected
+}
+
+#----------------------------------------------------------------------
+# Integral of C/I
+#----------------------------------------------------------------------
+
+test transit-1.1 {constant C and I give C times the swing over I} -body {
+    format %.6g [benches::transit [flat 0 1.2 1e-15] [flat 0 1.2 1e-6] 1.2 0.6 case]
+} -result 6e-10
+
+test transit-1.2 {the range may be given in either order} -body {
+    expr {[benches::transit [flat 0 1.2 2e-15] [flat 0 1.2 1e-6] 0.6 0.0 case]
+        == [benches::transit [flat 0 1.2 2e-15] [flat 0 1.2 1e-6] 0.0 0.6 case]}
+} -result 1
+
+test transit-1.3 {tables that end at the range's ends are enough} -body {
+    format %.6g [benches::transit [flat 0.6 1.2 1e-15] [flat 0.6 1.2 1e-6] 1.2 0.6 case]
+} -result 6e-10
+
+test transit-1.4 {a C(V) table one step short of the rail fails} -body {
+    failure {benches::transit [flat 0.6 1.15 1e-15] [flat 0 1.2 1e-6] 1.2 0.6 case}
+} -result {case: the C(V) table covers 0.6000 V to 1.1500 V, not the range 0.6000 V to 1.2000 V}
+
+test transit-1.5 {an I(V) table one step short of half the supply fails} -body {
+    failure {benches::transit [flat 0 1.2 1e-15] [flat 0.65 1.2 1e-6] 1.2 0.6 case}
+} -result {case: the I(V) table covers 0.6500 V to 1.2000 V, not the range 0.6000 V to 1.2000 V}
+
+test transit-1.6 {a current of zero inside the range fails} -body {
+    failure {benches::transit [flat 0 1.2 1e-15] [with_point [flat 0 1.2 1e-6] 0.9 0.0] 1.2 0.6 case}
+} -result {case: the current is 0 A at 0.9000 V, inside the range 0.6000 V to 1.2000 V}
+
+test transit-1.7 {a current of zero at the range's end fails} -body {
+    failure {benches::transit [flat 0 1.2 1e-15] [with_point [flat 0 1.2 1e-6] 0.6 0.0] 1.2 0.6 case}
+} -result {case: the current is 0 A at 0.6000 V, inside the range 0.6000 V to 1.2000 V}
+
+test transit-1.8 {a current of zero one step past the range's end is not used} -body {
+    format %.6g [benches::transit [flat 0 1.2 1e-15] [with_point [flat 0 1.2 1e-6] 0.55 0.0] 1.2 0.6 case]
+} -result 6e-10
+
+test transit-1.9 {a current that turns negative inside the range fails} -body {
+    failure {benches::transit [flat 0 1.2 1e-15] [with_point [flat 0 1.2 1e-6] 1.2 -1e-9] 1.2 0.6 case}
+} -result {case: the current is -1e-09 A at 1.2000 V, inside the range 0.6000 V to 1.2000 V}
+
+test transit-1.10 {a garbled table value fails} -body {
+    failure {benches::transit [with_point [flat 0 1.2 1e-15] 0.3 1e-15x] [flat 0 1.2 1e-6] 1.2 0.6 case}
+} -result {case, C(V): table point "0.3 1e-15x" holds a value that is not a finite number}
+
+test transit-1.11 {table voltages that do not rise fail} -body {
+    failure {benches::transit [flat 0 1.2 1e-15] [lreverse [flat 0 1.2 1e-6]] 1.2 0.6 case}
+} -result {case, I(V): table voltages do not rise (1.2 then 1.15)}
+
+# A current that falls linearly to zero at the rail gives a log
+test transit-1.12 {C/I of a linear current matches its integral in closed form} -body {
+    set current [lmap point [flat 0 1.2 0] {list [lindex $point 0] [expr {1e-6 * (1.2 - [lindex $point 0])}]}]
+    set exact [expr {1e-15 / 1e-6 * log(0.6 / 0.1)}]
+    set error [expr {[benches::transit [flat 0 1.2 1e-15] $current 0.6 1.1 case] / $exact - 1.0}]
+    expr {$error > 0 && $error < 0.05}
+} -result 1
+
+#----------------------------------------------------------------------
+# Tables from the logs
+#----------------------------------------------------------------------
+
+test tables-2.1 {a rising ramp's charge gives C over each window, half windows at the rails} -body {
+    set values {}
+    for {set j 0} {$j <= 40} {incr j} {
+        dict set values t_q$j [expr {($j == 0 || $j == 40) ? -1.5e-17 : -3e-17}]
+    }
+    set table [benches::charge_table $values t rise 1.2 case]
+    list [llength $table] [lmap point [lrange $table 0 1] {format "%.3f %.4g" {*}$point}] \
+        [format %.4g [benches::mean_capacitance $table 1.2]]
+} -result {41 {{0.000 1e-15} {0.030 1e-15}} 1e-15}
+
+test tables-2.2 {a charge of the wrong sign fails} -body {
+    set values {}
+    for {set j 0} {$j <= 40} {incr j} {
+        dict set values t_q$j -3e-17
+    }
+    failure {benches::charge_table $values t fall 1.2 case}
+} -result {case: the ramp drew a charge of -3e-17 C at 0.0000 V, not a positive one}
+
+proc sweep_values {count shift} {
+    set values [dict create t_count $count]
+    for {set j 0} {$j <= 40} {incr j} {
+        dict set values t_v$j [expr {1.2 * $j / 40 + ($j == 7 ? $shift : 0.0)}]
+        dict set values t_i$j -2e-4
+    }
+    return $values
+}
+
+test tables-2.3 {a pull-down's current turns positive} -body {
+    format "%.4f %.4g" {*}[lindex [benches::current_table [sweep_values 41 0.0] t fall 1.2 case] 7]
+} -result {0.2100 0.0002}
+
+test tables-2.4 {a sweep with a point missing fails} -body {
+    failure {benches::current_table [sweep_values 40 0.0] t fall 1.2 case}
+} -result {case: the sweep has 40 points, not 41}
+
+test tables-2.5 {a sweep point just past a millionth of the supply off its grid voltage fails} -body {
+    failure {benches::current_table [sweep_values 41 1.3e-6] t fall 1.2 case}
+} -result {case: sweep point 7 stands at 0.210001 V, not 0.21 V}
+
+test tables-2.6 {a sweep point just inside a millionth of the supply off its grid voltage passes} -body {
+    llength [benches::current_table [sweep_values 41 1.1e-6] t fall 1.2 case]
+} -result 41
+
+test logs-2.7 {a complete log gives every value} -body {
+    benches::values [log_job complete {m_rise_q0 m_rise_count rise_c1_t}]
+} -result {m_rise_q0 -1.234E-16 m_rise_count 41 rise_c1_t 2.5E-10}
+
+test logs-2.8 {a missing log fails} -body {
+    failure {benches::values [dict create name absent folder [file join $cases logs absent] expected {m_rise_q0}]}
+} -match glob -result {job absent: log */tests/cases/stage_delay/logs/absent/ngspice.log not found}
+
+test logs-2.9 {a garbled value fails} -body {
+    failure {benches::values [log_job garbled {m_rise_q0 m_rise_count rise_c1_t}]}
+} -match glob -result {job garbled: no number for rise_c1_t in */garbled/ngspice.log, so a measure failed or the log is garbled (1 of 3 values missing)}
+
+test logs-2.10 {a measure that printed nothing fails though ngspice went on} -body {
+    failure {benches::values [log_job missing {m_rise_q0 m_rise_count rise_c1_t}]}
+} -match glob -result {job missing: no number for m_rise_count in */missing/ngspice.log, so a measure failed or the log is garbled (1 of 3 values missing)}
+
+test logs-2.11 {a warning written into a value's line fails} -body {
+    failure {benches::values [log_job interleaved {m_rise_q0 m_rise_count rise_c1_t}]}
+} -match glob -result {job interleaved: no number for rise_c1_t in *}
+
+#----------------------------------------------------------------------
+# Chain transient
+#----------------------------------------------------------------------
+
+test transient-3.1 {stage and bit delays of each bit} -body {
+    set delays [stage_delay::transient_delays $case_chain $typical [chain_values {}]]
+    lmap edge {rise fall} {
+        lmap stage {cob CO bit} {format %.1f [expr {[dict get $delays 2 $stage $edge] * 1e12}]}
+    }
+} -result {{50.0 50.0 100.0} {50.0 50.0 100.0}}
+
+test transient-3.2 {a node just inside 2% of its rail when the window closes passes} -body {
+    set delays [stage_delay::transient_delays $case_chain $typical [chain_values {rise_c4_v 1.1761}]]
+    dict size $delays
+} -result 4
+
+test transient-3.3 {a node just past 2% of its rail when the window closes fails} -body {
+    failure {stage_delay::transient_delays $case_chain $typical [chain_values {rise_c4_v 1.1759}]}
+} -result {case_chain chain at typ_1p20V_27C/27C: node c4 stands at 1.1759 V against 1.20 V when the rise window closes, so the window is too short}
+
+test transient-3.4 {a carry-bar that has not settled on the falling edge fails} -body {
+    failure {stage_delay::transient_delays $case_chain $typical [chain_values {fall_m2_v 1.17}]}
+} -result {case_chain chain at typ_1p20V_27C/27C: node m2 stands at 1.1700 V against 1.20 V when the fall window closes, so the window is too short}
+
+test transient-3.5 {a stage that crosses before its input fails} -body {
+    failure {stage_delay::transient_delays $case_chain $typical [chain_values {rise_m1_t 1.9e-10}]}
+} -result {case_chain chain at typ_1p20V_27C/27C: bit 1 stage cob crosses half swing 10.0 ps before its input on the rise edge}
+
+#----------------------------------------------------------------------
+# Largest gap
+#----------------------------------------------------------------------
+
+test gap-4.1 {the larger gap wins when it comes second} -body {
+    dict get [stage_delay::largest_gap [list [gap_row 110e-12 100e-12 first] [gap_row 130e-12 100e-12 second]]] stage
+} -result second
+
+test gap-4.2 {the larger gap wins when it comes first} -body {
+    dict get [stage_delay::largest_gap [list [gap_row 130e-12 100e-12 first] [gap_row 110e-12 100e-12 second]]] stage
+} -result first
+
+test gap-4.3 {an estimate short of the transient counts by its share} -body {
+    dict get [stage_delay::largest_gap [list [gap_row 140e-12 100e-12 first] [gap_row 50e-12 100e-12 second]]] stage
+} -result second
+
+test gap-4.4 {no row fails} -body {
+    failure {stage_delay::largest_gap {}}
+} -result {no row to compare}
+
+test gap-4.5 {the range of ratios with the least first} -body {
+    format "%.3f %.3f" {*}[stage_delay::ratio_range [list [gap_row 90e-12 100e-12 a] [gap_row 120e-12 100e-12 b] [gap_row 110e-12 100e-12 c]]]
+} -result {0.900 1.200}
+
+test gap-4.6 {the range of ratios with the greatest first} -body {
+    format "%.3f %.3f" {*}[stage_delay::ratio_range [list [gap_row 120e-12 100e-12 a] [gap_row 110e-12 100e-12 b] [gap_row 90e-12 100e-12 c]]]
+} -result {0.900 1.200}
+
+test gap-4.7 {no row to range fails} -body {
+    failure {stage_delay::ratio_range {}}
+} -result {no row to compare}
+
+#----------------------------------------------------------------------
+# Netlists and decks
+#----------------------------------------------------------------------
+
+set buffer [benches::cell [file join $cases case_buffer.spice] case_buffer]
+
+test netlist-5.1 {wiring counts every element to another node and none within the net} -body {
+    list [format %.3g [benches::wiring $buffer mid]] [format %.3g [benches::wiring $buffer Y]]
+} -result {4.4e-16 5.4e-16}
+
+test netlist-5.2 {a net with no extracted capacitance fails} -body {
+    failure {benches::wiring $buffer A__t9}
+} -result {case_buffer: no extracted capacitance on net A__t9}
+
+test netlist-5.3 {an input with neither a level nor a node fails} -body {
+    failure {benches::instance probe $buffer case_buffer {} {}}
+} -result {probe: input A of case_buffer has no level and no node}
+
+test netlist-5.4 {an open output gets a node of its own} -body {
+    benches::instance probe $buffer case_buffer {A 1} {}
+} -result {xprobe probe_Y VDD VDD VSS case_buffer}
+
+set fa_chain [stage_delay::chain $extracted scaddle_fa_1 CO]
+
+test netlist-5.5 {the full adder's carry path is cob then CO} -body {
+    list [dict get $fa_chain inner_net] [dict get $fa_chain carry_out] [dict get $fa_chain inner inputs]
+} -result {cob CO {A B C}}
+
+test netlist-5.6 {a carry output that the cell lacks fails} -body {
+    failure {stage_delay::chain $extracted scaddle_fa_1 X}
+} -result {scaddle_fa_1 has no output X}
+
+# ngspice exits 0 when a measure fails, so every echoed value must be
+# one the reader expects and every expected value echoed
+foreach {number kind} {5.7 transient 5.8 charges 5.9 currents} {
+    test netlist-$number "the $kind deck echoes exactly the values expected" -body {
+        lassign [stage_delay::${kind}_deck $fa_chain $typical] text expected
+        set echoed [regexp -all -inline -line {^echo value (\S+) \$&\1$} $text]
+        set names [lmap {line name} $echoed {set name}]
+        list [expr {[llength $names] == [llength $expected]}] [expr {[lsort $names] eq [lsort $expected]}] \
+            [expr {[llength $expected] > 0}]
+    } -result {1 1 1}
+}
+
+#----------------------------------------------------------------------
+# Command line
+#----------------------------------------------------------------------
+
+set report [file join $scratch run stage_delay.md]
+set data   [file join $scratch run stage_delay.tsv]
+set work   [file join $scratch run work]
+
+test command-6.1 {an unknown option fails} -body {
+    run_study {} -kit nokit
+} -result {1 {stage_delay: usage: tclsh study/stage_delay.tcl ?-out REPORT? ?-data TSV? ?-work FOLDER? ?-extracted FOLDER? ?-chains CELLS? ?-corners CORNERS? ?-temps TEMPS?}}
+
+test command-6.2 {an unknown chain fails} -body {
+    run_study {} -out $report -data $data -work $work -chains scaddle_xor2_2
+} -result {1 {stage_delay: no chain of scaddle_xor2_2 (known: scaddle_fa_1, scaddle_maj3_1)}}
+
+test command-6.3 {a missing netlist fails} -body {
+    run_study {} -out $report -data $data -work $work -extracted [file join $scratch nokit]
+} -match glob -result {1 {stage_delay: extracted netlist */nokit/scaddle_fa_1.spice not found}}
+
+test command-6.4 {a temperature that is not a number fails} -body {
+    run_study {} -out $report -data $data -work $work -chains scaddle_fa_1 -temps {27 hot}
+} -result {1 {stage_delay: temperature "hot" is not a whole number of degrees}}
+
+test command-6.5 {PDK_ROOT unset fails and leaves no report} -body {
+    spill $report stale
+    spill $data stale
+    list [run_study {PDK_ROOT {}} -out $report -data $data -work $work -chains scaddle_fa_1 -temps 27] \
+        [file exists $report] [file exists $data]
+} -result {{1 {stage_delay: PDK_ROOT is not set}} 0 0}
+
+#----------------------------------------------------------------------
+# Run at the typical corner
+#----------------------------------------------------------------------
+
+test run-7.1 {one chain at one temperature runs} -body {
+    run_study {} -out $report -data $data -work $work -chains scaddle_fa_1 -corners typ_1p20V_27C -temps 27
+} -result {0 {}}
+
+test run-7.2 {the report opens with its generator and the data with their header} -body {
+    list [lindex [split [slurp $report] \n] 0] [lindex [split [slurp $data] \n] 0]
+} -result {{Generated by study/stage_delay.tcl from the extracted netlists of build/extracted. Do not edit.} {chain	bit	stage	corner	temp	edge	estimate_ps	transient_ps}}
+
+test run-7.3 {the data hold every bit, stage and edge once, in numbers} -body {
+    set rows [lrange [split [string trim [slurp $data]] \n] 1 end]
+    set keys [lsort -unique [lmap row $rows {join [lrange [split $row \t] 0 5] { }}]]
+    set numeric [lmap row $rows {
+        lassign [lrange [split $row \t] 6 7] estimate transient
+        expr {[string is double -strict $estimate] && $estimate > 0 && [string is double -strict $transient] && $transient > 0}
+    }]
+    list [llength $rows] [llength $keys] [lsort -unique $numeric]
+} -result {24 24 1}
+
+proc report_section {title} {
+    global report
+    set text [slurp $report]
+    set start [string first $title $text]
+    if {$start < 0} {
+        error "no section $title in $report"
+    }
+    set end [string first "\n## " $text $start]
+    string range $text $start [expr {$end < 0 ? "end" : $end}]
+}
+
+# Each bit's estimate is an upper bound of a kind, so it should stand
+# near its transient; a factor of two either way is a fault
+test run-7.4 {every bit's estimate is within a factor of two of its transient} -body {
+    set rows [lrange [split [string trim [slurp $data]] \n] 1 end]
+    set outside {}
+    foreach row $rows {
+        lassign [split $row \t] chain bit stage corner temp edge estimate transient
+        if {$stage eq "bit" && ($estimate > 2.0 * $transient || $estimate < 0.5 * $transient)} {
+            lappend outside $row
+        }
+    }
+    set outside
+} -result {}
+
+# Hand check of the input share. The Liberty's pin capacitance is the
+# mean over every side state at the four screening points, and the
+# ramp holds the one propagating state, in which the carry-bar follows
+# the input and adds its Miller charge. At the typical corner the two
+# agreed within 6% when this check was written, so 20% leaves room for
+# that and still fails a factor of two either way.
+test hand-8.1 {the input share of C(V) matches the Liberty pin capacitance of C} -body {
+    set section [report_section "Node Capacitance"]
+    set shares {}
+    foreach edge {rise fall} {
+        regexp -line "^\\| scaddle_fa_1 \\| typ_1p20V_27C \\| 27 \\| $edge \\|.* \\| (\[0-9.\]+) \\|\$" $section - share
+        lappend shares $share
+    }
+    set cell [liberty_read::cell [liberty_read::parse_file [file join $root lib scaddle_typ_1p20V_27C.lib]] scaddle_fa_1]
+    set pin [lindex [lmap pin [liberty_read::children $cell pin] {
+        if {[dict get $pin args] ne "C"} continue
+        set pin
+    }] 0]
+    set liberty [list [expr {1e3 * [liberty_read::attribute $pin rise_capacitance]}] \
+        [expr {1e3 * [liberty_read::attribute $pin fall_capacitance]}]]
+    set off {}
+    foreach share $shares reference $liberty edge {rise fall} {
+        if {abs($share / $reference - 1.0) > 0.20} {
+            lappend off "$edge $share fF against $reference fF"
+        }
+    }
+    list [llength $shares] $off
+} -result {2 {}}
+
+# Hand check of the stage estimate of the CO inverter of scaddle_fa_1
+# at typ_1p20V_27C and 27 C. The values are those that the report's
+# worked section printed, C in fF and I in uA, every 0.12 V; fF / uA
+# is ns per volt. The carry-bar's C(V) holds the Miller peak of the CO
+# inverter between two of these points, so the coarse sum misses the
+# fine one by up to a tenth; 15% leaves room for that and fails a
+# factor of two or a swapped edge, whose parts differ by 1.5 and 1.2.
+set hand [dict create \
+    rise_input  [expr {0.12 * (13.66 / 116.89 / 2 + 18.20 / 110.89 + 8.61 / 99.74 + 8.44 / 79.05 + 8.43 / 45.68 / 2) * 1e3}] \
+    rise_output [expr {0.12 * (9.63 / 233.69 / 2 + 9.93 / 227.95 + 9.93 / 221.38 + 10.08 / 213.59 + 11.12 / 203.92 \
+                               + 13.76 / 191.28 / 2) * 1e3}] \
+    fall_input  [expr {0.12 * (14.05 / 86.00 / 2 + 23.89 / 79.43 + 8.70 / 68.47 + 8.59 / 51.59 + 8.61 / 28.53 / 2) * 1e3}] \
+    fall_output [expr {0.12 * (9.83 / 285.51 / 2 + 10.07 / 280.35 + 10.06 / 274.54 + 10.24 / 267.84 + 11.07 / 259.77 \
+                               + 14.78 / 249.47 / 2) * 1e3}]]
+
+test hand-8.2 {the estimate of an inverter matches a trapezoid sum by hand} -body {
+    set section [report_section "Worked Values"]
+    set rows [lrange [split [string trim [slurp $data]] \n] 1 end]
+    set off {}
+    foreach edge {rise fall} {
+        if {![regexp "On the $edge edge the input part is (\[0-9.\]+) ps and the output part (\[0-9.\]+) ps" \
+            $section - input output]} {
+            error "no parts of the $edge edge in the worked values"
+        }
+        set row [lsearch -inline -glob $rows "scaddle_fa_1\t1\tCO\ttyp_1p20V_27C\t27\t$edge\t*"]
+        if {$row eq {}} {
+            error "no row of the CO stage of bit 1 on the $edge edge in $data"
+        }
+        set estimate [lindex [split $row \t] 6]
+        set by_hand [list [dict get $hand ${edge}_input] [dict get $hand ${edge}_output]]
+        lappend by_hand [expr {[lindex $by_hand 0] + [lindex $by_hand 1]}]
+        foreach part {input output stage} value [list $input $output $estimate] reference $by_hand {
+            if {abs($value / $reference - 1.0) > 0.15} {
+                lappend off [format "%s %s %.1f ps against %.1f ps by hand" $edge $part $value $reference]
+            }
+        }
+    }
+    set off
+} -result {}
+
+file delete -force $scratch
+cleanupTests

@@ -22,6 +22,7 @@ Scaddle builds with the open tools below. It finds the process kit ihp-sg13g2 un
 | Icarus Verilog | iverilog |
 | Tcl 8.6 with tcllib | tclsh |
 | GNU make | make |
+| gnuplot, Debian's gnuplot-nox | gnuplot |
 | OpenROAD with OpenSTA | openroad, sta |
 | OpenROAD-flow-scripts | make -C $FLOW_HOME |
 | Project sign-off | signoff |
@@ -35,13 +36,15 @@ Two commands, each run from the repository's root, cover normal use.
 | Command | Action |
 |---|---|
 | `make` | Builds every view of the cells that exist, characterises them at both CI corners, builds the test block and the benchmark, then runs `signoff run signoff/scaddle.toml`. |
-| `make test` | Extracts scaddle_fa_1 for the hold test, runs the tests in tests/ and ends with the line `N passed, N failed`. |
+| `make test` | Extracts the Scaddle cells and the kit cells of the study, runs the tests in tests/ and ends with the line `N passed, N failed`, followed by `, N listed misses` when a listed test fails. |
 
-The test run fails when any test fails or is skipped, when a test file stops before its summary, and when no test file is found.
+The test run fails when any test fails or is skipped, when a test file stops before its summary, and when no test file is found. A test that fails today stays in and is listed in tests/misses with its reason. Such a listed miss is counted apart and does not fail the run, and a listed test that passes again fails the run until its line is removed.
 
 `make block` builds the test block of an 8-bit ripple adder and a 4 by 4 multiplier into build/block/. It synthesises the block with Yosys, places and routes it through OpenROAD-flow-scripts, found under FLOW_HOME (default /opt/orfs/flow), from the committed LEF and Liberty, runs every input vector on the synthesised and routed netlists in Icarus Verilog, and compares the block with the same netlist on kit cells alone. `make commit-block` rewrites the comparison tables of the datasheet after a change of the block or of the committed views. It synthesises the block's behavioural adder and multiplier through both forms of the adder map as well and runs every vector on them.
 
 `make bench` synthesises the arithmetic kernels of benchmark/ on kit cells alone and through both forms of the adder map under both synthesis scripts, times each netlist at both CI corners with OpenSTA, checks each against its RTL in Icarus Verilog and writes the comparison into build/bench/benchmark.md. `make commit-bench` rewrites its tables in the datasheet. `make bench-route` places and routes the mac16x16 kernel through the recipe of section 4, beside the same kernel on kit cells alone, and runs the routed check of signoff/mac16x16.toml on it. CI leaves that target out for its time.
+
+`make study` runs the study of section 12 of the datasheet. It sweeps the transfer curve of every inverting stage of every cell at both CI corners and four temperatures, estimates the stage delays of the fa_1 and maj3_1 carry chains against their transient delays, gives a CV/I figure for every output, sets each cell beside its nearest kit cells, writes the reports to build/study and draws the figures in doc/figures with gnuplot. `make commit-study` copies the reports to study/reports and rewrites the study tables of the datasheet. The sign-off runs the noise-margin benches itself on its own extraction.
 
 A few more targets serve the work on cells. `make lib` characterises both CI corners into build/lib/ and prints the time of each corner, `make verilog` writes the Verilog models from the typical Liberty, and `make commit-views` copies the fresh Liberty and Verilog into lib/ and verilog/ and rewrites the timing tables of the datasheet. Characterisation runs as many ngspice jobs at once as there are cores, or as many as SCADDLE_JOBS gives.
 

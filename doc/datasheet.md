@@ -29,7 +29,7 @@ The kit ships no XOR at drive 2, no half adder, no majority gate and no full add
 | scaddle_maj3_1 | two sg13g2_nand2_1 and sg13g2_o21ai_1 | 1 | 13 | 23.587 | 5 sites narrower |
 | scaddle_fa_1 | sg13g2_a21o_1, sg13g2_and2_1 and two sg13g2_xor2_1 | 1 | 28 | 50.803 | 9 sites narrower |
 
-scaddle_xor2_2 is two sites wider than sg13g2_xor2_1 because its two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. scaddle_ha_1 shares the nand of its XOR core with the carry, so CO costs one inverter where the kit mapping needs an and2_1. scaddle_maj3_1 computes the inverted majority in one mirror stage of ten transistors and restores it with one inverter, where the kit mapping takes three gates of 14 transistors. scaddle_fa_1 reuses that carry-bar stage for the sum, so S costs one mirror stage of 14 transistors and an inverter, where the kit mapping spends two XOR gates on it. Delay, energy and input capacitance are not compared yet, and that comparison is a row of signoff/pending.
+scaddle_xor2_2 is two sites wider than sg13g2_xor2_1 because its two extra sites hold the drive-2 output inverter, whose devices equal those of sg13g2_inv_2, while the kit's xor2_1 drives its output straight from the complex gate at drive 1. scaddle_ha_1 shares the nand of its XOR core with the carry, so CO costs one inverter where the kit mapping needs an and2_1. scaddle_maj3_1 computes the inverted majority in one mirror stage of ten transistors and restores it with one inverter, where the kit mapping takes three gates of 14 transistors. scaddle_fa_1 reuses that carry-bar stage for the sum, so S costs one mirror stage of 14 transistors and an inverter, where the kit mapping spends two XOR gates on it. Section 12.5 compares delay, energy, input capacitance and leakage with the same kit cells, and names each cell that is slower or hungrier than its kit side.
 
 ## 3. Row Template
 
@@ -572,8 +572,172 @@ The carry-save kernel holds 224 scaddle_fa_1 and 75 scaddle_ha_1, 140 of them in
 
 Two earlier runs of the same kernel failed and led to the settings above. With the platform's 17.5 um between core and die, two Metal3 routes of input and output pins kept a spacing violation to the power ring's vias through all 20 iterations. With the platform's default fill, which adds sg13g2_decap_4 and sg13g2_decap_8, the routed carry-save kernel failed the KLayout DRC deck once on rule M1.b, between an sg13g2_decap_4 and the sg13g2_and2_1 beside it. Neither place involved a Scaddle cell.
 
-## 12. Sign-off
+## 12. Study
 
-`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 10 and its comparison tables and the benchmark of section 11, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 10.6. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+### 12.1 Method
+
+The study applies the analysis of A Perspective on Symmetric Lateral Bipolar Transistors on SOI as a Complementary Bipolar Logic Technology to the CMOS stages of the four central cells, the transfer curve at fan-out 1 of its Section III.A, the stage delay of its Section V.A and the CV/I of its Section VII, with the mid-swing delays of the device-level study of a 1 um BiCMOS inverter at 77 K. Only the noise margins carry a pass mark. The other figures are reported and compared. Every figure comes from ngspice on the netlists that `signoff extract signoff/scaddle.toml CELL` writes with wire resistance and capacitance, at the process and supply of both CI corners and at -40, 27, 125 and 150 C. `make study` runs the whole study, writes its reports to build/study, and draws the figures in doc/figures with gnuplot. The committed reports in study/reports are held equal to fresh ones by the rebuilt check of the sign-off, and `make commit-study` rewrites them with the tables of this section.
+
+### 12.2 Noise Margins
+
+Each inverting stage of a cell is a group of devices joined through their channels in the extracted netlist, so scaddle_xor2_2 has its NAND, its OAI and its output inverter, and scaddle_fa_1 has its carry-bar and sum-bar stages and two output inverters. `tclsh study/noise.tcl` cuts one input of one stage at a time from its driver and sweeps it, while a second copy of the same cut cell loads the stage's output with its own swept input, so that every stage drives an identical stage at fan-out 1. The pins hold every state in which the stage's switch-level logic lets that input switch the output, and states that leave the same side inputs are swept once. VIL and VIH are the inputs at which the transfer curve's slope first and last reaches -1, VOL and VOH are the levels that a long chain of identical stages settles at, and the margins are NML = VIL - VOL and NMH = VOH - VIH. The sign-off runs the same script as the benches noise_CELL of signoff/scaddle.toml on its own extraction, and requires the least margin of each cell to be at least 1 mV at both CI corners and all four temperatures.
+
+<!-- begin study/noise_report.tcl -->
+The least margins of each cell over both CI corners and -40, 27, 125 and 150 C are below, from the run of `make study` for this landing. The least share of Vdd/2 of all is 78.3%, the low margin of scaddle_fa_1 at typ_1p20V_27C and 150 C.
+
+| Cell | Least NML (mV) | Where | Least NMH (mV) | Where |
+|---|---|---|---|---|
+| scaddle_xor2_2 | 473.5 | xnor from A, B=0 nand=1 at slow_1p08V_125C and 150 C | 454.2 | nand from A, B=1 at slow_1p08V_125C and 150 C |
+| scaddle_ha_1 | 473.5 | xnor from A, B=0 nand=1 at slow_1p08V_125C and 150 C | 454.1 | nand from A, B=1 at slow_1p08V_125C and 150 C |
+| scaddle_maj3_1 | 473.3 | cob from C, A=0 B=1 at slow_1p08V_125C and 150 C | 463.5 | cob from C, A=1 B=0 at slow_1p08V_125C and 150 C |
+| scaddle_fa_1 | 448.6 | sum_bar from cob, A=0 B=1 C=1 at slow_1p08V_125C and 150 C | 463.4 | sum_bar from A, B=1 C=1 cob=0 at slow_1p08V_125C and 150 C |
+<!-- end study/noise_report.tcl -->
+
+The report Noise Margins of the Scaddle Cells in study/reports gives the least margin at each corner and temperature and every stage at the typical corner, and doc/figures holds the transfer curves of every stage of each cell at typ_1p20V_27C and 27 C.
+
+### 12.3 Stage Delay
+
+`tclsh study/stage_delay.tcl` builds a carry chain of four scaddle_fa_1 and one of four scaddle_maj3_1, each bit's carry output driving the next bit's carry input C and one more cell loading the last bit, with A at VDD and B at VSS in every bit so that the carry propagates. The carry path of each bit is two inverting stages, the carry-bar stage cob and the output inverter. Each stage's delay is estimated by the method of Section V.A of the complementary bipolar paper, as the time for its input to go from half the supply to its rail plus the integral of C(V)/I(V) at its output from its rail to half the supply, and a bit's estimate is the sum of its two stages. C(V) is the total capacitance of the node, the charge that a 5 ns ramp draws on the extracted netlist with the driving stage held off, because the extracted netlist holds only the wiring and the charge of gates and junctions lives in the device models. I(V) is a DC sweep of the driving stage with its input at its final rail. The input counts as at its rail 10% of the supply short of it, where the driving current of the stage before has not yet fallen to zero. The transient delay runs from the middle of the input swing to the middle of the output swing, as in the BiCMOS study, with rise and fall named by the bit's carry output. Bit 0 takes its input from an ideal ramp of 18.6 ps and is given apart from the middle bits 1 and 2, which share one estimate beside the mean of their transient delays. The tables below give estimate / transient in ps from the run of `make study` for this landing.
+
+<!-- begin study/excerpt.tcl stage_delay -->
+Bit 0 takes its input from the ideal ramp and is given apart from the middle bits 1 and 2, whose input comes from a cell and whose load drives a cell. The middle bits share one estimate, which is set beside the mean of their transient delays.
+
+The estimate and the transient delay of each stage of the scaddle_fa_1 chain, in ps as estimate / transient, are given in the table below.
+
+| Corner | Temp (C) | Edge | Bit 0 cob | Bit 0 CO | Bit 0 | Middle cob | Middle CO | Middle bit |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | -40 | rise | 55.4 / 69.4 | 87.8 / 64.5 | 143.2 / 134.0 | 86.6 / 89.8 | 87.8 / 66.1 | 174.4 / 155.9 |
+| typ_1p20V_27C | -40 | fall | 66.9 / 76.6 | 110.9 / 78.8 | 177.8 / 155.4 | 84.7 / 90.8 | 110.9 / 79.5 | 195.6 / 170.3 |
+| typ_1p20V_27C | 27 | rise | 56.4 / 70.0 | 91.7 / 65.9 | 148.1 / 135.9 | 90.1 / 90.6 | 91.7 / 67.4 | 181.8 / 158.0 |
+| typ_1p20V_27C | 27 | fall | 70.4 / 79.5 | 115.4 / 78.3 | 185.8 / 157.7 | 89.4 / 93.6 | 115.4 / 79.0 | 204.8 / 172.6 |
+| typ_1p20V_27C | 125 | rise | 61.3 / 75.3 | 101.0 / 67.6 | 162.3 / 142.9 | 97.4 / 95.4 | 101.0 / 68.9 | 198.4 / 164.3 |
+| typ_1p20V_27C | 125 | fall | 72.7 / 80.8 | 121.4 / 78.2 | 194.0 / 159.0 | 95.7 / 95.6 | 121.4 / 78.9 | 217.1 / 174.4 |
+| typ_1p20V_27C | 150 | rise | 63.1 / 77.1 | 103.8 / 67.8 | 166.8 / 144.9 | 99.6 / 97.0 | 103.8 / 69.0 | 203.3 / 166.0 |
+| typ_1p20V_27C | 150 | fall | 72.7 / 80.7 | 122.8 / 78.2 | 195.4 / 159.0 | 97.0 / 95.7 | 122.8 / 78.9 | 219.8 / 174.6 |
+| slow_1p08V_125C | -40 | rise | 79.1 / 107.7 | 136.9 / 107.7 | 216.0 / 215.4 | 132.9 / 146.1 | 136.9 / 110.8 | 269.8 / 256.9 |
+| slow_1p08V_125C | -40 | fall | 97.3 / 120.8 | 171.1 / 133.6 | 268.3 / 254.4 | 133.5 / 149.6 | 171.1 / 135.1 | 304.6 / 284.8 |
+| slow_1p08V_125C | 27 | rise | 78.9 / 106.1 | 138.6 / 107.5 | 217.5 / 213.6 | 135.2 / 144.1 | 138.6 / 110.4 | 273.8 / 254.5 |
+| slow_1p08V_125C | 27 | fall | 100.8 / 123.6 | 176.0 / 131.2 | 276.8 / 254.8 | 136.1 / 151.3 | 176.0 / 132.7 | 312.1 / 283.9 |
+| slow_1p08V_125C | 125 | rise | 83.4 / 110.3 | 145.6 / 106.4 | 229.0 / 216.7 | 140.7 / 145.5 | 145.6 / 108.8 | 286.3 / 254.3 |
+| slow_1p08V_125C | 125 | fall | 101.1 / 120.9 | 177.9 / 126.2 | 279.1 / 247.1 | 139.6 / 147.6 | 177.9 / 127.4 | 317.6 / 275.0 |
+| slow_1p08V_125C | 150 | rise | 85.1 / 111.9 | 147.9 / 105.7 | 233.0 / 217.7 | 142.2 / 146.3 | 147.9 / 107.9 | 290.1 / 254.2 |
+| slow_1p08V_125C | 150 | fall | 100.5 / 119.4 | 177.9 / 124.7 | 278.4 / 244.1 | 140.2 / 145.9 | 177.9 / 125.9 | 318.1 / 271.8 |
+
+The estimate and the transient delay of each stage of the scaddle_maj3_1 chain, in ps as estimate / transient, are given in the table below.
+
+| Corner | Temp (C) | Edge | Bit 0 cob | Bit 0 X | Bit 0 | Middle cob | Middle X | Middle bit |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | -40 | rise | 40.1 / 47.9 | 51.2 / 39.3 | 91.3 / 87.2 | 50.9 / 56.2 | 51.2 / 40.0 | 102.1 / 96.3 |
+| typ_1p20V_27C | -40 | fall | 46.8 / 50.9 | 66.3 / 49.2 | 113.2 / 100.1 | 50.6 / 56.7 | 66.3 / 49.7 | 116.9 / 106.4 |
+| typ_1p20V_27C | 27 | rise | 40.8 / 48.2 | 53.4 / 39.9 | 94.2 / 88.1 | 53.0 / 56.9 | 53.4 / 40.7 | 106.3 / 97.5 |
+| typ_1p20V_27C | 27 | fall | 49.2 / 52.7 | 69.4 / 48.6 | 118.6 / 101.3 | 53.6 / 58.7 | 69.4 / 49.1 | 123.1 / 107.8 |
+| typ_1p20V_27C | 125 | rise | 44.3 / 51.7 | 58.9 / 40.7 | 103.3 / 92.4 | 57.6 / 60.7 | 58.9 / 41.3 | 116.5 / 101.9 |
+| typ_1p20V_27C | 125 | fall | 50.7 / 53.5 | 73.1 / 48.3 | 123.8 / 101.8 | 57.3 / 60.1 | 73.1 / 48.7 | 130.4 / 108.8 |
+| typ_1p20V_27C | 150 | rise | 45.6 / 52.9 | 60.6 / 40.7 | 106.2 / 93.6 | 59.1 / 61.9 | 60.6 / 41.3 | 119.7 / 103.2 |
+| typ_1p20V_27C | 150 | fall | 50.7 / 53.4 | 73.9 / 48.3 | 124.7 / 101.8 | 58.0 / 60.2 | 73.9 / 48.7 | 131.9 / 108.9 |
+| slow_1p08V_125C | -40 | rise | 54.3 / 72.6 | 81.5 / 66.8 | 135.9 / 139.5 | 77.7 / 90.8 | 81.5 / 68.5 | 159.3 / 159.3 |
+| slow_1p08V_125C | -40 | fall | 65.9 / 79.4 | 103.5 / 84.9 | 169.4 / 164.3 | 79.3 / 93.2 | 103.5 / 85.9 | 182.8 / 179.1 |
+| slow_1p08V_125C | 27 | rise | 54.6 / 71.6 | 82.0 / 66.5 | 136.6 / 138.1 | 79.4 / 89.7 | 82.0 / 68.0 | 161.4 / 157.7 |
+| slow_1p08V_125C | 27 | fall | 68.4 / 81.0 | 106.4 / 83.1 | 174.8 / 164.1 | 81.9 / 94.5 | 106.4 / 83.9 | 188.4 / 178.5 |
+| slow_1p08V_125C | 125 | rise | 58.1 / 74.5 | 86.0 / 65.4 | 144.1 / 139.9 | 83.3 / 91.7 | 86.0 / 66.6 | 169.3 / 158.4 |
+| slow_1p08V_125C | 125 | fall | 68.9 / 79.2 | 107.6 / 79.4 | 176.5 / 158.6 | 84.2 / 92.5 | 107.6 / 80.1 | 191.8 / 172.6 |
+| slow_1p08V_125C | 150 | rise | 59.4 / 75.7 | 87.3 / 64.9 | 146.8 / 140.6 | 84.5 / 92.6 | 87.3 / 66.0 | 171.9 / 158.6 |
+| slow_1p08V_125C | 150 | fall | 68.5 / 78.3 | 107.6 / 78.4 | 176.1 / 156.6 | 84.4 / 91.4 | 107.6 / 79.0 | 192.0 / 170.5 |
+<!-- end study/excerpt.tcl stage_delay -->
+
+The largest gaps between estimate and transient in that run are given below.
+
+<!-- begin study/excerpt.tcl stage_gap -->
+The estimate of a whole bit runs from 0.97 to 1.26 times its transient delay. Over whole bits, the estimate lies furthest from the transient delay at bit 1 of the scaddle_fa_1 chain, typ_1p20V_27C at 150 C on the fall edge, where it is 219.8 ps against 174.5 ps, 1.26 times the transient. Over single stages, the estimate lies furthest from the transient delay at the CO stage of bit 0 of the scaddle_fa_1 chain, typ_1p20V_27C at 150 C on the fall edge, where it is 122.8 ps against 78.2 ps, 1.57 times the transient.
+<!-- end study/excerpt.tcl stage_gap -->
+
+The report Stage Delay of the Carry Chains in study/reports gives the transient delay of every bit, the capacitance of every node beside its extracted wiring, and the values of C and I under one worked estimate. doc/figures/stage_delay_scaddle_fa_1.svg and doc/figures/stage_delay_scaddle_maj3_1.svg draw the estimate and the transient delay of bit 1 against temperature.
+
+### 12.4 CV/I
+
+`tclsh study/cv_over_i.tcl` gives a CV/I figure for every cell output. C is the capacitance of the output node found by the same ramp with the output inverter held off and one input of the same cell on the node, the carry input C for scaddle_maj3_1 and scaddle_fa_1 and A for the others. The wiring share beside it is the extracted capacitance of the output net and the load's input net. V is the supply, and I is the on-current of the output inverter with its output at the far rail, the pull-up for rise and the pull-down for fall. The tables below come from the run of `make study` for this landing.
+
+<!-- begin study/excerpt.tcl cv_over_i -->
+The figures at the process and supply of typ_1p20V_27C are given in the table below, each as rise / fall.
+
+| Cell | Output | Temp (C) | C (fF) | Wiring (fF) | I (uA) | CV/I (ps) |
+|---|---|---|---|---|---|---|
+| scaddle_xor2_2 | X | -40 | 7.83 / 7.89 | 1.86 | 495.5 / 590.5 | 19.0 / 16.0 |
+| scaddle_xor2_2 | X | 27 | 7.82 / 7.89 | 1.86 | 469.7 / 572.7 | 20.0 / 16.5 |
+| scaddle_xor2_2 | X | 125 | 7.81 / 7.91 | 1.86 | 456.2 / 524.6 | 20.5 / 18.1 |
+| scaddle_xor2_2 | X | 150 | 7.80 / 7.94 | 1.86 | 456.0 / 511.7 | 20.5 / 18.6 |
+| scaddle_ha_1 | S | -40 | 6.74 / 6.80 | 1.54 | 247.9 / 294.4 | 32.6 / 27.7 |
+| scaddle_ha_1 | S | 27 | 6.72 / 6.79 | 1.54 | 235.0 / 285.6 | 34.3 / 28.5 |
+| scaddle_ha_1 | S | 125 | 6.72 / 6.82 | 1.54 | 228.2 / 261.7 | 35.3 / 31.2 |
+| scaddle_ha_1 | S | 150 | 6.72 / 6.83 | 1.54 | 228.1 / 255.3 | 35.3 / 32.1 |
+| scaddle_ha_1 | CO | -40 | 6.67 / 6.72 | 1.46 | 248.0 / 294.3 | 32.3 / 27.4 |
+| scaddle_ha_1 | CO | 27 | 6.65 / 6.72 | 1.46 | 235.0 / 285.6 | 34.0 / 28.2 |
+| scaddle_ha_1 | CO | 125 | 6.65 / 6.74 | 1.46 | 228.2 / 261.7 | 34.9 / 30.9 |
+| scaddle_ha_1 | CO | 150 | 6.64 / 6.76 | 1.46 | 228.1 / 255.3 | 34.9 / 31.8 |
+| scaddle_maj3_1 | X | -40 | 6.03 / 6.03 | 2.10 | 246.5 / 294.4 | 29.4 / 24.6 |
+| scaddle_maj3_1 | X | 27 | 6.03 / 6.03 | 2.10 | 233.8 / 285.6 | 31.0 / 25.4 |
+| scaddle_maj3_1 | X | 125 | 6.05 / 6.06 | 2.10 | 227.2 / 261.8 | 31.9 / 27.8 |
+| scaddle_maj3_1 | X | 150 | 6.05 / 6.07 | 2.10 | 227.1 / 255.4 | 32.0 / 28.5 |
+| scaddle_fa_1 | S | -40 | 11.61 / 11.74 | 3.77 | 246.4 / 294.3 | 56.5 / 47.9 |
+| scaddle_fa_1 | S | 27 | 11.60 / 11.59 | 3.77 | 233.7 / 285.5 | 59.6 / 48.7 |
+| scaddle_fa_1 | S | 125 | 11.61 / 11.61 | 3.77 | 227.1 / 261.7 | 61.4 / 53.2 |
+| scaddle_fa_1 | S | 150 | 11.62 / 11.63 | 3.77 | 227.0 / 255.3 | 61.4 / 54.7 |
+| scaddle_fa_1 | CO | -40 | 11.56 / 11.70 | 3.71 | 246.4 / 294.3 | 56.3 / 47.7 |
+| scaddle_fa_1 | CO | 27 | 11.55 / 11.54 | 3.71 | 233.7 / 285.5 | 59.3 / 48.5 |
+| scaddle_fa_1 | CO | 125 | 11.57 / 11.57 | 3.71 | 227.1 / 261.7 | 61.1 / 53.0 |
+| scaddle_fa_1 | CO | 150 | 11.57 / 11.59 | 3.71 | 227.0 / 255.3 | 61.2 / 54.5 |
+
+The figures at the process and supply of slow_1p08V_125C are given in the table below, each as rise / fall.
+
+| Cell | Output | Temp (C) | C (fF) | Wiring (fF) | I (uA) | CV/I (ps) |
+|---|---|---|---|---|---|---|
+| scaddle_xor2_2 | X | -40 | 7.77 / 7.79 | 1.86 | 281.2 / 327.5 | 29.8 / 25.7 |
+| scaddle_xor2_2 | X | 27 | 7.74 / 7.79 | 1.86 | 269.4 / 325.5 | 31.0 / 25.8 |
+| scaddle_xor2_2 | X | 125 | 7.75 / 7.82 | 1.86 | 269.6 / 309.8 | 31.0 / 27.2 |
+| scaddle_xor2_2 | X | 150 | 7.75 / 7.83 | 1.86 | 272.0 / 305.2 | 30.8 / 27.7 |
+| scaddle_ha_1 | S | -40 | 6.67 / 6.69 | 1.54 | 140.7 / 163.3 | 51.2 / 44.2 |
+| scaddle_ha_1 | S | 27 | 6.65 / 6.69 | 1.54 | 134.7 / 162.4 | 53.3 / 44.5 |
+| scaddle_ha_1 | S | 125 | 6.65 / 6.72 | 1.54 | 134.9 / 154.6 | 53.3 / 46.9 |
+| scaddle_ha_1 | S | 150 | 6.66 / 6.73 | 1.54 | 136.0 / 152.3 | 52.8 / 47.7 |
+| scaddle_ha_1 | CO | -40 | 6.60 / 6.62 | 1.46 | 140.7 / 163.3 | 50.7 / 43.8 |
+| scaddle_ha_1 | CO | 27 | 6.58 / 6.62 | 1.46 | 134.8 / 162.4 | 52.7 / 44.0 |
+| scaddle_ha_1 | CO | 125 | 6.58 / 6.65 | 1.46 | 134.9 / 154.6 | 52.7 / 46.4 |
+| scaddle_ha_1 | CO | 150 | 6.58 / 6.66 | 1.46 | 136.1 / 152.3 | 52.3 / 47.2 |
+| scaddle_maj3_1 | X | -40 | 5.98 / 5.98 | 2.10 | 140.1 / 163.4 | 46.1 / 39.5 |
+| scaddle_maj3_1 | X | 27 | 5.98 / 5.98 | 2.10 | 134.2 / 162.4 | 48.2 / 39.8 |
+| scaddle_maj3_1 | X | 125 | 6.01 / 6.01 | 2.10 | 134.4 / 154.7 | 48.3 / 42.0 |
+| scaddle_maj3_1 | X | 150 | 6.02 / 6.02 | 2.10 | 135.6 / 152.4 | 47.9 / 42.7 |
+| scaddle_fa_1 | S | -40 | 11.35 / 11.51 | 3.77 | 140.0 / 163.3 | 87.6 / 76.1 |
+| scaddle_fa_1 | S | 27 | 11.35 / 11.37 | 3.77 | 134.2 / 162.4 | 91.4 / 75.6 |
+| scaddle_fa_1 | S | 125 | 11.38 / 11.37 | 3.77 | 134.4 / 154.6 | 91.5 / 79.4 |
+| scaddle_fa_1 | S | 150 | 11.40 / 11.39 | 3.77 | 135.5 / 152.3 | 90.8 / 80.7 |
+| scaddle_fa_1 | CO | -40 | 11.31 / 11.47 | 3.71 | 140.0 / 163.3 | 87.2 / 75.8 |
+| scaddle_fa_1 | CO | 27 | 11.31 / 11.33 | 3.71 | 134.2 / 162.4 | 91.0 / 75.4 |
+| scaddle_fa_1 | CO | 125 | 11.34 / 11.33 | 3.71 | 134.4 / 154.6 | 91.2 / 79.1 |
+| scaddle_fa_1 | CO | 150 | 11.36 / 11.35 | 3.71 | 135.5 / 152.3 | 90.5 / 80.5 |
+<!-- end study/excerpt.tcl cv_over_i -->
+
+### 12.5 Nearest Kit Cell
+
+Each central cell is set beside the kit cells that do its work at the same drive. scaddle_xor2_2 is compared with sg13g2_xnor2_1 driving sg13g2_inv_2, and also with sg13g2_xor2_1 at drive 1, which is not judged. The other three are compared with the kit cells that Yosys maps their functions onto with `abc -liberty`, the mapping of section 2. `tclsh study/nearest_kit.tcl` extracts the kit cells with `signoff extract signoff/kit_cells.toml` as the Scaddle cells are extracted, wraps each mapping in a subcircuit with the Scaddle cell's pins, and runs both sides through the characterisation decks at an input slew of 96.6 ps and loads of 1, 23.4 and 108 fF at both CI corners. Every side state that switches an output is simulated, and each side gives its own slowest state. A cell is named larger, slower or hungrier than its kit side when the greatest ratio of that kind over every arc, load and corner, rounded to three decimals, is above 1.000. Hungrier takes switching energy and leakage. The report Scaddle Cells against the Nearest Kit Cells in study/reports gives every delay, energy, input capacitance and leakage.
+
+<!-- begin study/nearest_kit.tcl -->
+The verdict of each comparison, with the greatest ratio of each kind and where it falls, is given in the table below.
+
+| Cell | Kit side | Larger | Slower | Hungrier |
+|---|---|---|---|---|
+| scaddle_xor2_2 | xnor2_1 driving inv_2 | no, 0.833x | yes, 1.074x (B to X fall, 1 fF, slow_1p08V_125C) | yes, 1.126x (energy, A to X fall, 1 fF, slow_1p08V_125C) |
+| scaddle_ha_1 | abc half_adder | no, 0.923x | yes, 1.537x (A to S rise, 1 fF, slow_1p08V_125C) | yes, 3.654x (energy, A to CO rise, 1 fF, typ_1p20V_27C) |
+| scaddle_maj3_1 | abc maj3 | no, 0.615x | yes, 1.336x (A to X fall, 1 fF, slow_1p08V_125C) | yes, 1.509x (energy, C to X rise, 1 fF, typ_1p20V_27C) |
+| scaddle_fa_1 | abc full_adder | no, 0.679x | yes, 2.638x (B to S rise, 1 fF, slow_1p08V_125C) | yes, 2.114x (energy, B to CO rise, 1 fF, typ_1p20V_27C) |
+
+By that rule, scaddle_xor2_2 is slower and hungrier than xnor2_1 driving inv_2, scaddle_ha_1 is slower and hungrier than its abc mapping, scaddle_maj3_1 is slower and hungrier than its abc mapping and scaddle_fa_1 is slower and hungrier than its abc mapping.
+<!-- end study/nearest_kit.tcl -->
+
+The verdict rests on the single greatest ratio of each kind, so a cell named slower at one arc and load can be faster at others. The report gives the ratio of every arc at every load.
+
+## 13. Sign-off
+
+`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 8 and the timing tables of section 9 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 10 and its comparison tables, the benchmark of section 11 and the study of section 12, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 10.6, and its spec check runs the noise-margin benches of section 12.2 on its own extraction at both CI corners and four temperatures. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog, study reports and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
 
 The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.
