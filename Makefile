@@ -142,8 +142,9 @@ kit-mapping:
 STUDY_TEMPS  = -40 27 125 150
 NOISE_RUNS   = $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),\
                    $(STUDY_TEMPS:%=build/study/noise/$(cell)/$(corner)/%/margins.txt)))
-NOISE        = study/noise.tcl study/extracted.tcl char/deck.tcl char/corners.tcl common/files.tcl common/options.tcl
-STUDY_REPORT = study/noise_report.tcl char/corners.tcl char/deck.tcl common/files.tcl common/options.tcl
+NOISE        = study/noise.tcl study/extracted.tcl char/deck.tcl char/pool.tcl char/corners.tcl common/files.tcl \
+               common/options.tcl
+STUDY_REPORT = study/noise_report.tcl $(NOISE)
 
 # Cell, corner and temperature of a run folder such as scaddle_fa_1/typ_1p20V_27C/-40
 study_part = $(word $(2),$(subst /, ,$(1)))

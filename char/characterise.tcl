@@ -199,31 +199,7 @@ proc characterise::leakage_job {setup cell} {
 #----------------------------------------------------------------------
 
 proc characterise::run_jobs {jobs} {
-    set list {}
-    foreach job $jobs {
-        lappend list [dict create \
-            name    [dict get $job name] \
-            cost    [dict get $job cost] \
-            folder  [dict get $job folder] \
-            command [list ngspice -b deck.sp]]
-    }
-    set results [pool::run $list]
-    set failed [pool::failed $results]
-    if {[llength $failed]} {
-        set name [lindex $failed 0]
-        fail "ngspice job $name ended with status [dict get $results $name status] (see its run.log)"
-    }
-    set outcome {}
-    foreach job $jobs {
-        set name [dict get $job name]
-        set log [file join [dict get $job folder] run.log]
-        lassign [deck::read_values $log [dict get $job expected]] values missing
-        if {[llength $missing]} {
-            fail "[describe $job [lindex $missing 0]]: no value for [lindex $missing 0], so a measure failed or its window was too short ([llength $missing] values missing in all)"
-        }
-        dict set outcome $name [dict create job $job values $values seconds [dict get $results $name seconds]]
-    }
-    return $outcome
+    deck::run_jobs $jobs characterise::describe
 }
 
 # Cell, corner, grid point and side state of a value's key

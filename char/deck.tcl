@@ -269,3 +269,55 @@ proc deck::read_values {log expected} {
     }
     list $values $missing
 }
+
+#----------------------------------------------------------------------
+# Running
+#----------------------------------------------------------------------
+
+# Every job in its own ngspice session through the pool of
+# char/pool.tcl. ngspice writes its warnings to stderr unbuffered,
+# into the middle of a buffered line of stdout, so each session keeps
+# its own log with -o, where every value keeps its line, and the
+# pool's run.log takes the rest. The kit's model files read PDK, which
+# the machine sets to another kit.
+proc deck::run_jobs {jobs describe} {
+    set ::env(PDK) ihp-sg13g2
+    set list [lmap job $jobs {
+        dict create \
+            name    [dict get $job name] \
+            cost    [dict get $job cost] \
+            folder  [dict get $job folder] \
+            command [list ngspice -b deck.sp -o ngspice.log]
+    }]
+    set results [pool::run $list]
+    foreach job $jobs {
+        set name [dict get $job name]
+        if {$name in [pool::failed $results]} {
+            fail "ngspice job $name ended with status [dict get $results $name status]\
+                (see [file join [dict get $job folder] run.log])"
+        }
+    }
+    set outcome {}
+    foreach job $jobs {
+        set name [dict get $job name]
+        dict set outcome $name [dict create job $job values [job_values $job $describe] \
+            seconds [dict get $results $name seconds]]
+    }
+    return $outcome
+}
+
+# Every expected value of a job's log, or a failure that describe
+# places, called with the job and the first missing key
+proc deck::job_values {job describe} {
+    set log [file join [dict get $job folder] ngspice.log]
+    if {[catch {read_values $log [dict get $job expected]} result]} {
+        fail "[{*}$describe $job {}]: $result"
+    }
+    lassign $result values missing
+    if {[llength $missing]} {
+        set key [lindex $missing 0]
+        fail "[{*}$describe $job $key]: no value for $key in $log, so a measure failed, its window was too short\
+            or the log is cut short ([llength $missing] of [llength [dict get $job expected]] values missing)"
+    }
+    return $values
+}

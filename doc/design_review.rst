@@ -533,16 +533,19 @@ table below gives what it found as N1 to N5.
        tests/misses.
      - Open, a row of signoff/pending.
    * - N4
-     - The characterisation pool writes ngspice's standard output and
-       error into one run.log, so a warning printed in the middle of a
-       value line turns into a missing value. The stage-delay decks hit
-       this with singular-matrix warnings before they wrote their own log
-       with ``ngspice -o``.
+     - The characterisation pool wrote ngspice's standard output and error
+       into one run.log, and characterisation read its values there, so a
+       warning printed in the middle of a value line turned into a missing
+       value. The stage-delay decks hit this with singular-matrix warnings.
+       Characterisation, the nearest-kit study and the stage-delay study
+       each had a runner of their own.
      - minor
-     - None in characterisation yet. The run fails, with a message that
-       names a missing value rather than the warning.
-     - Nothing. The study's own decks write their log with ``-o``.
-     - Open, a row of signoff/pending.
+     - One runner, ``deck::run_jobs``, serves characterisation and every
+       study. Each ngspice session writes its own log with ``-o``, and the
+       values are read there, while run.log keeps the rest.
+     - Test job-4.6 of tests/characterise.test, whose stand-in ngspice
+       breaks a value line on its output and writes it whole to its log.
+     - Fixed.
    * - N5
      - ``characterise::lef_areas`` takes the line ``MACRO CatenaDesignType
        STRING ;`` of the kit's LEF property definitions for a macro and

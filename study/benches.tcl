@@ -76,19 +76,7 @@ proc benches::header {title condition netlist} {
 proc benches::cell {netlist name} {
     set parsed [extracted::read $netlist $name]
     set stages [extracted::stages $parsed]
-    set outputs {}
-    set inputs {}
-    set driven [lmap stage $stages {dict get $stage output}]
-    foreach port [dict get $parsed ports] {
-        if {$port in $benches::rails} {
-            continue
-        }
-        if {$port in $driven} {
-            lappend outputs $port
-        } else {
-            lappend inputs $port
-        }
-    }
+    lassign [extracted::pins $parsed $stages] inputs outputs
     dict create name $name netlist $netlist parsed $parsed stages $stages inputs $inputs outputs $outputs
 }
 
@@ -309,7 +297,7 @@ proc benches::check_table {table what} {
             fail "$what: table point \"$point\" is not a voltage and a value"
         }
         foreach number $point {
-            if {![string is double -strict $number] || $number != $number || abs($number) == Inf} {
+            if {![deck::finite $number]} {
                 fail "$what: table point \"$point\" holds a value that is not a finite number"
             }
         }
@@ -386,42 +374,15 @@ proc benches::job {work name text expected cost} {
     dict create name $name folder $folder expected $expected cost $cost
 }
 
-# Values of every job, by name. The kit's own files read PDK, which
-# the machine sets to another kit. ngspice writes its warnings to
-# stderr unbuffered, into the middle of a buffered line of stdout, so
-# the values are read from its own log, where each keeps its line.
+# Values of every job, by name
 proc benches::run {jobs} {
-    set ::env(PDK) ihp-sg13g2
-    set list [lmap job $jobs {
-        dict create name [dict get $job name] cost [dict get $job cost] folder [dict get $job folder] \
-            command [list ngspice -b deck.sp -o ngspice.log]
-    }]
-    set results [pool::run $list]
-    foreach job $jobs {
-        set name [dict get $job name]
-        if {$name in [pool::failed $results]} {
-            fail "ngspice job $name ended with status [dict get $results $name status]\
-                (see [file join [dict get $job folder] run.log])"
-        }
+    dict map {name entry} [deck::run_jobs $jobs benches::describe] {
+        dict get $entry values
     }
-    set outcome {}
-    foreach job $jobs {
-        dict set outcome [dict get $job name] [values $job]
-    }
-    return $outcome
 }
 
-proc benches::values {job} {
-    set log [file join [dict get $job folder] ngspice.log]
-    if {[catch {deck::read_values $log [dict get $job expected]} result]} {
-        fail "job [dict get $job name]: $result"
-    }
-    lassign $result values missing
-    if {[llength $missing]} {
-        fail "job [dict get $job name]: no number for [lindex $missing 0] in $log, so a measure failed or the log\
-            is garbled ([llength $missing] of [llength [dict get $job expected]] values missing)"
-    }
-    return $values
+proc benches::describe {job key} {
+    return "job [dict get $job name]"
 }
 
 #----------------------------------------------------------------------

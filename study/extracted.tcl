@@ -196,11 +196,26 @@ proc extracted::stages {parsed} {
             inputs  [lsort $inputs] \
             devices $names]
     }
-    set outputs [lmap stage $stages {dict get $stage output}]
-    order $stages [lmap port $ports {
-        if {$port in $outputs} continue
-        set port
-    }]
+    order $stages [lindex [pins $parsed $stages] 0]
+}
+
+# Input pins and stage-driven output pins of the cell, in port order
+proc extracted::pins {parsed stages} {
+    variable rails
+    set driven [lmap stage $stages {dict get $stage output}]
+    set inputs {}
+    set outputs {}
+    foreach port [dict get $parsed ports] {
+        if {$port in $rails} {
+            continue
+        }
+        if {$port in $driven} {
+            lappend outputs $port
+        } else {
+            lappend inputs $port
+        }
+    }
+    list $inputs $outputs
 }
 
 proc extracted::find {groupName i} {

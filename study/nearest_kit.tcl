@@ -42,11 +42,6 @@ proc nearest_kit::fail {message} {
     error $message {} STUDY
 }
 
-# Tcl reads nan and inf as doubles
-proc nearest_kit::finite {value} {
-    expr {[string is double -strict $value] && $value == $value && abs($value) != Inf}
-}
-
 #----------------------------------------------------------------------
 # Pickers and verdict
 #----------------------------------------------------------------------
@@ -60,7 +55,7 @@ proc nearest_kit::slowest {candidates} {
     set best {}
     foreach candidate $candidates {
         lassign $candidate state delay
-        if {![finite $delay]} {
+        if {![deck::finite $delay]} {
             fail "side state [cells::state_name $state] has delay \"$delay\""
         }
         if {$best eq {} || $delay > [lindex $best 1]} {
@@ -87,7 +82,7 @@ proc nearest_kit::worst {entries} {
 
 proc nearest_kit::ratio {scaddle kit what} {
     foreach value [list $scaddle $kit] {
-        if {![finite $value] || $value <= 0} {
+        if {![deck::finite $value] || $value <= 0} {
             fail "$what: Scaddle $scaddle against kit $kit, where both must be positive"
         }
     }
@@ -268,6 +263,10 @@ proc nearest_kit::describe {job key} {
             [cells::state_name [dict get $point state]]]
     } elseif {[regexp {^l(\d+)_} $key - index]} {
         append text ", leakage at input vector [cells::state_name [lindex [dict get $job vectors] $index]]"
+    } elseif {[dict get $job pin] eq "leakage"} {
+        append text ", leakage"
+    } else {
+        append text ", pin [dict get $job pin]"
     }
     return $text
 }
@@ -276,40 +275,8 @@ proc nearest_kit::figure {value} {
     string trimright [string trimright [format %.3f $value] 0] .
 }
 
-# Every expected value of a job's log, or a failure that names where
-# the first missing one belongs
-proc nearest_kit::job_values {job} {
-    set log [file join [dict get $job folder] run.log]
-    if {[catch {deck::read_values $log [dict get $job expected]} result]} {
-        fail "[dict get $job cell] at [dict get $job corner], pin [dict get $job pin]: $result"
-    }
-    lassign $result values missing
-    if {[llength $missing]} {
-        set key [lindex $missing 0]
-        fail "[describe $job $key]: no value for $key, so a measure failed or the log is cut short ([llength $missing] of [llength [dict get $job expected]] values missing in $log)"
-    }
-    return $values
-}
-
 proc nearest_kit::run_jobs {jobs} {
-    set list [lmap job $jobs {
-        dict create \
-            name    [dict get $job name] \
-            cost    [dict get $job cost] \
-            folder  [dict get $job folder] \
-            command [list ngspice -b deck.sp]
-    }]
-    set results [pool::run $list]
-    set failed [pool::failed $results]
-    if {[llength $failed]} {
-        set name [lindex $failed 0]
-        fail "ngspice run $name ended with status [dict get $results $name status] (see its run.log)"
-    }
-    set outcome {}
-    foreach job $jobs {
-        dict set outcome [dict get $job name] [dict create job $job values [job_values $job]]
-    }
-    return $outcome
+    deck::run_jobs $jobs nearest_kit::describe
 }
 
 # Power of every input vector, in W, with the inputs counted as supplies
@@ -766,7 +733,6 @@ proc nearest_kit::main {arguments} {
     if {![file isfile $verilog]} {
         fail "Verilog file $verilog not found"
     }
-    set ::env(PDK) ihp-sg13g2
     set ::env(YOSYS_MAX_THREADS) 1
     set lef [file join $root lef scaddle.lef]
     set areas [characterise::lef_areas $lef]

@@ -28,6 +28,7 @@ namespace eval noise {
 source [file join $noise::root common files.tcl]
 source [file join $noise::root common options.tcl]
 source [file join $noise::root char deck.tcl]
+source [file join $noise::root char pool.tcl]
 source [file join $noise::root char corners.tcl]
 source [file join $noise::root study extracted.tcl]
 
@@ -280,57 +281,39 @@ proc noise::read_data {path vectors points what} {
     return $columns
 }
 
-proc noise::run_deck {folder deck} {
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck > [file rootname $deck].log 2>@1} message]
-    cd $here
-    set log [file join $folder [file rootname $deck].log]
-    if {$status} {
-        fail "ngspice failed on [file join $folder $deck] ([string trim $message]); see $log"
-    }
-    set text [files::read_text $log "ngspice log" STUDY]
-    if {[regexp -line -nocase {^.*error.*$} $text line]} {
-        fail "ngspice reported \"[string trim $line]\" in $log"
-    }
+# One ngspice job for the probes of one cut, whose stage outputs it
+# writes at both ends of the supply and over the middle of it
+proc noise::sweep_job {setup cut probes ports pins} {
+    set tag    [string range [dict get $cut name] [string length noise_cut_] end]
+    set folder [file join [dict get $setup work] $tag]
+    file delete -force $folder
+    file mkdir $folder
+    set ends   [file join $folder ends.data]
+    set window [file join $folder window.data]
+    lassign [deck_text $setup [list $cut] $probes $ports $pins $ends $window] text vectors
+    files::write_text [file join $folder deck.sp] $text
+    files::write_text [file join $folder .spiceinit] [deck::spiceinit]\n
+    dict create name $tag folder $folder expected {} cost [llength $probes] probes $probes \
+        ends $ends window $window vectors $vectors \
+        what "[dict get $setup cell] stage [dict get $cut stage] input [dict get $cut input]"
 }
 
-# Stage outputs of every probe at both ends of the supply and over the
-# middle of it, each as columns after the sweep
-proc noise::sweep {setup cut probes ports pins} {
+proc noise::describe {job key} {
+    dict get $job what
+}
+
+# Stage outputs of a job's probes as columns after the sweep, at both
+# ends of the supply and over the middle of it
+proc noise::sweep_columns {job} {
     variable fine
-    set work   [dict get $setup work]
-    set tag    [string range [dict get $cut name] [string length noise_cut_] end]
-    set ends   [file join $work $tag.ends]
-    set window [file join $work $tag.window]
-    file delete $ends $window
-    lassign [deck_text $setup [list $cut] $probes $ports $pins $ends $window] text vectors
-    files::write_text [file join $work $tag.sp] $text
-    run_deck $work $tag.sp
-    set what "[dict get $setup cell] noise sweep"
-    list [read_data $ends $vectors 2 $what] [read_data $window $vectors $fine $what]
+    set what "[dict get $job what] sweep"
+    list [read_data [dict get $job ends] [dict get $job vectors] 2 $what] \
+        [read_data [dict get $job window] [dict get $job vectors] $fine $what]
 }
 
 #----------------------------------------------------------------------
 # One cell
 #----------------------------------------------------------------------
-
-proc noise::cell_pins {parsed stages} {
-    set outputs [lmap stage $stages {dict get $stage output}]
-    set pins {}
-    set driven {}
-    foreach port [dict get $parsed ports] {
-        if {$port in {VDD VSS}} {
-            continue
-        }
-        if {$port in $outputs} {
-            lappend driven $port
-        } else {
-            lappend pins $port
-        }
-    }
-    list $pins $driven
-}
 
 # Every stage and input of the cell, in each pin state that sensitises
 # it by the stage's switch-level logic. States with the same side
@@ -344,11 +327,10 @@ proc noise::measure {setup} {
     dict set setup work $work
     set parsed [extracted::read [dict get $setup netlist] $cell]
     set stages [extracted::stages $parsed]
-    lassign [cell_pins $parsed $stages] pins outputs
+    set pins   [lindex [extracted::pins $parsed $stages] 0]
     set ports  [dict get $parsed ports]
 
     file mkdir $work
-    files::write_text [file join $work .spiceinit] [deck::spiceinit]\n
 
     set cuts {}
     set probes {}
@@ -392,15 +374,21 @@ proc noise::measure {setup} {
         }
     }
 
-    set rows {}
-    set curves {}
+    set jobs {}
     foreach cut $cuts {
         set own [lmap probe $probes {
             if {[dict get $probe cut] ne $cut} continue
             set probe
         }]
-        lassign [sweep $setup $cut $own $ports $pins] ends window
-        lassign [probe_figures $cell $vdd $own $ends $window] cut_rows cut_curves
+        lappend jobs [sweep_job $setup $cut $own $ports $pins]
+    }
+    deck::run_jobs $jobs noise::describe
+
+    set rows {}
+    set curves {}
+    foreach job $jobs {
+        lassign [sweep_columns $job] ends window
+        lassign [probe_figures $cell $vdd [dict get $job probes] $ends $window] cut_rows cut_curves
         lappend rows {*}$cut_rows
         lappend curves {*}$cut_curves
     }

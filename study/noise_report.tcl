@@ -15,7 +15,7 @@ namespace eval noise_report {
 source [file join $noise_report::root common files.tcl]
 source [file join $noise_report::root common options.tcl]
 source [file join $noise_report::root char corners.tcl]
-source [file join $noise_report::root char deck.tcl]
+source [file join $noise_report::root study noise.tcl]
 
 proc noise_report::fail {message} {
     error $message {} STUDY
@@ -88,20 +88,6 @@ proc noise_report::gather {results cells} {
     return $gathered
 }
 
-# The row of least margin on one side. The first of equal rows is kept.
-proc noise_report::worst {rows key} {
-    if {![llength $rows]} {
-        fail "no rows to pick the least $key margin from"
-    }
-    set worst [lindex $rows 0]
-    foreach row [lrange $rows 1 end] {
-        if {[dict get $row $key] < [dict get $worst $key]} {
-            set worst $row
-        }
-    }
-    return $worst
-}
-
 # The least margin of all as a share of Vdd/2, with the row it is in.
 # The first of equal shares is kept.
 proc noise_report::least_share {gathered} {
@@ -150,8 +136,8 @@ proc noise_report::worst_table {gathered} {
         foreach corner $corners {
             foreach temp $temperatures {
                 set rows [dict get $by_corner $corner $temp]
-                set low  [worst $rows low]
-                set high [worst $rows high]
+                set low  [noise::worst $rows low]
+                set high [noise::worst $rows high]
                 lappend lines [format "| %s | %s | %s | %.1f | %.1f | %s | %.1f | %.1f | %s |" $cell $corner $temp \
                     [dict get $low low] [dict get $low low_share] [where $low] \
                     [dict get $high high] [dict get $high high_share] [where $high]]
@@ -175,8 +161,8 @@ proc noise_report::summary_table {gathered} {
                 }
             }
         }
-        set low  [worst $every low]
-        set high [worst $every high]
+        set low  [noise::worst $every low]
+        set high [noise::worst $every high]
         lappend lines [format "| %s | %.1f | %s at %s and %s C | %.1f | %s at %s and %s C |" $cell \
             [dict get $low low] [where $low] [dict get $low corner] [dict get $low temp] \
             [dict get $high high] [where $high] [dict get $high corner] [dict get $high temp]]

@@ -141,12 +141,11 @@ proc driver::main {folder} {
         set names  [failed_names [dict get $result output]]
         set file_missed 0
         set stale {}
-        if {![dict get $result summary]} {
-        } elseif {[llength $names] != $file_failed} {
+        if {[dict get $result summary] && [llength $names] != $file_failed} {
             if {$problem eq {}} {
                 set problem "reported $file_failed failed but named [llength $names]"
             }
-        } else {
+        } elseif {[dict get $result summary]} {
             foreach test $listed {
                 if {$test in $names} {
                     incr file_missed

@@ -443,6 +443,31 @@ test job-4.4 {the supply energy of a rising window is the load's C V^2 and a lit
     expr {$internal > 0 && $internal < 0.05 * 0.3e-12 * 1.2 * 1.2}
 } -result 1
 
+# The fake ngspice writes a clean value to the log that -o names and
+# a value broken by a warning to its standard output, as ngspice does
+# when a warning lands inside a buffered line
+test job-4.6 {values come from the log that ngspice writes with -o, not from its output} -body {
+    set bin [file join $scratch fake_ngspice]
+    spill [file join $bin ngspice] [join {
+        {#!/bin/sh}
+        {[ "$1 $2 $3 $4" = "-b deck.sp -o ngspice.log" ] || exit 9}
+        {printf 'value a 1.5\n' > ngspice.log}
+        {printf 'value a 1.Warning: singular matrix\n5\n'}
+    } \n]\n
+    file attributes [file join $bin ngspice] -permissions 0755
+    set folder [file join $scratch fake_job]
+    file mkdir $folder
+    set saved $env(PATH)
+    set env(PATH) $bin:$saved
+    try {
+        set outcome [deck::run_jobs [list [dict create name fake folder $folder cost 1 expected a]] \
+            {apply {{job key} {return fake}}}]
+    } finally {
+        set env(PATH) $saved
+    }
+    list [dict get $outcome fake values] [string match "*Warning*" [slurp [file join $folder run.log]]]
+} -result {{a 1.5} 1}
+
 test job-4.5 {a job run with PDK=nokit and an empty HOME still loads the models} -body {
     set home [file join $scratch home]
     file mkdir $home

@@ -58,21 +58,21 @@ proc run_study {changes args} {
     }
 }
 
-# Values of the recorded log, with each from/to pair replaced in its
-# text, failing if a from is absent
+# Values of the recorded value lines, as ngspice's log, with each
+# from/to pair replaced in their text, failing if a from is absent
 proc case_values {cell args} {
     global cases scratch
-    set text [slurp [file join $cases scaddle_fa_1_typ_27C.log]]
+    set text [slurp [file join $cases scaddle_fa_1_typ_27C_values.txt]]
     foreach {from to} $args {
         if {[string first $from $text] < 0} {
-            error "\"$from\" not found in the recorded log"
+            error "\"$from\" not found in the recorded values"
         }
         set text [string map [list $from $to] $text]
     }
     set folder [file join $scratch case_log]
     spill [file join $folder ngspice.log] $text
     lassign [cv_over_i::deck $cell $::typical] - expected
-    benches::values [dict create name case_log folder $folder expected $expected]
+    deck::job_values [dict create name case_log folder $folder expected $expected] benches::describe
 }
 
 proc delay_row {delay where} {
@@ -131,7 +131,7 @@ test setup-1.6 {the deck echoes exactly the values expected} -body {
 } -result {172 1}
 
 #----------------------------------------------------------------------
-# Figures of a recorded log
+# Figures of the recorded values
 #----------------------------------------------------------------------
 
 test figures-2.1 {C, I and CV/I of the full adder's carry} -body {
@@ -163,11 +163,11 @@ test figures-2.5 {a stage input off the rail that turns on the pull-up fails} -b
 
 test figures-2.6 {a garbled charge fails} -body {
     failure {case_values $fa {value CO_rise_q12 -3.02534E-16} {value CO_rise_q12 -3.02534E-1G}}
-} -match glob -result {job case_log: no number for CO_rise_q12 in *}
+} -match glob -result {job case_log: no value for CO_rise_q12 in *}
 
 test figures-2.7 {a missing current fails} -body {
     failure {case_values $fa {value S_fall_i -0.000285496} {}}
-} -match glob -result {job case_log: no number for S_fall_i in *}
+} -match glob -result {job case_log: no value for S_fall_i in *}
 
 #----------------------------------------------------------------------
 # Largest CV/I

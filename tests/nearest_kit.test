@@ -96,7 +96,7 @@ proc full_log {job} {
 }
 
 proc write_log {job text} {
-    spill [file join [dict get $job folder] run.log] $text\n
+    spill [file join [dict get $job folder] ngspice.log] $text\n
 }
 
 # Delay of a conditional arc of the kit's Liberty, in ps
@@ -246,7 +246,7 @@ set job [maj3_job [file join $scratch logs]]
 
 test log-4.1 {a complete log gives every expected value} -body {
     write_log $job [full_log $job]
-    list [dict size [nearest_kit::job_values $job]] [llength [dict get $job expected]]
+    list [dict size [deck::job_values $job nearest_kit::describe]] [llength [dict get $job expected]]
 } -result {78 78}
 
 test log-4.2 {every measure and let of the deck is an expected value} -body {
@@ -262,7 +262,7 @@ test log-4.3 {a log without any one expected value fails, for every value} -body
     foreach key [dict get $job expected] {
         regsub -line "^value $key \\S+\$" $text {} cut
         write_log $job $cut
-        if {[catch {nearest_kit::job_values $job} message] && [string match "*no value for $key,*" $message]} {
+        if {[catch {deck::job_values $job nearest_kit::describe} message] && [string match "*no value for $key in *" $message]} {
             incr failed
         }
     }
@@ -270,35 +270,35 @@ test log-4.3 {a log without any one expected value fails, for every value} -body
 } -result {78 78}
 
 test log-4.4 {a missing log fails with the cell, corner and pin} -body {
-    file delete [file join [dict get $job folder] run.log]
-    failure {nearest_kit::job_values $job}
-} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, pin A: log */logs/typ_1p20V_27C/scaddle_maj3_1/A/run.log not found}
+    file delete [file join [dict get $job folder] ngspice.log]
+    failure {deck::job_values $job nearest_kit::describe}
+} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, pin A: log */logs/typ_1p20V_27C/scaddle_maj3_1/A/ngspice.log not found}
 
 test log-4.5 {a garbled delay fails with the arc, load and side state} -body {
     set text [full_log $job]
     regsub -line {^(value p4_o0_t50_w1) \S+$} $text {\1 failed} text
     write_log $job $text
-    failure {nearest_kit::job_values $job}
-} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, arc A to X, load 23.4 fF, slew 96.6 ps, side state B1_C0: no value for p4_o0_t50_w1, so a measure failed or the log is cut short (1 of 78 values missing in *run.log)}
+    failure {deck::job_values $job nearest_kit::describe}
+} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, arc A to X, load 23.4 fF, slew 96.6 ps, side state B1_C0: no value for p4_o0_t50_w1 in *ngspice.log, so a measure failed, its window was too short or the log is cut short (1 of 78 values missing)}
 
 test log-4.6 {a log cut short fails} -body {
     set text [full_log $job]
     write_log $job [string range $text 0 [expr {[string length $text] / 2}]]
-    failure {nearest_kit::job_values $job}
-} -match regexp -result {^scaddle_maj3_1 at typ_1p20V_27C, (?:arc A to X|pin A), load [0-9.]+ fF, slew 96.6 ps, side state B[01]_C[01]: no value for \S+, so a measure failed or the log is cut short \(\d+ of 78 values missing in \S+\)$}
+    failure {deck::job_values $job nearest_kit::describe}
+} -match regexp -result {^scaddle_maj3_1 at typ_1p20V_27C, (?:arc A to X|pin A), load [0-9.]+ fF, slew 96.6 ps, side state B[01]_C[01]: no value for \S+ in \S+, so a measure failed, its window was too short or the log is cut short \(\d+ of 78 values missing\)$}
 
 test log-4.7 {a value printed twice fails} -body {
     set text [full_log $job]
     write_log $job $text\n[lindex [split $text \n] 0]
-    failure {nearest_kit::job_values $job}
-} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, pin A: value p0_qdd_w1 printed twice in *run.log}
+    failure {deck::job_values $job nearest_kit::describe}
+} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, pin A: value p0_qdd_w1 printed twice in *ngspice.log}
 
 test log-4.8 {a value of nan fails with the arc and load} -body {
     set text [full_log $job]
     regsub -line {^(value p2_o0_t80_w2) \S+$} $text {\1 nan} text
     write_log $job $text
-    failure {nearest_kit::job_values $job}
-} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, arc A to X, load 108 fF, slew 96.6 ps, side state B0_C1: no value for p2_o0_t80_w2, so a measure failed or the log is cut short*}
+    failure {deck::job_values $job nearest_kit::describe}
+} -match glob -result {scaddle_maj3_1 at typ_1p20V_27C, arc A to X, load 108 fF, slew 96.6 ps, side state B0_C1: no value for p2_o0_t80_w2 in *ngspice.log, so a measure failed, its window was too short or the log is cut short*}
 
 test log-4.9 {a leakage log without one vector fails with the vector} -body {
     set side [dict create name kit_maj3 function scaddle_maj3_1 netlist none.spice ports {X A B C VDD VSS} devices 12]
@@ -306,8 +306,8 @@ test log-4.9 {a leakage log without one vector fails with the vector} -body {
     set text [full_log $leak]
     regsub -line {^value l5_vdd \S+$} $text {} text
     write_log $leak $text
-    failure {nearest_kit::job_values $leak}
-} -match glob -result {kit_maj3 at slow_1p08V_125C, leakage at input vector A1_B0_C1: no value for l5_vdd,*}
+    failure {deck::job_values $leak nearest_kit::describe}
+} -match glob -result {kit_maj3 at slow_1p08V_125C, leakage at input vector A1_B0_C1: no value for l5_vdd in *}
 
 proc leakage_values {job vector vdd} {
     set values {}
@@ -549,19 +549,19 @@ test input-8.5 {yosys missing from PATH fails} -body {
     run_study [list PATH $bin:/usr/bin:/bin] -out $out -data $data -work $work
 } -result {1 {nearest_kit: yosys is not on PATH}}
 
-test input-8.6 {ngspice that prints no value fails with the cell, corner and arc} -body {
+test input-8.6 {ngspice that writes no log fails with the cell, corner and pin} -body {
     set bin [file join $scratch bin_silent]
     spill [file join $bin ngspice] "#!/bin/sh\nexit 0\n"
     file attributes [file join $bin ngspice] -permissions 0755
     run_study [list PATH $bin:$env(PATH)] -out $out -data $data -work $work -comparisons kit_xor2_1 -corners typ_1p20V_27C
-} -match regexp -result {^1 \{nearest_kit: \S+ at typ_1p20V_27C, (?:pin [AB]|leakage at input vector \S+)[^:]*: no value for \S+, so a measure failed or the log is cut short \(\d+ of \d+ values missing in \S+\)\}$}
+} -match regexp -result {^1 \{nearest_kit: \S+ at typ_1p20V_27C, (?:pin [AB]|leakage): log \S+/ngspice.log not found\}$}
 
 test input-8.7 {ngspice that ends with an error fails} -body {
     set bin [file join $scratch bin_failing]
     spill [file join $bin ngspice] "#!/bin/sh\nexit 3\n"
     file attributes [file join $bin ngspice] -permissions 0755
     run_study [list PATH $bin:$env(PATH)] -out $out -data $data -work $work -comparisons kit_xor2_1 -corners typ_1p20V_27C
-} -match glob -result {1 {nearest_kit: ngspice run typ_1p20V_27C/* ended with status 3 (see its run.log)}}
+} -match glob -result {1 {nearest_kit: ngspice job typ_1p20V_27C/* ended with status 3 (see */run.log)}}
 
 test input-8.8 {PDK_ROOT unset fails} -body {
     run_study {PDK_ROOT {}} -out $out -data $data -work $work

@@ -353,7 +353,7 @@ test bench-7.3 {a missing netlist fails} -body {
 test bench-7.5 {a stage whose output follows its input fails before any sweep} -body {
     set work [file join $scratch follower]
     set setup [noise::own_setup follower [case_path follower.spice] typ_1p20V_27C 27 $work]
-    list [error_of {noise::measure $setup}] [file exists [file join $work Y_A.sp]]
+    list [error_of {noise::measure $setup}] [file exists [file join $work Y_A]]
 } -result {{follower stage Y input A: the output rises with the input in state A=0, so the stage does not invert} 0}
 
 test bench-7.4 {the xor at the typical corner gives every stage, input and side state} -body {

@@ -31,10 +31,6 @@ proc margins_case {name {cell scaddle_maj3_1} {corner typ_1p20V_27C} {temp 27}} 
     noise_report::read_margins [file join $::cases $name] $cell $corner $temp
 }
 
-proc row {stage low high} {
-    dict create stage $stage input A side {} low $low high $high
-}
-
 # A results folder of one cell at every CI corner and temperature,
 # each file the good case with its title rewritten
 proc results_folder {name cell} {
@@ -106,20 +102,6 @@ test gather-1.11 {a results folder missing one temperature fails} -body {
 #----------------------------------------------------------------------
 # Pickers
 #----------------------------------------------------------------------
-
-test worst-2.1 {the least low margin, in both orders} -body {
-    list [dict get [noise_report::worst [list [row a 500 400] [row b 450 480]] low] stage] \
-        [dict get [noise_report::worst [list [row b 450 480] [row a 500 400]] low] stage]
-} -result {b b}
-
-test worst-2.2 {the least high margin, in both orders} -body {
-    list [dict get [noise_report::worst [list [row a 500 400] [row b 450 480]] high] stage] \
-        [dict get [noise_report::worst [list [row b 450 480] [row a 500 400]] high] stage]
-} -result {a a}
-
-test worst-2.3 {no rows fails} -body {
-    error_of {noise_report::worst {} low}
-} -result {no rows to pick the least low margin from}
 
 test summary-2.4 {the summary keeps the least margin over corners and temperatures} -body {
     set folder [results_folder least scaddle_maj3_1]

@@ -102,10 +102,22 @@ proc gap_row {estimate transient where} {
         estimate $estimate transient $transient
 }
 
-proc log_job {name expected} {
-    global cases
-    dict create name $name folder [file join $cases logs $name] expected $expected
+# A job whose folder holds an ngspice log of the given value lines,
+# or no log at all
+proc log_job {name values expected} {
+    global scratch
+    set folder [file join $scratch logs $name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$values ne "absent"} {
+        set lines [list "Circuit: * stage_delay case" "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+        lappend lines {*}$values "Note: Simulation executed from .control section"
+        spill [file join $folder ngspice.log] [join $lines \n]\n
+    }
+    dict create name $name folder $folder expected $expected
 }
+
+set log_keys {m_rise_q0 m_rise_count rise_c1_t}
 
 #----------------------------------------------------------------------
 # Integral of C/I
@@ -212,24 +224,31 @@ test tables-2.6 {a sweep point just inside a millionth of the supply off its gri
 } -result 41
 
 test logs-2.7 {a complete log gives every value} -body {
-    benches::values [log_job complete {m_rise_q0 m_rise_count rise_c1_t}]
+    deck::job_values [log_job complete {"value m_rise_q0 -1.234E-16" "value m_rise_count 41" "value rise_c1_t 2.5E-10"} \
+        $log_keys] benches::describe
 } -result {m_rise_q0 -1.234E-16 m_rise_count 41 rise_c1_t 2.5E-10}
 
 test logs-2.8 {a missing log fails} -body {
-    failure {benches::values [dict create name absent folder [file join $cases logs absent] expected {m_rise_q0}]}
-} -match glob -result {job absent: log */tests/cases/stage_delay/logs/absent/ngspice.log not found}
+    failure {deck::job_values [log_job absent absent {m_rise_q0}] benches::describe}
+} -match glob -result {job absent: log */logs/absent/ngspice.log not found}
 
 test logs-2.9 {a garbled value fails} -body {
-    failure {benches::values [log_job garbled {m_rise_q0 m_rise_count rise_c1_t}]}
-} -match glob -result {job garbled: no number for rise_c1_t in */garbled/ngspice.log, so a measure failed or the log is garbled (1 of 3 values missing)}
+    failure {deck::job_values [log_job garbled {"value m_rise_q0 -1.234E-16" "value m_rise_count 41"
+        "value rise_c1_t 2.5E-1O"} $log_keys] benches::describe}
+} -match glob -result {job garbled: no value for rise_c1_t in */garbled/ngspice.log, so a measure failed, its window was too\
+    short or the log is cut short (1 of 3 values missing)}
 
 test logs-2.10 {a measure that printed nothing fails though ngspice went on} -body {
-    failure {benches::values [log_job missing {m_rise_q0 m_rise_count rise_c1_t}]}
-} -match glob -result {job missing: no number for m_rise_count in */missing/ngspice.log, so a measure failed or the log is garbled (1 of 3 values missing)}
+    failure {deck::job_values [log_job missing {"value m_rise_q0 -1.234E-16" "value rise_c1_t 2.5E-10"} $log_keys] \
+        benches::describe}
+} -match glob -result {job missing: no value for m_rise_count in */missing/ngspice.log, so a measure failed, its window was too\
+    short or the log is cut short (1 of 3 values missing)}
 
 test logs-2.11 {a warning written into a value's line fails} -body {
-    failure {benches::values [log_job interleaved {m_rise_q0 m_rise_count rise_c1_t}]}
-} -match glob -result {job interleaved: no number for rise_c1_t in *}
+    failure {deck::job_values [log_job interleaved {"value m_rise_q0 -1.234E-16" "value m_rise_count 41"
+        "value rise_c1_t 2.5E-1Warning: singular matrix:  check node xload.pullup_and" "0"} $log_keys] \
+        benches::describe}
+} -match glob -result {job interleaved: no value for rise_c1_t in *}
 
 #----------------------------------------------------------------------
 # Chain transient

@@ -240,5 +240,14 @@ test misses-5.6 {a miss of a file that is not there fails} -body {
     list $status [last_line $output] [regexp -line {^all.tcl: listed miss other.test:fail-1 names no test file here$} $output]
 } -result {1 {1 passed, 1 failed} 1}
 
+test misses-5.7 {a summary that counts a failure it names nowhere fails} -body {
+    set dir [folder unnamed]
+    spill [file join $dir quiet.test] "puts \"quiet.test:\\tTotal\\t1\\tPassed\\t0\\tSkipped\\t0\\tFailed\\t1\"\n"
+    spill [file join $dir misses] "quiet.test:fail-1  fails on purpose\n"
+    lassign [run_driver $dir] status output
+    list $status [last_line $output] \
+        [regexp -line {^quiet\.test +0 passed, 1 failed \(the file reported 1 failed but named 0, counted as 1 failed\)$} $output]
+} -result {1 {0 passed, 2 failed} 1}
+
 file delete -force $scratch
 cleanupTests
