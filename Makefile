@@ -18,7 +18,7 @@ export PDK_ROOT FLOW_HOME
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Central cells first, so that their faults show first
-CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1 scaddle_fa_1
+CELLS = scaddle_xor2_2 scaddle_ha_1 scaddle_maj3_1 scaddle_fa_1 scaddle_maji3_1 scaddle_xor3_1
 
 # Corners characterised on every landing
 CORNERS = typ_1p20V_27C slow_1p08V_125C
@@ -102,9 +102,13 @@ build/doc/datasheet.block.md: build/doc/datasheet.char.md build/block/comparison
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
 	    -document build/doc/datasheet.char.md -out $@
 
-build/doc/datasheet.bench.md: build/doc/datasheet.block.md build/bench/benchmark.md $(BENCH_REPORT)
+build/doc/datasheet.carry.md: build/doc/datasheet.block.md build/block/carry.md block/carry_report.tcl \
+                              common/files.tcl common/options.tcl
+	tclsh block/carry_report.tcl -reports build/block/carry -document build/doc/datasheet.block.md -out $@
+
+build/doc/datasheet.bench.md: build/doc/datasheet.carry.md build/bench/benchmark.md $(BENCH_REPORT)
 	tclsh benchmark/report.tcl -synth build/bench/synth -timing build/bench/timing \
-	    -document build/doc/datasheet.block.md -out $@
+	    -document build/doc/datasheet.carry.md -out $@
 
 build/doc/datasheet.noise.md: build/doc/datasheet.bench.md build/study/noise_margins.md
 	tclsh study/noise_report.tcl -results build/study/noise -cells "$(CELLS)" -out build/study/noise_margins.md \
@@ -158,7 +162,7 @@ NEAREST_KIT   = study/nearest_kit.tcl study/nearest_kit_netlist.tcl study/kit_ma
 
 STAGE_DELAY   = study/stage_delay.tcl study/cv_over_i.tcl study/benches.tcl study/extracted.tcl char/deck.tcl \
                 char/corners.tcl char/pool.tcl common/files.tcl common/options.tcl
-STUDY_CHAINS  = scaddle_fa_1 scaddle_maj3_1
+STUDY_CHAINS  = scaddle_fa_1 scaddle_maj3_1 scaddle_maji3_1
 
 study: build/study/noise_margins.md build/study/nearest_kit_cell.md build/study/stage_delay.md \
        build/study/cv_over_i.md figures
@@ -214,7 +218,7 @@ BLOCK_POWER  = $(COMPARED:%=build/block/power/%.rpt)
 BLOCK_SIMS   = $(SYNTHESISED:%=build/block/sim/%/passed) build/block/sim/routed/passed
 MAP_CHECKS   = $(MAPPED:%=build/block/synth/%.cells)
 
-block: build/block/routed.txt $(BLOCK_SIMS) $(MAP_CHECKS) build/block/comparison.md
+block: build/block/routed.txt $(BLOCK_SIMS) $(MAP_CHECKS) build/block/comparison.md build/block/carry.md
 
 $(KIT_MODELS): block/kit_models.tcl common/options.tcl
 	tclsh block/kit_models.tcl -out $@
@@ -246,7 +250,7 @@ build/block/synth/%.v build/block/synth/%.stat &: $(SYNTH) $(BLOCK_SDC) block/sc
 
 # Every cell that the adder map targets must be in its netlist
 build/block/synth/%.cells: build/block/synth/%.stat yosys/scaddle_map.v block/map_check.tcl common/options.tcl
-	tclsh block/map_check.tcl -map yosys/scaddle_map.v -stat $< > $@
+	tclsh block/map_check.tcl -map yosys/scaddle_map.v -stat $< -form $(BLOCK_FORM) > $@
 
 # Place and route, from the committed LEF and Liberty. The flow's own
 # make runs alone, as it does not build under this make's job server.
@@ -308,6 +312,26 @@ build/block/power/%.rpt: build/block/synth/%.v build/block/sim/%/passed block/po
 
 build/block/comparison.md: $(BLOCK_TIMING) $(BLOCK_POWER) block/compare.tcl common/files.tcl common/options.tcl
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power -out $@
+
+# Carry delay per bit along the adder's chains, Scaddle against the kit
+CARRY_NETS    = adder.carry[0] adder.chain[0].carry_bar adder.carry[2] adder.chain[2].carry_bar adder.carry[4] \
+                adder.carry[5] adder.carry[6] adder.carry[7] adder.carry[8]
+CARRY_REPORTS = $(foreach netlist,scaddle_speed kit_speed,$(BLOCK_CORNER:%=build/block/carry/$(netlist)_%.rpt))
+
+define block_carry
+	@mkdir -p build/block/carry
+	CARRY_NETLIST=$< CARRY_TOP=scaddle_block CARRY_LIBERTY="$(1)" CARRY_SDC=$(BLOCK_SDC) CARRY_CORNER=$(2) \
+	    CARRY_NETS="$(CARRY_NETS)" CARRY_REPORT=$@ sta -no_init -no_splash -exit block/carry.tcl
+endef
+
+build/block/carry/%_typ.rpt: build/block/synth/%.v block/carry.tcl block/timing.tcl $(BLOCK_SDC) $(TYP_LIBERTY)
+	$(call block_carry,$(TYP_LIBERTY),typ)
+
+build/block/carry/%_slow.rpt: build/block/synth/%.v block/carry.tcl block/timing.tcl $(BLOCK_SDC) $(SLOW_LIBERTY)
+	$(call block_carry,$(SLOW_LIBERTY),slow)
+
+build/block/carry.md: $(CARRY_REPORTS) block/carry_report.tcl common/files.tcl common/options.tcl
+	tclsh block/carry_report.tcl -reports build/block/carry -out $@
 
 #----------------------------------------------------------------------
 # Arithmetic benchmark
@@ -421,9 +445,10 @@ commit-views: $(LIBERTY) build/verilog/scaddle.v
 
 # The committed datasheet's block comparison, after a change of the
 # block, its scripts or the committed views
-commit-block: build/block/comparison.md
+commit-block: build/block/comparison.md build/block/carry.md
 	tclsh block/compare.tcl -synth build/block/synth -timing build/block/timing -power build/block/power \
 	    -document doc/datasheet.md -out doc/datasheet.md
+	tclsh block/carry_report.tcl -reports build/block/carry -document doc/datasheet.md -out doc/datasheet.md
 
 # The committed datasheet's benchmark tables, after a change of the
 # kernels, the map or the committed views

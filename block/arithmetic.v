@@ -3,8 +3,16 @@
 //======================================================================
 
 //----------------------------------------------------------------------
-// Ripple adder of eight full adders
+// Eight-bit ripple adder
 //----------------------------------------------------------------------
+
+// The lower four bits are an alternating-polarity chain of inverting
+// majority cells, which needs no inverter on the carry path because
+// maj(!a, !b, !c) = !maj(a, b, c). An even bit takes true operands and
+// the true carry and returns the inverted carry, and an odd bit takes
+// inverted operands and the inverted carry and returns the true carry.
+// The sum of an odd bit comes from inverted operands, so it is inverted
+// once more. The upper four bits are full adders.
 
 module adder8 (
     input  wire [7:0] a,
@@ -20,7 +28,44 @@ module adder8 (
 
     genvar bit_index;
     generate
-        for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin : stage
+        for (bit_index = 0; bit_index < 4; bit_index = bit_index + 2) begin : chain
+
+            wire carry_bar;
+            wire a_bar = ~a[bit_index + 1];
+            wire b_bar = ~b[bit_index + 1];
+            wire sum_bar;
+
+            // Even bit
+            scaddle_maji3_1 carry_even (
+                .A (a[bit_index]),
+                .B (b[bit_index]),
+                .C (carry[bit_index]),
+                .Y (carry_bar)
+            );
+            scaddle_xor3_1 sum_even (
+                .A (a[bit_index]),
+                .B (b[bit_index]),
+                .C (carry[bit_index]),
+                .X (sum[bit_index])
+            );
+
+            // Odd bit
+            scaddle_maji3_1 carry_odd (
+                .A (a_bar),
+                .B (b_bar),
+                .C (carry_bar),
+                .Y (carry[bit_index + 2])
+            );
+            scaddle_xor3_1 sum_odd (
+                .A (a_bar),
+                .B (b_bar),
+                .C (carry_bar),
+                .X (sum_bar)
+            );
+            assign sum[bit_index + 1] = ~sum_bar;
+        end
+
+        for (bit_index = 4; bit_index < 8; bit_index = bit_index + 1) begin : stage
             scaddle_fa_1 adder (
                 .A  (a[bit_index]),
                 .B  (b[bit_index]),

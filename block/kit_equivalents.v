@@ -42,3 +42,21 @@ module scaddle_fa_1 (
     assign S  = A ^ B ^ C;
     assign CO = (A & B) | (A & C) | (B & C);
 endmodule
+
+module scaddle_maji3_1 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    output wire Y
+);
+    assign Y = !((A & B) | (A & C) | (B & C));
+endmodule
+
+module scaddle_xor3_1 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    output wire X
+);
+    assign X = A ^ B ^ C;
+endmodule

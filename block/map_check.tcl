@@ -7,6 +7,9 @@ namespace eval map_check {
 
     variable cell_prefix scaddle_
 
+    # Macros that yosys/synth.tcl defines for each form of the map
+    variable forms {carry_save {} ripple {SCADDLE_RIPPLE}}
+
     variable section_pattern {^=== (.+) ===$}
     variable total_pattern   {^\s*([0-9]+)\s+(?:(?:-|[0-9.]+(?:[eE][-+]?[0-9]+)?)\s+)?cells$}
     variable row_pattern     {^\s*([0-9]+)\s+(?:(?:-|[0-9.]+(?:[eE][-+]?[0-9]+)?)\s+)?([^\s0-9][^\s]*)$}
@@ -23,16 +26,106 @@ proc map_check::fail {message} {
 # Map
 #----------------------------------------------------------------------
 
-# Scaddle cells that a techmap file instantiates, sorted. A cell named
-# only in a comment does not count. Both kinds of comment go in one
-# scan, so that a // inside /* */ or a /* after // ends nothing early.
-proc map_check::map_cells {text} {
+# The text with each comment blanked and its line breaks kept. Both
+# kinds of comment go in one scan, so that a // inside /* */ or a /*
+# after // ends nothing early.
+proc map_check::uncommented {text} {
+    set result ""
+    set at 0
+    foreach range [regexp -all -inline -indices {//[^\n]*|/\*(?:[^*]|\*+[^*/])*\*+/} $text] {
+        lassign $range first last
+        append result [string range $text $at [expr {$first - 1}]] " "
+        append result [regsub -all {[^\n]} [string range $text $first $last] {}]
+        set at [expr {$last + 1}]
+    }
+    append result [string range $text $at end]
+}
+
+proc map_check::macros {form} {
+    variable forms
+    if {![dict exists $forms $form]} {
+        fail "form \"$form\" is not [join [dict keys $forms] { or }]"
+    }
+    dict get $forms $form
+}
+
+# One flag a line, set where the line is compiled with the given macros
+# defined. Conditional directives must stand alone on their lines and
+# balance, and a directive that could define a macro or bring in text
+# fails, as the check could not tell what is compiled.
+proc map_check::compiled_lines {text defined} {
+    set name {[A-Za-z_][A-Za-z0-9_$]*}
+
+    set flags  {}
+    set open   {}
+    set active 1
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {`(ifdef|ifndef|elsif|else|endif|define|undef|undefineall|include)\M} $line -> directive]} {
+            lappend flags $active
+            continue
+        }
+        if {$directive in {define undef undefineall include}} {
+            fail "`$directive at line $number could change what is compiled"
+        }
+        if {![regexp "^\\s*`${directive}(?:\\s+($name))?\\s*\$" $line -> macro]
+            || ($macro ne "") != ($directive in {ifdef ifndef elsif})} {
+            fail "line $number \"[string trim $line]\" not understood"
+        }
+
+        # Each open condition holds its line, whether its enclosing text
+        # is compiled, whether a branch was taken and the line of its
+        # `else or 0
+        switch -- $directive {
+            ifdef - ifndef {
+                set taken [expr {($macro in $defined) == ($directive eq "ifdef")}]
+                lappend open [list $number $active $taken 0]
+                set active [expr {$active && $taken}]
+            }
+            elsif - else {
+                if {![llength $open]} {
+                    fail "`$directive at line $number has no `ifdef"
+                }
+                lassign [lindex $open end] start outer taken else_line
+                if {$else_line} {
+                    fail "`$directive at line $number follows the `else of line $else_line"
+                }
+                set branch [expr {$directive eq "else" || $macro in $defined}]
+                set active [expr {$outer && !$taken && $branch}]
+                lset open end [list $start $outer [expr {$taken || $branch}] [expr {$directive eq "else" ? $number : 0}]]
+            }
+            endif {
+                if {![llength $open]} {
+                    fail "`endif at line $number has no `ifdef"
+                }
+                set active [lindex $open end 1]
+                set open [lrange $open 0 end-1]
+            }
+        }
+        lappend flags 0
+    }
+    if {[llength $open]} {
+        fail "`ifdef at line [lindex $open end 0] has no `endif"
+    }
+    return $flags
+}
+
+# Scaddle cells that a techmap file instantiates with the given macros
+# defined, sorted. A cell named only in a comment or in text that the
+# macros leave out does not count.
+proc map_check::map_cells {text defined} {
     variable cell_prefix
-    regsub -all {//[^\n]*|/\*(?:[^*]|\*+[^*/])*\*+/} $text { } text
+    set text  [uncommented $text]
+    set flags [compiled_lines $text $defined]
     set pattern "^\\s*(${cell_prefix}\[A-Za-z0-9_\]+)\\s+(?:#|\\\\|\[A-Za-z_\])"
     set cells {}
-    foreach {- cell} [regexp -all -inline -line $pattern $text] {
-        lappend cells $cell
+    foreach {- range} [regexp -all -inline -indices -line $pattern $text] {
+        set start [lindex $range 0]
+        set line  [regexp -all \n [string range $text 0 $start]]
+        if {[lindex $flags $line]} {
+            lappend cells [string range $text {*}$range]
+        }
     }
     lsort -unique $cells
 }
@@ -104,11 +197,15 @@ proc map_check::compare {map_cells stat_counts} {
     list $found $missing
 }
 
-proc map_check::check {map stat} {
+proc map_check::check {map stat form} {
     variable cell_prefix
-    set cells [map_cells [files::read_text $map "map" MAP_CHECK]]
+    set defined [macros $form]
+    set text    [files::read_text $map "map" MAP_CHECK]
+    if {[catch {map_cells $text $defined} cells]} {
+        fail "map $map: $cells"
+    }
     if {![llength $cells]} {
-        fail "map $map names no $cell_prefix cell"
+        fail "map $map names no $cell_prefix cell in its $form form"
     }
     set stat_text [files::read_text $stat "stat" MAP_CHECK]
     if {[catch {stat_cells $stat_text} counts]} {
@@ -127,16 +224,17 @@ proc map_check::report {found} {
 #----------------------------------------------------------------------
 
 proc map_check::main {arguments} {
-    set usage "usage: tclsh block/map_check.tcl -map MAP -stat STAT"
-    set options [options::parse $arguments {-map -stat} {-map -stat} $usage]
+    set usage "usage: tclsh block/map_check.tcl -map MAP -stat STAT -form carry_save|ripple"
+    set options [options::parse $arguments {-map -stat -form} {-map -stat -form} $usage]
 
     set map  [dict get $options -map]
     set stat [dict get $options -stat]
-    lassign [check $map $stat] found missing
-    puts "map_check: cells of $map in $stat"
+    set form [dict get $options -form]
+    lassign [check $map $stat $form] found missing
+    puts "map_check: cells of the $form form of $map in $stat"
     puts [report $found]
     if {[llength $missing]} {
-        fail "$stat lacks [join $missing {, }], which $map instantiates"
+        fail "$stat lacks [join $missing {, }], which the $form form of $map instantiates"
     }
 }
 

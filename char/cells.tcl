@@ -22,6 +22,14 @@ namespace eval cells {
             inputs  {A B C}
             outputs {S "(A^B^C)" CO "(A&B)|(A&C)|(B&C)"}
         }
+        scaddle_maji3_1 {
+            inputs  {A B C}
+            outputs {Y "!((A&B)|(A&C)|(B&C))"}
+        }
+        scaddle_xor3_1 {
+            inputs  {A B C}
+            outputs {X "(A^B^C)"}
+        }
     }
 }
 

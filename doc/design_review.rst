@@ -69,8 +69,10 @@ that covers it.
        odd bits. maj3_1 is used in the multiplier instead.
      - The gate-level Icarus run of ``make block`` (block/simulate.tcl with
        block/block_tb.v) over all 2^17 adder vectors, on the synthesised and
-       the routed netlists. Today the block's adder is an fa_1 chain, and the
-       run covers the maji3_1 chain once that cell joins the block (step 7).
+       the routed netlists, whose adder holds the maji3_1 chain in its lower
+       four bits. The ripple form of yosys/scaddle_map.v builds the same
+       chain, and tests/scaddle_map.test proves it equal to Yosys's own map
+       by SAT. Fixed.
    * - R4
      - Once the remaining cells land, the block instantiates cells whose GDS
        is built only after the block step, so the routed check fails on every
@@ -114,7 +116,7 @@ that covers it.
      - block/compare.tcl in ``make block``, which sets the structural block
        against the same netlist on block/kit_equivalents.v under both
        scripts and reports the behavioural RTL apart, with tests/compare.test.
-       Scaddle Cell Library Datasheet, section 10.5, gives the tables.
+       Scaddle Cell Library Datasheet, section 12.5, gives the tables.
    * - R7
      - Step 1 held the record, the row template, four layouts of about 66
        transistors in 55 sites, the LEF writer, the Makefile, the signoff
@@ -166,8 +168,10 @@ that covers it.
        on all 8 vectors.
      - minor
      - An XNOR core is followed by an XOR-output core.
-     - The checks of xor3_1 when the cell lands. Not built yet. It lands with
-       the remaining cells (step 7).
+     - The logic check of ``signoff run signoff/scaddle.toml``, which runs
+       the extracted xor3_1 in ngspice against X = A ^ B ^ C of its Verilog
+       model and Liberty at both CI corners, and the block's vectors, whose
+       adder takes its lower four sums from xor3_1. Fixed.
    * - R12
      - The extracted kit inv_1 has its lowest noise margins at sf and fs (474
        and 478 mV at 125 C), corners that the plan never ran.
@@ -210,8 +214,16 @@ that covers it.
      - minor
      - The study reports the maji3_1, maj3_1 and fa_1 chains side by side,
        and maji3_1 is sized for its real load.
-     - The stage-delay report of the study. Not built yet. It lands with the
-       study (step 6).
+     - The stage-delay report of the study, section 14.3 of Scaddle Cell
+       Library Datasheet, which runs the maji3_1 chain with a sum load on
+       every carry beside the maj3_1 and fa_1 chains. With every device of
+       maji3_1 doubled, a middle bit takes 90.8 and 89.3 ps (rise, fall)
+       against 97.5 and 107.8 ps for maj3_1 at typ_1p20V_27C and 27 C, and
+       143.5 and 142.7 ps against 158.4 and 172.6 ps at slow_1p08V_125C
+       and 125 C. The carry table of section 12.7 of the datasheet gives the
+       same order in the block, and tests second-6.1 and second-6.2 of
+       tests/carry.test hold the two readings within 20% of each other.
+       Fixed.
 
 
 2. Cases from the second review
@@ -285,7 +297,7 @@ and its status in this landing.
      - study/nearest_kit.tcl extracts the kit cells with ``signoff extract
        signoff/kit_cells.toml`` and runs both sides through the
        characterisation decks at equal slew and load at both CI corners. Its
-       report Scaddle Cells against the Nearest Kit Cells and section 12.5 of
+       report Scaddle Cells against the Nearest Kit Cells and section 14.5 of
        Scaddle Cell Library Datasheet name all four central cells slower and
        hungrier than their kit side at some arc and load, and none larger.
        Test kit-9.2 of tests/nearest_kit.test, which holds the bench's
@@ -428,7 +440,7 @@ as M1 and the findings of Scaddle Design Review, section 7, as U1 to U5.
        their cell counts, both forms of the block on every vector, and a
        deliberate swap in each part of the map), tests/recipe.test (the
        README's recipe on the block) and ``make bench``, whose table in
-       Scaddle Cell Library Datasheet, section 11, sets both forms beside
+       Scaddle Cell Library Datasheet, section 13, sets both forms beside
        kit cells alone on four kernels.
      - Partly fixed. The accumulators no longer ripple, but under the
        speed script the carry-save form is still 1.11x to 1.21x the

@@ -470,7 +470,6 @@ proc pin_access::format_table {survey} {
     join $lines \n
 }
 
-# The document with the text between its markers replaced
 #----------------------------------------------------------------------
 # Command line
 #----------------------------------------------------------------------

@@ -10,8 +10,10 @@ namespace eval cv_over_i {
 
     # The load is one input of the same cell, with its side inputs at a
     # state that lets it switch. Each output edge has the input vector
-    # that puts the output stage's input at the rail that turns on its
-    # pull-up for rise and its pull-down for fall.
+    # that puts every input of the output stage at the rail that turns
+    # on its pull-up for rise and its pull-down for fall. An output
+    # stage of more than one input names the input whose gates the
+    # current bench drives from a source.
     variable cells {
         scaddle_xor2_2 {
             load A side {B 0}
@@ -29,10 +31,18 @@ namespace eval cv_over_i {
             load C side {A 1 B 0}
             states {S {rise {A 1 B 0 C 0} fall {A 1 B 0 C 1}} CO {rise {A 1 B 0 C 1} fall {A 1 B 0 C 0}}}
         }
+        scaddle_maji3_1 {
+            load C side {A 1 B 0} input C
+            states {Y {rise {A 1 B 0 C 0} fall {A 1 B 0 C 1}}}
+        }
+        scaddle_xor3_1 {
+            load C side {A 1 B 0} input C
+            states {X {rise {A 1 B 0 C 0} fall {A 1 B 0 C 1}}}
+        }
     }
 
-    # The output stage's input must lie within this share of the supply
-    # of the rail that turns the stage on
+    # Every input of the output stage must lie within this share of the
+    # supply of the rail that its state gives it
     variable level 0.1
 }
 
@@ -61,20 +71,43 @@ proc cv_over_i::cell {extracted name} {
         fail "$name has outputs \"[dict get $data outputs]\", and the setup gives states for\
             \"[dict keys [dict get $setup states]]\""
     }
+    set parsed [dict get $data parsed]
     set outputs {}
     foreach output [dict get $data outputs] {
-        lassign [benches::inverter_input $data $output] stage input
-        dict set outputs $output [dict create stage $stage input $input]
+        if {[dict exists $setup input]} {
+            set stage [extracted::stage [dict get $data stages] $output]
+            set input [dict get $setup input]
+            if {$input ni [dict get $stage inputs]} {
+                fail "$name: $input is not an input of the stage driving $output"
+            }
+        } else {
+            lassign [benches::inverter_input $data $output] stage input
+        }
+        set entry [dict create stage $stage input $input]
 
         # Each state must switch on the stage for its edge
         foreach edge {rise fall} {
             set state [dict get $setup states $output $edge]
-            set logic [extracted::logic [dict get $data parsed] [dict get $data stages] $state]
-            if {[dict get $logic $input] != ($edge eq "fall")} {
-                fail "$name: the $edge state [join [lmap {pin value} $state {string cat $pin = $value}] { }] puts\
-                    $input at [dict get $logic $input], which turns off the stage driving $output"
+            set logic [extracted::logic $parsed [dict get $data stages] $state]
+            set levels [dict create]
+            foreach net [dict get $stage inputs] {
+                dict set levels $net [dict get $logic $net]
             }
+            if {[dict get $logic $output] != ($edge eq "rise")} {
+                set text [join_words [lmap {net value} $levels {string cat $net " at " $value}]]
+                fail "$name: the $edge state [join [lmap {pin value} $state {string cat $pin = $value}] { }] puts\
+                    $text, which turns off the stage driving $output"
+            }
+            set path [extracted::path_inputs $parsed $stage $levels]
+            if {$input ni $path} {
+                fail "$name: the $edge state [join [lmap {pin value} $state {string cat $pin = $value}] { }] leaves\
+                    $input off the conducting path of the stage driving $output, which runs through\
+                    [join_words $path]"
+            }
+            dict set entry levels $edge $levels
+            dict set entry path $edge $path
         }
+        dict set outputs $output $entry
     }
     dict merge $data $setup [dict create stages_of $outputs]
 }
@@ -112,34 +145,56 @@ proc cv_over_i::deck {cell condition} {
             lappend expected {*}$keys
 
             # Current
-            set on  [expr {$edge eq "fall"}]
+            set input  [dict get $entry input]
+            set levels [dict get $entry levels $edge]
             set far [expr {$edge eq "rise" ? 0 : $vdd}]
             lappend lines \
                 [benches::instance i_$tag $cell cut_$output $state \
-                    [dict create sweep [benches::level $on] stage_out k_$tag] {sweep stage_out}] \
+                    [dict create sweep [benches::level [dict get $levels $input]] stage_out k_$tag] {sweep stage_out}] \
                 "vi_$tag k_$tag 0 $far"
             lappend currents \
                 "let ${tag}_i = i(vi_$tag)" "echo value ${tag}_i \$&${tag}_i" \
-                "let ${tag}_in = v(xi_$tag.[dict get $entry input])" "echo value ${tag}_in \$&${tag}_in"
+                "let ${tag}_in = [probe $cell i_$tag $state $input]" "echo value ${tag}_in \$&${tag}_in"
             lappend expected ${tag}_i ${tag}_in
+
+            # Every other input of the stage
+            dict for {net level} $levels {
+                if {$net eq $input} {
+                    continue
+                }
+                lappend currents \
+                    "let ${tag}_side_$net = [probe $cell i_$tag $state $net]" \
+                    "echo value ${tag}_side_$net \$&${tag}_side_$net"
+                lappend expected ${tag}_side_$net
+            }
         }
     }
     lappend lines ".control" {*}$currents {*}$charges ".endc" ".end"
     list [join $lines \n]\n $expected
 }
 
+# Voltage of an input of the output stage in the current bench. An
+# inner net is read inside the instance, and a pin is the rail that
+# the state ties it to.
+proc cv_over_i::probe {cell instance state net} {
+    if {$net in [dict get $cell inputs]} {
+        return "v([benches::level [dict get $state $net]])"
+    }
+    return "v(x$instance.$net)"
+}
+
 #----------------------------------------------------------------------
 # Figures
 #----------------------------------------------------------------------
 
-# The stage input that the state gives must sit at the rail that turns
-# the stage on, or the state table is wrong
-proc cv_over_i::check_input {value on vdd what} {
+# Every input of the output stage must sit at the rail that the state
+# gives it, which turns on the wanted path, or the state table is wrong
+proc cv_over_i::check_input {value on vdd what net} {
     variable level
     set rail [expr {$on ? $vdd : 0.0}]
     if {abs($value - $rail) > $level * $vdd} {
-        fail [format "%s: the output stage's input stands at %.4f V, not within %.0f%% of the supply of %.2f V" \
-            $what $value [expr {$level * 100}] $rail]
+        fail [format "%s: the output stage's input %s stands at %.4f V, not within %.0f%% of the supply of %.2f V" \
+            $what $net $value [expr {$level * 100}] $rail]
     }
 }
 
@@ -153,7 +208,10 @@ proc cv_over_i::figures {cell condition values} {
         foreach edge {rise fall} {
             set tag ${output}_$edge
             set what "$name $output $edge at [dict get $condition tag]"
-            check_input [dict get $values ${tag}_in] [expr {$edge eq "fall"}] $vdd $what
+            dict for {net on} [dict get $entry levels $edge] {
+                set key [expr {$net eq [dict get $entry input] ? "${tag}_in" : "${tag}_side_$net"}]
+                check_input [dict get $values $key] $on $vdd $what $net
+            }
             set table [benches::charge_table $values $tag $edge $vdd $what]
             set capacitance [benches::mean_capacitance $table $vdd]
             set current [expr {($edge eq "rise" ? 1.0 : -1.0) * [dict get $values ${tag}_i]}]
@@ -240,6 +298,7 @@ proc cv_over_i::row_of {rows cell output corner temp edge} {
 }
 
 proc cv_over_i::report {result} {
+    variable level
     set cells      [dict get $result cells]
     set conditions [dict get $result conditions]
     set rows       [dict get $result rows]
@@ -251,32 +310,44 @@ proc cv_over_i::report {result} {
     lappend lines "## 1. Design" ""
     lappend lines "CV/I is the intrinsic delay of an output, the time its output stage takes to move the charge of\
         its node over the supply at the stage's on-current, after Section VII of \"A Perspective on Symmetric\
-        Lateral Bipolar Transistors on SOI as a Complementary Bipolar Logic Technology\". Every output of every\
-        cell below is driven by an inverter, whose pull-up sets the rise and whose pull-down sets the fall." ""
+        Lateral Bipolar Transistors on SOI as a Complementary Bipolar Logic Technology\". The pull-up of the\
+        stage that drives an output sets its rise and the pull-down its fall. Most outputs are driven by an\
+        inverter. Where the output stage is a complex gate, the input vector of each edge leaves one path\
+        conducting through the input that switches the output." ""
     set table {}
     dict for {name cell} $cells {
         dict for {output entry} [dict get $cell stages_of] {
             set side [join [lmap {pin value} [dict get $cell side] {
                 format "%s at %s" $pin [benches::level $value]
             }] " and "]
-            lappend table [list $name $output [dict get $entry input] [dict get $cell load] $side]
+            set row [list $name $output [join [dict get $entry stage inputs] {, }]]
+            foreach edge {rise fall} pull {pull-up pull-down} {
+                lappend row [join [lmap {pin value} [dict get $cell states $output $edge] {string cat $pin = $value}] { }] \
+                    "$pull through [join_words [dict get $entry path $edge]]"
+            }
+            lappend table [concat $row [list [dict get $cell load] $side]]
         }
     }
-    lappend lines "The outputs, the node that drives each output inverter and the input of the same cell that loads\
-        it are given in the table below."
-    lappend lines "" {*}[benches::table_lines {Cell Output {Inverter input} Load {Load side inputs}} $table] ""
-    lappend lines "The load is the carry input C where the cell serves a carry chain, and A elsewhere." ""
+    lappend lines "The outputs, the inputs of the stage that drives each, the input vector of each edge with the\
+        inputs whose devices conduct in it, and the input of the same cell that loads the output are given in the\
+        table below."
+    lappend lines "" {*}[benches::table_lines {Cell Output {Stage inputs} {Rise vector} {Rise path} {Fall vector} \
+        {Fall path} Load {Load side inputs}} $table] ""
+    lappend lines "The load is the input C where the cell takes a carry, and A elsewhere." ""
 
     lappend lines "## 2. Method" ""
     set temps [benches::unique [lmap condition $conditions {dict get $condition temp}]]
     set corner_names [benches::unique [lmap condition $conditions {dict get $condition corner}]]
     lappend lines "C is the charge that a ramp of [benches::fixed $benches::ramp_length 1] ns from rail to rail draws\
-        from the output node, over the supply, on the extracted netlist with every device of the output inverter\
+        from the output node, over the supply, on the extracted netlist with every device of the output stage\
         held off and the load input on the node. The extracted netlist holds only the wiring, whose share is the\
         capacitance of the pieces of the output net and of the load input net to every other node, and the charge\
         of gates and junctions comes from the device models. V is the supply. I is the current of the output\
-        inverter at one operating point, its output held at the far rail and its input at the rail that turns it\
-        on, with the cell's inputs at a vector that gives the same input. Every figure was simulated by ngspice at\
+        stage at one operating point, its output held at the far rail and the cell's inputs at the edge's vector.\
+        The stage's gates on one input, the only input of an inverter and the named input of a complex gate, are\
+        driven by a source at that input's rail. Every input of the stage must stand within\
+        [benches::fixed [expr {$level * 100}] 0]% of the supply of the rail that the vector gives it, an inner net\
+        as the cell's own stages drive it and a pin as the vector ties it. Every figure was simulated by ngspice at\
         [benches::temps_text $conditions] C with the process and supply of [benches::corner_text $conditions]." ""
 
     lappend lines "## 3. Figures" ""
@@ -307,6 +378,13 @@ proc cv_over_i::report {result} {
         [dict get $largest output] of [dict get $largest cell] at [dict get $largest corner] and\
         [dict get $largest temp] C."
     join $lines \n
+}
+
+proc cv_over_i::join_words {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 proc cv_over_i::ps {seconds} {

@@ -414,3 +414,55 @@ proc extracted::logic {parsed stages values} {
     }
     return $values
 }
+
+# Inputs whose devices lie on a conducting path from the stage's output
+# to the rail that it reaches. A device that conducts into a branch
+# whose far end is off is left out.
+proc extracted::path_inputs {parsed stage values} {
+    set output [dict get $stage output]
+    set rail [expr {[evaluate $parsed $stage $values] ? "VDD" : "VSS"}]
+    set links {}
+    foreach device [dict get $parsed devices] {
+        if {[dict get $device name] ni [dict get $stage devices]} {
+            continue
+        }
+        set gate [base [dict get $device g]]
+        if {[dict get $values $gate] == ([dict get $device type] eq "nmos")} {
+            lappend links [list [base [dict get $device d]] [base [dict get $device s]] $gate]
+        }
+    }
+    set from_output [lsearch -all -inline -not -regexp [reach $links $output {VDD VSS}] {^(VDD|VSS)$}]
+    set from_rail   [lsearch -all -inline -not -exact [reach $links $rail [list $output VDD VSS]] $output]
+    set inputs {}
+    foreach link $links {
+        lassign $link a b gate
+        if {($a in $from_output && $b in $from_rail) || ($b in $from_output && $a in $from_rail)} {
+            lappend inputs $gate
+        }
+    }
+    lsort -unique $inputs
+}
+
+# Nets reached from a start over links, stop nets included but never
+# passed through
+proc extracted::reach {links start stops} {
+    set reached [list $start]
+    set queue [list $start]
+    while {[llength $queue]} {
+        set net [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        if {$net ne $start && $net in $stops} {
+            continue
+        }
+        foreach link $links {
+            lassign $link a b
+            foreach {here there} [list $a $b $b $a] {
+                if {$here eq $net && $there ni $reached} {
+                    lappend reached $there
+                    lappend queue $there
+                }
+            }
+        }
+    }
+    return $reached
+}

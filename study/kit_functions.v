@@ -11,6 +11,24 @@ module maj3 (
     assign X = (A & B) | (A & C) | (B & C);
 endmodule
 
+module maji3 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    output wire Y
+);
+    assign Y = ~((A & B) | (A & C) | (B & C));
+endmodule
+
+module xor3 (
+    input  wire A,
+    input  wire B,
+    input  wire C,
+    output wire X
+);
+    assign X = A ^ B ^ C;
+endmodule
+
 module half_adder (
     input  wire A,
     input  wire B,

@@ -6,7 +6,7 @@ namespace eval kit_mapping {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
     variable kit       ihp-sg13g2
     variable liberty   libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-    variable functions {maj3 half_adder full_adder}
+    variable functions {maj3 maji3 xor3 half_adder full_adder}
 
     # Kit cells are whole sites wide and stat prints the chip area to
     # 1e-6 um2, so a remainder past this (in sites) is a misread area.

@@ -15,14 +15,19 @@ namespace eval nearest_kit {
     # datasheet names it, or the abc mapping of a module of
     # study/kit_functions.v, whose ports are renamed to the Scaddle pins.
     variable comparisons {
-        {cell scaddle_xor2_2 kit kit_xnor2_1_inv_2 label "xnor2_1 driving inv_2" drive 2 instances {
+        {cell scaddle_xor2_2  kit kit_xnor2_1_inv_2 label "xnor2_1 driving inv_2" drive 2 instances {
             {sg13g2_xnor2_1 {A A B B Y xnor}}
             {sg13g2_inv_2   {A xnor Y X}}}}
-        {cell scaddle_xor2_2 kit kit_xor2_1        label "xor2_1"                drive 1 instances {
+        {cell scaddle_xor2_2  kit kit_xor2_1        label "xor2_1"                drive 1 instances {
             {sg13g2_xor2_1  {A A B B X X}}}}
-        {cell scaddle_ha_1   kit kit_half_adder    label "abc half_adder"        drive 1 function half_adder pins {}}
-        {cell scaddle_maj3_1 kit kit_maj3          label "abc maj3"              drive 1 function maj3       pins {}}
-        {cell scaddle_fa_1   kit kit_full_adder    label "abc full_adder"        drive 1 function full_adder pins {CI C}}
+        {cell scaddle_ha_1    kit kit_half_adder    label "abc half_adder"        drive 1 function half_adder pins {}}
+        {cell scaddle_maj3_1  kit kit_maj3          label "abc maj3"              drive 1 function maj3       pins {}}
+        {cell scaddle_fa_1    kit kit_full_adder    label "abc full_adder"        drive 1 function full_adder pins {CI C}}
+        {cell scaddle_maji3_1 kit kit_maji3         label "abc maji3"             drive 1 function maji3      pins {}}
+        {cell scaddle_xor3_1  kit kit_xor2_1_xor2_1 label "two xor2_1 in series"  drive 1 instances {
+            {sg13g2_xor2_1  {A A B B X ab}}
+            {sg13g2_xor2_1  {A ab B C X X}}}}
+        {cell scaddle_xor3_1  kit kit_xor3          label "abc xor3"              drive 1 function xor3       pins {}}
     }
 
     # A ratio that rounds above 1 at this many decimals names the cell
@@ -362,6 +367,7 @@ proc nearest_kit::rows {comparison scaddle kit corner} {
     set rows {}
     foreach pin [cells::inputs $cell] {
         foreach output [cells::outputs $cell] {
+            set arc 0
             foreach edge {rise fall} {
                 foreach load $loads {
                     set key [list $pin $output $edge $load]
@@ -370,6 +376,7 @@ proc nearest_kit::rows {comparison scaddle kit corner} {
                     if {$found eq {0 0}} {
                         continue
                     }
+                    set arc 1
                     if {$found ne {1 1}} {
                         fail "$what: only one side has a delay of $place"
                     }
@@ -380,11 +387,32 @@ proc nearest_kit::rows {comparison scaddle kit corner} {
                     lappend rows [list delay $pin $output $edge $load $scaddle_delay $kit_delay \
                         [ratio $scaddle_delay $kit_delay "$what, delay of $place"] \
                         [cells::state_name $scaddle_state] [cells::state_name $kit_state]]
-                    set scaddle_energy [expr {[dict get $scaddle energy $key] * 1e15}]
-                    set kit_energy     [expr {[dict get $kit energy $key] * 1e15}]
-                    lappend rows [list energy $pin $output $edge $load $scaddle_energy $kit_energy \
-                        [ratio $scaddle_energy $kit_energy "$what, energy of $place"] {} {}]
                 }
+            }
+
+            # A stage driven straight from its pins returns charge to VDD
+            # through its gates as its output falls, so one edge alone can
+            # come out below zero. The energy of a whole output cycle can't.
+            if {!$arc} {
+                continue
+            }
+            foreach load $loads {
+                set place "$pin to $output cycle at [figure [expr {$load * 1e3}]] fF"
+                set energies {}
+                foreach side [list $scaddle $kit] {
+                    set sum 0.0
+                    foreach edge {rise fall} {
+                        set key [list $pin $output $edge $load]
+                        if {![dict exists $side energy $key]} {
+                            fail "$what: a side has no energy of $pin to $output $edge at [figure [expr {$load * 1e3}]] fF"
+                        }
+                        set sum [expr {$sum + [dict get $side energy $key] * 1e15}]
+                    }
+                    lappend energies $sum
+                }
+                lassign $energies scaddle_energy kit_energy
+                lappend rows [list energy $pin $output cycle $load $scaddle_energy $kit_energy \
+                    [ratio $scaddle_energy $kit_energy "$what, energy of $place"] {} {}]
             }
         }
         set scaddle_cap [expr {[dict get $scaddle capacitance $pin] * 1e15}]
@@ -510,7 +538,7 @@ proc nearest_kit::verdict_text {entry} {
     expr {$named ? "yes, $text" : "no, $text"}
 }
 
-proc nearest_kit::format_report {comparisons corners results liberty} {
+proc nearest_kit::format_report {comparisons corners results liberty lef} {
     variable slew
     variable loads
     variable generator
@@ -526,7 +554,7 @@ proc nearest_kit::format_report {comparisons corners results liberty} {
         {} \
         "## 1. Comparisons" \
         {} \
-        "Each Scaddle cell is set beside the kit cells that do the same work. The kit side of scaddle_xor2_2 is sg13g2_xnor2_1 driving sg13g2_inv_2, its nearest equal at drive 2, and sg13g2_xor2_1, the nearest single cell at drive 1. The kit side of every other cell is the netlist that Yosys maps from the same function in study/kit_functions.v with `abc -liberty` on the kit's typical Liberty, by the commands of study/kit_mapping.tcl. The area of a Scaddle cell is the SIZE of its macro in lef/scaddle.lef, and the area of a kit side is the sum of the areas of its cells in $liberty. The comparisons are given in the table below." \
+        "Each Scaddle cell is set beside the kit cells that do the same work. The kit side of scaddle_xor2_2 is sg13g2_xnor2_1 driving sg13g2_inv_2, its nearest equal at drive 2, and sg13g2_xor2_1, the nearest single cell at drive 1. scaddle_xor3_1 is set beside two sg13g2_xor2_1 in series, the first taking A and B and the second its output and C, as well as beside its abc mapping. The kit side of every other cell is the netlist that Yosys maps from the same function in study/kit_functions.v with `abc -liberty` on the kit's typical Liberty, by the commands of study/kit_mapping.tcl. The area of a Scaddle cell is the SIZE of its macro in $lef, and the area of a kit side is the sum of the areas of its cells in $liberty. The comparisons are given in the table below." \
         {} \
         [table_row {Cell {Kit side} {Kit cells} {Scaddle drive} {Kit drive} {Scaddle area (um2)} {Kit area (um2)} Ratio}] \
         [table_rule 8]]
@@ -544,7 +572,7 @@ proc nearest_kit::format_report {comparisons corners results liberty} {
         {} \
         "Both sides are netlists that `signoff extract` writes with wire resistance and capacitance, the Scaddle cells through signoff/scaddle.toml and the kit cells through signoff/kit_cells.toml. The kit side is a subcircuit of its extracted kit cells with the pins of the Scaddle cell. Both sides run through the decks of char/deck.tcl with the solver settings of the characterisation, one ngspice session with one thread for each side, corner and input pin and one for the leakage of each side and corner. [expr {[llength $corners] > 1 ? "The corners are" : "The corner is"}] [join_words $corner_texts]." \
         {} \
-        "The input is a straight ramp whose 20% to 80% time is [figure [expr {$slew * 1e3}]] ps, and every output carries a load of $loads_text in turn, all points of the kit's grid. Every side state that switches an output is simulated. A delay runs from the 50% point of the input to the 50% point of the output, and each side gives the delay of its own slowest side state at that load, so the two figures of a row may hold different states. The tab-separated data written with this report names both. The switching energy of an output edge is the charge that VDD delivers in the window of the edge times the supply, less the leakage over the window, shared equally by the outputs that switch in that window and averaged over the side states that switch this output. It includes the charge of the load. The input capacitance of a pin is the charge that the pin takes over the ramp divided by the swing, averaged over both input edges, every side state and every load. Leakage is the power of every source, the inputs included, averaged over all input vectors. Each ratio is the Scaddle figure over the kit figure. Output slews, other input slews and the other corners of the characterisation are not compared."
+        "The input is a straight ramp whose 20% to 80% time is [figure [expr {$slew * 1e3}]] ps, and every output carries a load of $loads_text in turn, all points of the kit's grid. Every side state that switches an output is simulated. A delay runs from the 50% point of the input to the 50% point of the output, and each side gives the delay of its own slowest side state at that load, so the two figures of a row may hold different states. The tab-separated data written with this report names both. The switching energy of an output edge is the charge that VDD delivers in the window of the edge times the supply, less the leakage over the window, shared equally by the outputs that switch in that window and averaged over the side states that switch this output. It includes the charge of the load. Energy is compared over one cycle of the output, the sum of its rising and falling edges, because a stage driven straight from the cell's pins, such as that of scaddle_maji3_1, returns more charge to VDD through its gates on a falling output than the supply gives it, so that its falling edge alone comes out below zero. The input capacitance of a pin is the charge that the pin takes over the ramp divided by the swing, averaged over both input edges, every side state and every load. Leakage is the power of every source, the inputs included, averaged over all input vectors. Each ratio is the Scaddle figure over the kit figure. Output slews, other input slews and the other corners of the characterisation are not compared."
 
     lappend lines {} \
         "## 3. Delay" \
@@ -556,7 +584,7 @@ proc nearest_kit::format_report {comparisons corners results liberty} {
     lappend lines {} \
         "## 4. Switching Energy" \
         {} \
-        "The switching energy of every arc and output edge, in fJ, is given in the table below." \
+        "The switching energy of every arc over one cycle of its output, a rising and a falling edge, in fJ, is given in the table below." \
         {} \
         [kind_table $comparisons $corners $results energy {Arc Edge {Load (fF)}} 2]
 
@@ -632,6 +660,16 @@ proc nearest_kit::verdict_section {report} {
     string trim [string range $report $start end]
 }
 
+# A path inside the repository without the repository's own folder
+proc nearest_kit::shown {path} {
+    variable root
+    set prefix [file normalize $root]/
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
 proc nearest_kit::join_words {words} {
     if {[llength $words] < 2} {
         return [join $words]
@@ -670,7 +708,7 @@ proc nearest_kit::main {arguments} {
     variable root
     variable comparisons
     variable generator
-    set usage "usage: tclsh study/nearest_kit.tcl -out FILE -data FILE ?-work FOLDER? ?-extracted FOLDER? ?-verilog FILE? ?-corners LIST? ?-comparisons LIST?, or -report FILE -document FILE -datasheet FILE"
+    set usage "usage: tclsh study/nearest_kit.tcl -out FILE -data FILE ?-work FOLDER? ?-extracted FOLDER? ?-verilog FILE? ?-lef FILE? ?-corners LIST? ?-comparisons LIST?, or -report FILE -document FILE -datasheet FILE"
 
     # The datasheet's verdict, spliced from a report already written
     if {[lindex $arguments 0] eq "-report"} {
@@ -680,11 +718,12 @@ proc nearest_kit::main {arguments} {
             "<!-- begin $generator -->" "<!-- end $generator -->" [verdict_section $report] STUDY
         return
     }
-    set options [options::parse $arguments {-out -data -work -extracted -verilog -corners -comparisons} {-out -data} $usage]
+    set options [options::parse $arguments {-out -data -work -extracted -verilog -lef -corners -comparisons} {-out -data} $usage]
     set options [dict merge [dict create \
         -work        [file join $root build study nearest_kit] \
         -extracted   [file join $root build extracted] \
         -verilog     [file join $root study kit_functions.v] \
+        -lef         [file join $root lef scaddle.lef] \
         -corners     $nearest_kit::corners \
         -comparisons [lmap comparison $comparisons {dict get $comparison kit}]] $options]
     set out  [file normalize [dict get $options -out]]
@@ -734,7 +773,7 @@ proc nearest_kit::main {arguments} {
         fail "Verilog file $verilog not found"
     }
     set ::env(YOSYS_MAX_THREADS) 1
-    set lef [file join $root lef scaddle.lef]
+    set lef [file normalize [dict get $options -lef]]
     set areas [characterise::lef_areas $lef]
     set liberty [liberty_read::parse_file $library]
 
@@ -814,7 +853,8 @@ proc nearest_kit::main {arguments} {
     }
 
     # Report and data
-    files::write_text $out.partial [format_report $chosen $corners $results [file join $kit_mapping::kit $kit_mapping::liberty]]
+    files::write_text $out.partial [format_report $chosen $corners $results [file join $kit_mapping::kit $kit_mapping::liberty] \
+        [shown $lef]]
     files::write_text $data.partial [format_data $chosen $results]
     file rename -force $out.partial $out
     file rename -force $data.partial $data

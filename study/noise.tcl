@@ -434,7 +434,7 @@ proc noise::worst {rows key} {
 
 proc noise::row_text {row vdd} {
     set half [expr {$vdd / 2.0}]
-    format "%-8s %-6s %-24s %8.1f %8.1f %8.1f %8.1f %8.1f %8.1f %6.1f %6.1f" \
+    format "%-8s %-8s %-24s %8.1f %8.1f %8.1f %8.1f %8.1f %8.1f %6.1f %6.1f" \
         [dict get $row stage] [dict get $row input] [state_text [dict get $row side]] \
         [expr {[dict get $row vil] * 1e3}] [expr {[dict get $row vih] * 1e3}] \
         [expr {[dict get $row vol] * 1e3}] [expr {[dict get $row voh] * 1e3}] \
@@ -445,8 +445,8 @@ proc noise::row_text {row vdd} {
 proc noise::write_rows {path setup rows} {
     set vdd [dict get $setup vdd]
     set lines [list "# cell [dict get $setup cell] vdd $vdd temp [dict get $setup temp]"]
-    lappend lines [format "%-8s %-6s %-24s %8s %8s %8s %8s %8s %8s %6s %6s" \
-        stage input side vil_mv vih_mv vol_mv voh_mv nml_mv nmh_mv nml_pct nmh_pct]]
+    lappend lines [format "%-8s %-8s %-24s %8s %8s %8s %8s %8s %8s %6s %6s" \
+        stage input side vil_mv vih_mv vol_mv voh_mv nml_mv nmh_mv nml_pct nmh_pct]
     foreach row $rows {
         lappend lines [row_text $row $vdd]
     }

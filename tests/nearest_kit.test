@@ -178,6 +178,51 @@ proc leakage_row {ratio} {
     list leakage {} {} {} {} [expr {300.0 * $ratio}] 300.0 $ratio {} {}
 }
 
+# Figures of one side of a one-input cell at one load, in s, F and W
+proc side {rise fall} {
+    set figures [dict create leakage 300e-12 capacitance {A 2e-15 B 2e-15 C 2e-15} delay {} energy {}]
+    foreach edge {rise fall} {
+        dict set figures delay [list A Y $edge 0.001] {{} 100e-12}
+    }
+    if {$rise ne ""} {
+        dict set figures energy {A Y rise 0.001} $rise
+    }
+    if {$fall ne ""} {
+        dict set figures energy {A Y fall 0.001} $fall
+    }
+    return $figures
+}
+
+proc cycle_rows {scaddle kit} {
+    set saved $nearest_kit::loads
+    set nearest_kit::loads {0.001}
+    set code [catch {nearest_kit::rows {cell scaddle_maji3_1 kit kit_maji3} $scaddle $kit typ_1p20V_27C} result]
+    set nearest_kit::loads $saved
+    if {$code} {
+        return "failed: $result"
+    }
+    lmap row [lsearch -all -inline -index 0 $result energy] {
+        lassign $row - pin output edge load scaddle_value kit_value ratio
+        format "%s %s %s %.2f %.2f %.3f" $pin $edge $load $scaddle_value $kit_value $ratio
+    }
+}
+
+test cycle-3.10 {energy is compared over a whole output cycle, so a falling edge below zero is taken} -body {
+    cycle_rows [side 10e-15 -2e-15] [side 6e-15 4e-15]
+} -result {{A cycle 0.001 8.00 10.00 0.800}}
+
+test cycle-3.11 {the cycle holds both edges, whichever is the greater} -body {
+    list [cycle_rows [side 2e-15 9e-15] [side 6e-15 4e-15]] [cycle_rows [side 9e-15 2e-15] [side 4e-15 6e-15]]
+} -result {{{A cycle 0.001 11.00 10.00 1.100}} {{A cycle 0.001 11.00 10.00 1.100}}}
+
+test cycle-3.12 {a side without the energy of one edge fails} -body {
+    cycle_rows [side 10e-15 ""] [side 6e-15 4e-15]
+} -match glob -result {failed: *a side has no energy of A to Y fall at 1 fF}
+
+test cycle-3.13 {a cycle of no energy at all still fails the ratio} -body {
+    cycle_rows [side 2e-15 -2e-15] [side 6e-15 4e-15]
+} -match glob -result {failed: *where both must be positive}
+
 test limit-3.1 {a ratio of 1.001 exceeds the kit} -body {
     nearest_kit::exceeds 1.001
 } -result 1
@@ -471,6 +516,20 @@ x2 X w__0_ w__1_ VDD VSS sg13g2_nand2_1
 .ends kit_maj3
 }
 
+test wrapper-6.6 {two xor2_1 in series join through a net inside the wrapper} -body {
+    set listed [lsearch -inline -glob $nearest_kit::comparisons {*kit_xor2_1_xor2_1 *}]
+    nearest_kit_netlist::wrapper kit_xor2_1_xor2_1 {X A B C VDD VSS} [dict get $listed instances] \
+        {sg13g2_xor2_1 {path /kit/sg13g2_xor2_1.spice ports {X A B VDD VSS} devices 10}} test
+} -result {* kit_xor2_1_xor2_1, written by test
+
+.include /kit/sg13g2_xor2_1.spice
+
+.subckt kit_xor2_1_xor2_1 X A B C VDD VSS
+x0 w_ab A B VDD VSS sg13g2_xor2_1
+x1 X w_ab C VDD VSS sg13g2_xor2_1
+.ends kit_xor2_1_xor2_1
+}
+
 test wrapper-6.2 {ports renamed to the cell's pins} -body {
     nearest_kit_netlist::rename {{sg13g2_xor2_1 _1_ {A A B CI X _1_}}} {CI C}
 } -result {{sg13g2_xor2_1 {A A B C X _1_}}}
@@ -498,6 +557,23 @@ test mapping-7.1 {the full adder maps onto the kit cells of the kit mapping repo
     nearest_kit::kit_instances $full_adder [file join $root study kit_functions.v] $library [file join $scratch mapping]
 } -result {{sg13g2_and2_1 {A A B C X _0_}} {sg13g2_xor2_1 {A A B C X _1_}} {sg13g2_a21o_1 {A1 B A2 _1_ B1 _0_ X CO}} {sg13g2_xor2_1 {A B B _1_ X S}}}
 
+test mapping-7.4 {the inverted majority maps onto the kit cells of the kit mapping report, with the pins of maji3_1} -body {
+    set maji3 [lsearch -inline -glob $nearest_kit::comparisons {*kit_maji3 *}]
+    nearest_kit::kit_instances $maji3 [file join $root study kit_functions.v] $library [file join $scratch mapping]
+} -result {{sg13g2_a21o_1 {A1 B A2 C B1 A X _0_}} {sg13g2_o21ai_1 {A1 B A2 C B1 _0_ Y Y}}}
+
+test mapping-7.5 {the three-input xor maps onto two xnor2_1 of the kit mapping report} -body {
+    set xor3 [lsearch -inline -glob $nearest_kit::comparisons {*kit_xor3 *}]
+    nearest_kit::kit_instances $xor3 [file join $root study kit_functions.v] $library [file join $scratch mapping]
+} -result {{sg13g2_xnor2_1 {A B B C Y _0_}} {sg13g2_xnor2_1 {A A B _0_ Y X}}}
+
+test mapping-7.6 {two xor2_1 in series are listed, the first of A and B and the second of its output and C} -body {
+    set listed [lsearch -inline -glob $nearest_kit::comparisons {*kit_xor2_1_xor2_1 *}]
+    set instances [nearest_kit::kit_instances $listed [file join $root study kit_functions.v] $library \
+        [file join $scratch mapping]]
+    list [dict get $listed cell] [dict get $listed drive] [lmap instance $instances {lrange $instance 0 end}]
+} -result {scaddle_xor3_1 1 {{sg13g2_xor2_1 {A A B B X ab}} {sg13g2_xor2_1 {A ab B C X X}}}}
+
 test mapping-7.2 {a mapping whose ports are not the cell's pins fails} -body {
     set maj3 [lsearch -inline -glob $nearest_kit::comparisons {*kit_maj3*}]
     failure {nearest_kit::kit_instances $maj3 [file join $cases renamed_port.v] $library [file join $scratch mapping]}
@@ -522,6 +598,16 @@ test input-8.1 {a missing Scaddle netlist fails and leaves no report} -body {
     file mkdir [file join $scratch empty]
     list [run_study {} -out $out -data $data -work $work -extracted [file join $scratch empty]] [file exists $out]
 } -match glob -result {{1 {nearest_kit: extracted netlist of scaddle_xor2_2 not found at */empty/scaddle_xor2_2.spice (make extract writes it)}} 0}
+
+test input-8.13 {a LEF without the cell's macro fails} -body {
+    spill [file join $scratch partial.lef] [regsub -all {MACRO scaddle_xor2_2\n.*?END scaddle_xor2_2\n} \
+        [slurp [file join $root lef scaddle.lef]] {}]
+    run_study {} -out $out -data $data -work $work -lef [file join $scratch partial.lef] -comparisons kit_xor2_1
+} -match glob -result {1 {nearest_kit: LEF */partial.lef has no macro scaddle_xor2_2}}
+
+test input-8.14 {a missing LEF fails} -body {
+    run_study {} -out $out -data $data -work $work -lef [file join $scratch nokit.lef] -comparisons kit_xor2_1
+} -match glob -result {1 {nearest_kit: LEF */nokit.lef not found}}
 
 test input-8.2 {a missing kit netlist fails} -body {
     set partial [file join $scratch partial]
@@ -574,7 +660,7 @@ test input-8.9 {PDK_ROOT at a tree without the kit fails} -body {
 
 test input-8.10 {an unknown comparison fails} -body {
     run_study {} -out $out -data $data -comparisons kit_nokit
-} -result {1 {nearest_kit: no comparison kit_nokit (known: kit_xnor2_1_inv_2, kit_xor2_1, kit_half_adder, kit_maj3, kit_full_adder)}}
+} -result {1 {nearest_kit: no comparison kit_nokit (known: kit_xnor2_1_inv_2, kit_xor2_1, kit_half_adder, kit_maj3, kit_full_adder, kit_maji3, kit_xor2_1_xor2_1, kit_xor3)}}
 
 test input-8.11 {an unknown corner fails} -body {
     run_study {} -out $out -data $data -corners nokit_1p20V_27C
@@ -671,8 +757,9 @@ test run-10.1 {the drive-2 comparison at the typical corner writes its report} -
     set text [slurp $report]
     list [lindex $status 0] [lindex [split $text \n] 0] [regexp -all -inline -line {^## .*$} $text] \
         [regexp -all -line {^\| scaddle_xor2_2 \| xnor2_1 driving inv_2 \| A to X \| (?:rise|fall) \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \|$} $text] \
+        [regexp -all -line {^\| scaddle_xor2_2 \| xnor2_1 driving inv_2 \| A to X \| cycle \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \| [0-9.]+ \|$} $text] \
         [regexp -all -line {^\| scaddle_xor2_2 \| xnor2_1 driving inv_2 \| (?:yes|no), } $text]
-} -result {0 {Generated by study/nearest_kit.tcl from the extracted netlists of the Scaddle cells and the kit cells. Do not edit.} {{## 1. Comparisons} {## 2. Bench} {## 3. Delay} {## 4. Switching Energy} {## 5. Input Capacitance} {## 6. Leakage} {## 7. Verdict}} 12 1}
+} -result {0 {Generated by study/nearest_kit.tcl from the extracted netlists of the Scaddle cells and the kit cells. Do not edit.} {{## 1. Comparisons} {## 2. Bench} {## 3. Delay} {## 4. Switching Energy} {## 5. Input Capacitance} {## 6. Leakage} {## 7. Verdict}} 6 3 1}
 
 test run-10.2 {the data file gives every figure with its ratio} -body {
     set lines [split [string trimright [slurp $table] \n] \n]
@@ -683,7 +770,7 @@ test run-10.2 {the data file gives every figure with its ratio} -body {
     list [lindex $lines 0] [lindex $lines 1] $counts
 } -result [list {# Generated by study/nearest_kit.tcl. Do not edit.} \
     "corner\tcell\tkit_side\tfigure\tpin\toutput\tedge\tload_ff\tscaddle_value\tkit_value\tratio\tscaddle_state\tkit_state" \
-    {area_um2 1 delay_ps 12 energy_fj 12 capacitance_ff 2 leakage_pw 1}]
+    {area_um2 1 delay_ps 12 energy_fj 6 capacitance_ff 2 leakage_pw 1}]
 
 test run-10.3 {a second run gives the same report and data byte for byte} -body {
     set first [list [slurp $report] [slurp $table]]
@@ -691,6 +778,19 @@ test run-10.3 {a second run gives the same report and data byte for byte} -body 
         -comparisons kit_xnor2_1_inv_2 -corners typ_1p20V_27C
     expr {[list [slurp $report] [slurp $table]] eq $first}
 } -result 1
+
+# The inverting carry cell at the typical corner, with the LEF of the
+# build, which holds its macro before the committed one does
+test run-10.4 {the comparison of maji3_1 at the typical corner writes its report} -body {
+    set maji3_report [file join $scratch run maji3.md]
+    set status [run_study {} -out $maji3_report -data [file join $scratch run maji3.tsv] \
+        -work [file join $scratch run work] -lef [file join $root build lef scaddle.lef] \
+        -comparisons kit_maji3 -corners typ_1p20V_27C]
+    if {[lindex $status 0] != 0} {
+        return $status
+    }
+    list [lindex $status 0] [regexp -all -line {^\| scaddle_maji3_1 \| abc maji3 \| (?:yes|no), } [slurp $maji3_report]]
+} -result {0 1}
 
 #----------------------------------------------------------------------
 # Datasheet splice

@@ -159,6 +159,62 @@ test logic-2.8 {the stages of the extracted xor compute xor} -body {
     }
 } -result {0 1 1 0}
 
+test stages-2.9 {a mirror majority is one stage whose inputs are all pins} -body {
+    set netlist [parsed majority.spice]
+    set stages  [extracted::stages $netlist]
+    list [lmap stage $stages {list [dict get $stage output] [dict get $stage inputs] [llength [dict get $stage devices]]}] \
+        [extracted::pins $netlist $stages]
+} -result {{{Y {A B C} 10}} {{A B C} Y}}
+
+test logic-2.10 {the mirror majority gives the inverted majority} -body {
+    set netlist [parsed majority.spice]
+    set stages  [extracted::stages $netlist]
+    lmap state [noise::pin_states {A B C}] {
+        dict get [extracted::logic $netlist $stages $state] Y
+    }
+} -result {1 1 1 0 1 0 0 0}
+
+test stages-2.11 {the stages of the extracted xor3_1 in signal order} -body {
+    lmap stage [extracted::stages [extracted::read [file join $root build extracted scaddle_xor3_1.spice] scaddle_xor3_1]] {
+        list [dict get $stage output] [dict get $stage inputs]
+    }
+} -result {{nand_ab {A B}} {xnor_ab {A B nand_ab}} {nand_c {C xnor_ab}} {X {C nand_c xnor_ab}}}
+
+test logic-2.12 {the stages of the extracted xor3_1 compute the three-input xor} -body {
+    set netlist [extracted::read [file join $root build extracted scaddle_xor3_1.spice] scaddle_xor3_1]
+    set stages  [extracted::stages $netlist]
+    lmap state [noise::pin_states {A B C}] {
+        dict get [extracted::logic $netlist $stages $state] X
+    }
+} -result {0 1 1 0 1 0 0 1}
+
+proc path_of {name state} {
+    set netlist [parsed $name]
+    set stage [lindex [extracted::stages $netlist] 0]
+    extracted::path_inputs $netlist $stage [extracted::logic $netlist [list $stage] $state]
+}
+
+test path-2.13 {the conducting path of a majority runs through C and the one of A and B at the rail} -body {
+    list [path_of majority.spice {A 1 B 0 C 0}] [path_of majority.spice {A 1 B 0 C 1}] \
+        [path_of majority.spice {A 0 B 1 C 0}] [path_of majority.spice {A 1 B 1 C 1}]
+} -result {{B C} {A C} {A C} {A B C}}
+
+# With C off, the pull-down of C and D holds D on in a branch that
+# reaches VSS and never the output, so D is on no path
+test path-2.14 {a branch that conducts from the rail but never reaches the output is left out} -body {
+    list [path_of aoi22.spice {A 1 B 1 C 0 D 1}] [path_of aoi22.spice {A 0 B 1 C 0 D 1}] \
+        [path_of aoi22.spice {A 0 B 0 C 0 D 0}]
+} -result {{A B} {A C} {A B C D}}
+
+test path-2.15 {a branch that conducts from the output but never reaches the rail is left out} -body {
+    path_of aoi22.spice {A 1 B 0 C 1 D 1}
+} -result {C D}
+
+test path-2.16 {a stage that floats fails} -body {
+    set netlist [parsed pulldown_only.spice]
+    error_of {extracted::path_inputs $netlist [lindex [extracted::stages $netlist] 0] {A 0}}
+} -result {the stage driving Y floats at A=0}
+
 #----------------------------------------------------------------------
 # Rewired copies
 #----------------------------------------------------------------------
@@ -366,6 +422,41 @@ test bench-7.4 {the xor at the typical corner gives every stage, input and side 
         [lmap row $rows {expr {[lindex $row end-3] > 400 && [lindex $row end-2] > 400}}]
 } -result {0 2 2 {{nand A B=1} {nand B A=1} {xnor A B=0 nand=1} {xnor B A=0 nand=1} {xnor nand A=0 B=1}\
     {xnor nand A=1 B=0} {xnor nand A=1 B=1} {X xnor}} {1 1 1 1 1 1 1 1}}
+
+# Each input of a majority switches the output when the other two
+# differ, so every input is swept in two side states
+test bench-7.6 {a single stage whose inputs are all pins is swept from each pin in both side states} -body {
+    set work [file join $scratch majority]
+    set setup [noise::own_setup majority [case_path majority.spice] typ_1p20V_27C 27 $work]
+    lassign [noise::measure $setup] rows
+    list [lmap row $rows {list [dict get $row stage] [dict get $row input] [noise::state_text [dict get $row side]]}] \
+        [lmap row $rows {expr {[dict get $row low] > 0.4 && [dict get $row high] > 0.4}}]
+} -result {{{Y A {B=0 C=1}} {Y A {B=1 C=0}} {Y B {A=0 C=1}} {Y B {A=1 C=0}} {Y C {A=0 B=1}} {Y C {A=1 B=0}}}\
+    {1 1 1 1 1 1}}
+
+test bench-7.7 {the xor3_1 at the typical corner gives every stage, input and side state} -body {
+    set work [file join $scratch xor3_1]
+    lassign [run_script $script -cell scaddle_xor3_1 -netlist [file join $root build extracted scaddle_xor3_1.spice] \
+        -corner typ_1p20V_27C -temp 27 -work $work] status output
+    set rows [lrange [split [string trim [slurp [file join $work margins.txt]]] \n] 2 end]
+    list $status [regexp -all -line {^(low|high)_mv = [0-9.]+$} $output] \
+        [lmap row $rows {lrange $row 0 end-8}] \
+        [lmap row $rows {expr {[lindex $row end-3] > 400 && [lindex $row end-2] > 400}}]
+} -result {0 2 {{nand_ab A B=1} {nand_ab B A=1} {xnor_ab A B=0 nand_ab=1} {xnor_ab B A=0 nand_ab=1}\
+    {xnor_ab nand_ab A=0 B=1} {xnor_ab nand_ab A=1 B=0} {xnor_ab nand_ab A=1 B=1} {nand_c C xnor_ab=1}\
+    {nand_c xnor_ab C=1} {X C nand_c=1 xnor_ab=0} {X nand_c C=0 xnor_ab=1} {X nand_c C=1 xnor_ab=1}\
+    {X nand_c C=1 xnor_ab=0} {X xnor_ab C=0 nand_c=1}} {1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
+
+test bench-7.8 {the maji3_1 at the typical corner sweeps its one stage from each pin in both side states} -body {
+    set work [file join $scratch maji3_1]
+    lassign [run_script $script -cell scaddle_maji3_1 -netlist [file join $root build extracted scaddle_maji3_1.spice] \
+        -corner typ_1p20V_27C -temp 27 -work $work] status output
+    set rows [lrange [split [string trim [slurp [file join $work margins.txt]]] \n] 2 end]
+    list $status [regexp -all -line {^(low|high)_mv = [0-9.]+$} $output] \
+        [lmap row $rows {lrange $row 0 end-8}] \
+        [lmap row $rows {expr {[lindex $row end-3] > 400 && [lindex $row end-2] > 400}}]
+} -result {0 2 {{Y A B=0 C=1} {Y A B=1 C=0} {Y B A=0 C=1} {Y B A=1 C=0} {Y C A=0 B=1} {Y C A=1 B=0}}\
+    {1 1 1 1 1 1}}
 
 file delete -force $scratch
 cleanupTests

@@ -93,6 +93,18 @@ test read-1.10 {a file without rows fails} -body {
     error_of {margins_case no_rows.txt}
 } -match glob -result {* holds no stage}
 
+test read-1.12 {rows of the noise bench's own writer are read back, long net names included} -body {
+    set path [file join $::scratch written scaddle_xor3_1.txt]
+    file mkdir [file dirname $path]
+    set figures {vil 0.5273 vih 0.6764 vol 0.0 voh 1.2 low 0.5273 high 0.5236}
+    noise::write_rows $path {cell scaddle_xor3_1 vdd 1.20 temp 27} [list \
+        [dict merge {stage xnor_ab input nand_ab side {A 1 B 0}} $figures] \
+        [dict merge {stage X input xnor_ab side {C 0 nand_c 1}} $figures]]
+    lmap row [noise_report::read_margins $path scaddle_xor3_1 typ_1p20V_27C 27] {
+        list [dict get $row stage] [dict get $row input] [dict get $row side] [dict get $row low] [dict get $row high]
+    }
+} -result {{xnor_ab nand_ab {A=1 B=0} 527.3 523.6} {X xnor_ab {C=0 nand_c=1} 527.3 523.6}}
+
 test gather-1.11 {a results folder missing one temperature fails} -body {
     set folder [results_folder short scaddle_maj3_1]
     file delete [file join $folder scaddle_maj3_1 slow_1p08V_125C 150 margins.txt]

@@ -63,9 +63,9 @@ proc synthesise {adder_map form script stem} {
     run_child $synth_limit $settings yosys -q -l $stem.log -c [file join $root yosys synth.tcl]
 }
 
-proc map_check {adder_map stem} {
+proc map_check {adder_map form stem} {
     global root
-    run_script [file join $root block map_check.tcl] -map $adder_map -stat $stem.stat
+    run_script [file join $root block map_check.tcl] -map $adder_map -stat $stem.stat -form $form
 }
 
 proc simulate {stem} {
@@ -78,9 +78,10 @@ proc simulate {stem} {
 
 # Exit status and error lines of a Yosys proof that one module of a case
 # file maps, in the given form, onto the given counts of full adders,
-# half adders and ALUs left to Yosys, and equals Yosys's own map of it.
+# half adders, chain bits and ALUs left to Yosys, and equals Yosys's own
+# map of it. A chain bit is one scaddle_maji3_1 and one scaddle_xor3_1.
 # Verilog cases pass through the coarse steps of yosys/synth.tcl first.
-proc prove {name adder_map form file top full half alus} {
+proc prove {name adder_map form file top full half chain alus} {
     global root scratch synth_limit
     if {[file extension $file] eq ".il"} {
         set read [list "read_rtlil $file" "hierarchy -top $top"]
@@ -104,6 +105,8 @@ proc prove {name adder_map form file top full half alus} {
         select -assert-count ALUS t:$alu
         select -assert-count FULL t:scaddle_fa_1
         select -assert-count HALF t:scaddle_ha_1
+        select -assert-count CHAIN t:scaddle_maji3_1
+        select -assert-count CHAIN t:scaddle_xor3_1
         read_verilog -specify MODELS
         delete t:$specify*
         hierarchy -top TOP
@@ -120,7 +123,7 @@ proc prove {name adder_map form file top full half alus} {
     }
     set defines [dict get {carry_save {} ripple {-D SCADDLE_RIPPLE}} $form]
     set text [string map [list READ [join $read "\n        "] TOP $top MAP $adder_map DEFINES $defines FULL $full \
-        HALF $half ALUS $alus MODELS [file join $root verilog scaddle.v]] $template]
+        HALF $half CHAIN $chain ALUS $alus MODELS [file join $root verilog scaddle.v]] $template]
     set stem [file join $scratch proof ${name}_${form}_$top]
     spill $stem.ys $text
     lassign [run_child $synth_limit {} yosys -q -l $stem.log -s $stem.ys] status output
@@ -179,9 +182,14 @@ test fault-2.3 {the ripple patch swaps the carry and sum of \$alu in a copy and 
 #----------------------------------------------------------------------
 
 # The carry-save form maps only the multiplier's tree, and the ripple
-# form the adder and the multiplier's last adder as well
+# form also the adder and the multiplier's last adder, which become
+# chains
 set number 2
-foreach form {carry_save ripple} {
+foreach {form cells} {
+    carry_save {scaddle_fa_1 scaddle_ha_1}
+    ripple     {scaddle_fa_1 scaddle_ha_1 scaddle_maji3_1 scaddle_xor3_1}
+} {
+    set listed [join [lmap cell $cells {string cat "\n  $cell *"}] ""]
     foreach script {area speed} {
         incr number
         set stem [file join $scratch synth ${form}_$script]
@@ -191,8 +199,8 @@ foreach form {carry_save ripple} {
         } -result 0
 
         test real-$number.2 "every cell of the map is in the $form $script stat" -body {
-            map_check $map $stem
-        } -match glob -result "0 {map_check: cells of * in *\n  scaddle_fa_1 *\n  scaddle_ha_1 *}"
+            map_check $map $form $stem
+        } -match glob -result "0 {map_check: cells of the $form form of * in *$listed}"
 
         test real-$number.3 "the $form $script netlist passes every vector" -body {
             simulate $stem
@@ -213,7 +221,7 @@ test swap-7.1 {the block synthesises through the swapped map} -body {
 # The swap leaves the cell counts as they were, so only the vectors
 # can catch it
 test swap-7.2 {the map check alone passes the swapped map} -body {
-    lindex [map_check $swapped $stem] 0
+    lindex [map_check $swapped carry_save $stem] 0
 } -result 0
 
 test swap-7.3 {the swapped netlist fails the multiplier vectors} -body {
@@ -234,75 +242,84 @@ test swap-7.5 {the ripple-swapped netlist fails the adder vectors} -body {
 # Proofs
 #----------------------------------------------------------------------
 
-# Form, case file, module, full adders, half adders and ALUs left to
-# Yosys. Bits with a constant 0 input become half adders or wires, and
-# an ALU that subtracts or compares stays for Yosys's own map in both
-# forms. The carry-save form leaves every ALU to Yosys.
+# Form, case file, module, full adders, half adders, chain bits and
+# ALUs left to Yosys. Bits with a constant 0 input become half adders or
+# wires, in the \$fa map and in the chain alike, and an ALU that
+# subtracts or compares stays for Yosys's own map in both forms. The
+# carry-save form leaves every ALU to Yosys. Among the ripple rows,
+# add_constant, multiply_signed, alu_constant and alu_zeros give chain
+# bits that fall back to a half adder or a wire at even and at odd bits,
+# and alu_zeros alone has a bit whose three inputs are 0.
 set proofs {
-    carry_save adders.v add_carry         0  0  1
-    carry_save adders.v add_constant      0  0  1
-    carry_save adders.v add_signed        0  0  1
-    carry_save adders.v add_truncated     0  0  1
-    carry_save adders.v multiply         15  1  1
-    carry_save adders.v multiply_signed  16  7  1
-    carry_save adders.v multiply_add     24  3  1
-    carry_save adders.v subtract          0  0  1
-    carry_save adders.v compare           0  0  1
-    carry_save cells.il alu_outputs       0  0  1
-    carry_save cells.il alu_signed_carry  0  0  1
-    carry_save cells.il alu_constant      0  0  1
-    carry_save cells.il alu_truncated     0  0  1
-    carry_save cells.il alu_subtract      0  0  1
-    carry_save cells.il fa_constants      2  3  0
-    carry_save cells.il fa_chain          0  6  0
-    ripple     adders.v add_carry         8  0  0
-    ripple     adders.v add_constant      1  7  0
-    ripple     adders.v add_signed        6  1  0
-    ripple     adders.v add_truncated     3  1  0
-    ripple     adders.v multiply         21  2  0
-    ripple     adders.v multiply_signed  21  8  0
-    ripple     adders.v multiply_add     31  4  0
-    ripple     adders.v subtract          0  0  1
-    ripple     adders.v compare           0  0  1
-    ripple     cells.il alu_outputs       7  0  0
-    ripple     cells.il alu_signed_carry  6  0  0
-    ripple     cells.il alu_constant      1  2  0
-    ripple     cells.il alu_truncated     3  0  0
-    ripple     cells.il alu_subtract      0  0  1
-    ripple     cells.il fa_constants      2  3  0
-    ripple     cells.il fa_chain          0  6  0
+    carry_save adders.v add_carry         0  0  0  1
+    carry_save adders.v add_constant      0  0  0  1
+    carry_save adders.v add_signed        0  0  0  1
+    carry_save adders.v add_truncated     0  0  0  1
+    carry_save adders.v multiply         15  1  0  1
+    carry_save adders.v multiply_signed  16  7  0  1
+    carry_save adders.v multiply_add     24  3  0  1
+    carry_save adders.v subtract          0  0  0  1
+    carry_save adders.v compare           0  0  0  1
+    carry_save cells.il alu_outputs       0  0  0  1
+    carry_save cells.il alu_signed_carry  0  0  0  1
+    carry_save cells.il alu_constant      0  0  0  1
+    carry_save cells.il alu_truncated     0  0  0  1
+    carry_save cells.il alu_zeros         0  0  0  1
+    carry_save cells.il alu_subtract      0  0  0  1
+    carry_save cells.il fa_constants      2  3  0  0
+    carry_save cells.il fa_chain          0  6  0  0
+    ripple     adders.v add_carry         0  0  8  0
+    ripple     adders.v add_constant      0  7  1  0
+    ripple     adders.v add_signed        0  1  6  0
+    ripple     adders.v add_truncated     0  1  3  0
+    ripple     adders.v multiply         15  2  6  0
+    ripple     adders.v multiply_signed  16  8  5  0
+    ripple     adders.v multiply_add     24  4  7  0
+    ripple     adders.v subtract          0  0  0  1
+    ripple     adders.v compare           0  0  0  1
+    ripple     cells.il alu_outputs       0  0  7  0
+    ripple     cells.il alu_signed_carry  0  0  6  0
+    ripple     cells.il alu_constant      0  2  1  0
+    ripple     cells.il alu_truncated     0  0  3  0
+    ripple     cells.il alu_zeros         0  3  1  0
+    ripple     cells.il alu_subtract      0  0  0  1
+    ripple     cells.il fa_constants      2  3  0  0
+    ripple     cells.il fa_chain          0  6  0  0
 }
 
 set number 0
-foreach {form file top full half alus} $proofs {
+foreach {form file top full half chain alus} $proofs {
     incr number
-    test proof-8.$number "$top in the $form form maps onto $full full and $half half adders and equals Yosys's map" -body {
-        prove real $map $form [file join $cases $file] $top $full $half $alus
+    test proof-8.$number "$top in the $form form maps onto $full full and $half half adders and $chain chain bits and equals Yosys's map" -body {
+        prove real $map $form [file join $cases $file] $top $full $half $chain $alus
     } -result {0 {}}
 }
 
 # Each swapped map must fail the proofs of the part it swaps, or the
-# proofs above could pass an adder whose outputs are crossed
-foreach {copy form file top full half alus} [list \
-    $swapped        carry_save adders.v multiply      15  1  1 \
-    $swapped        ripple     adders.v multiply      21  2  0 \
-    $swapped        ripple     cells.il fa_constants   2  3  0 \
-    $ripple_swapped ripple     adders.v add_carry      8  0  0 \
-    $ripple_swapped ripple     cells.il alu_outputs    7  0  0] {
+# proofs above could pass an adder whose outputs are crossed. The ripple
+# swap moves the constant carries of alu_zeros, whose counts through it
+# are its own.
+foreach {copy form file top full half chain alus} [list \
+    $swapped        carry_save adders.v multiply      15  1  0  1 \
+    $swapped        ripple     adders.v multiply      15  2  6  0 \
+    $swapped        ripple     cells.il fa_constants   2  3  0  0 \
+    $ripple_swapped ripple     adders.v add_carry      0  0  8  0 \
+    $ripple_swapped ripple     cells.il alu_outputs    0  0  7  0 \
+    $ripple_swapped ripple     cells.il alu_zeros      0  2  3  0] {
     incr number
     test proof-8.$number "$top in the $form form through the [file tail [file dirname [file dirname $copy]]] map fails the proof" -body {
-        prove [file tail [file dirname [file dirname $copy]]] $copy $form [file join $cases $file] $top $full $half $alus
+        prove [file tail [file dirname [file dirname $copy]]] $copy $form [file join $cases $file] $top $full $half $chain $alus
     } -match glob -result {1 *proof did fail*}
 }
 
 # The \$fa swap leaves a case of \$alu cells alone, and the ripple swap
 # one of \$fa cells, so each part of the map needs its own patch.
-foreach {copy form file top full half alus} [list \
-    $swapped        ripple     cells.il alu_outputs    7  0  0 \
-    $ripple_swapped ripple     cells.il fa_constants   2  3  0] {
+foreach {copy form file top full half chain alus} [list \
+    $swapped        ripple     cells.il alu_outputs    0  0  7  0 \
+    $ripple_swapped ripple     cells.il fa_constants   2  3  0  0] {
     incr number
     test proof-8.$number "$top in the $form form through the [file tail [file dirname [file dirname $copy]]] map still passes the proof" -body {
-        prove [file tail [file dirname [file dirname $copy]]] $copy $form [file join $cases $file] $top $full $half $alus
+        prove [file tail [file dirname [file dirname $copy]]] $copy $form [file join $cases $file] $top $full $half $chain $alus
     } -result {0 {}}
 }
 

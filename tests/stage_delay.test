@@ -95,7 +95,38 @@ proc chain_values {changes} {
     dict merge $values $changes
 }
 
-set case_chain [dict create name case_chain inner_net cob carry_out CO]
+set case_chain [dict create name case_chain path {cob CO} inner_net cob carry_out CO]
+
+# Crossings of a chain of one inverting stage a bit, whose carries
+# alternate, each bit taking rise_delay when its output rises and
+# fall_delay when it falls, with each node settled at its rail
+proc single_values {rise_delay fall_delay changes} {
+    set values {}
+    foreach window {rise fall} start {1e-10 1.6e-9} {
+        set time $start
+        for {set k 0} {$k <= 4} {incr k} {
+            set high [expr {($window eq "rise") == ($k % 2 == 0)}]
+            dict set values ${window}_c${k}_t $time
+            dict set values ${window}_c${k}_v [expr {$high ? 1.2 : 0.0}]
+            set time [expr {$time + ($high ? $fall_delay : $rise_delay)}]
+        }
+    }
+    dict merge $values $changes
+}
+
+set case_single [dict create name case_single path Y carry_out Y alternating 1]
+
+# Flat C(V) of 1 fF and flat I(V) of a chain of one stage a bit, by
+# edge and parity
+proc single_tables {currents} {
+    set result {}
+    dict for {edge by_parity} $currents {
+        dict for {parity current} $by_parity {
+            dict set result $edge $parity [dict create outer_c [flat 0 1.2 1e-15] outer_i [flat 0 1.2 $current]]
+        }
+    }
+    return $result
+}
 
 proc gap_row {estimate transient where} {
     dict create chain case_chain bit 1 stage $where corner typ_1p20V_27C temp 27 edge rise \
@@ -278,6 +309,63 @@ test transient-3.5 {a stage that crosses before its input fails} -body {
     failure {stage_delay::transient_delays $case_chain $typical [chain_values {rise_m1_t 1.9e-10}]}
 } -result {case_chain chain at typ_1p20V_27C/27C: bit 1 stage cob crosses half swing 10.0 ps before its input on the rise edge}
 
+test transient-3.6 {each bit of one stage is named by its own output edge} -body {
+    set delays [stage_delay::transient_delays $case_single $typical [single_values 40e-12 60e-12 {}]]
+    lmap k {0 1 2} {
+        lmap key {{Y rise} {Y fall} {bit rise} {bit fall}} {
+            format %.1f [expr {[dict get $delays $k {*}$key] * 1e12}]
+        }
+    }
+} -result {{40.0 60.0 40.0 60.0} {40.0 60.0 40.0 60.0} {40.0 60.0 40.0 60.0}}
+
+test transient-3.7 {an odd carry just inside 2% of its low rail when the rise window closes passes} -body {
+    dict size [stage_delay::transient_delays $case_single $typical [single_values 40e-12 60e-12 {rise_c1_v 0.0239}]]
+} -result 4
+
+test transient-3.8 {an odd carry just past 2% of its low rail when the rise window closes fails} -body {
+    failure {stage_delay::transient_delays $case_single $typical [single_values 40e-12 60e-12 {rise_c1_v 0.0241}]}
+} -result {case_single chain at typ_1p20V_27C/27C: node c1 stands at 0.0241 V against 0.00 V when the rise window closes, so the window is too short}
+
+test transient-3.9 {a bit of one stage that crosses before its input fails, named by its output edge} -body {
+    failure {stage_delay::transient_delays $case_single $typical [single_values 40e-12 60e-12 {fall_c2_t 1.63e-9}]}
+} -result {case_single chain at typ_1p20V_27C/27C: bit 1 stage Y crosses half swing 10.0 ps before its input on the fall edge}
+
+#----------------------------------------------------------------------
+# Estimate of a chain of one stage a bit
+#----------------------------------------------------------------------
+
+# By hand, with C = 1 fF, a head of 0.6 V and a tail of 0.48 V: the
+# head is 0.6 fF V / I and the tail 0.48 fF V / I, so a rise head at
+# parity 0 and 10 uA is 60 ps. Bit 0 adds the ramp's 12.4 ps. A later
+# bit's input part is the tail of the carry before, driven by the
+# other parity on the other edge, so bit 1 rise is the fall tail at
+# parity 0 (12 ps) plus the rise head at parity 1 (30 ps).
+set hand_currents {rise {0 1e-5 1 2e-5} fall {0 4e-5 1 8e-5}}
+
+test estimate-9.1 {the bits of an alternating chain of one stage against a hand calculation} -body {
+    set estimates [stage_delay::single_estimates $case_single $typical [single_tables $hand_currents]]
+    lmap edge {rise fall} {
+        lmap k {0 1 2 3} {format %.1f [expr {[dict get $estimates $edge bits $k bit] * 1e12}]}
+    }
+} -result {{72.4 42.0 66.0 42.0} {27.4 55.5 39.0 55.5}}
+
+test estimate-9.2 {a stage of one bit counts as the whole bit} -body {
+    set estimates [stage_delay::single_estimates $case_single $typical [single_tables $hand_currents]]
+    lmap k {0 1 2 3} {expr {[dict get $estimates rise bits $k Y] == [dict get $estimates rise bits $k bit]}}
+} -result {1 1 1 1}
+
+test estimate-9.3 {a chain of one stage with one side state takes the same estimate at every later bit} -body {
+    set chain [dict replace $case_single alternating 0]
+    set estimates [stage_delay::single_estimates $chain $typical [single_tables {rise {0 1e-5} fall {0 4e-5}}]]
+    lmap edge {rise fall} {
+        lmap k {0 1 2 3} {format %.1f [expr {[dict get $estimates $edge bits $k bit] * 1e12}]}
+    }
+} -result {{72.4 72.0 72.0 72.0} {27.4 63.0 63.0 63.0}}
+
+test estimate-9.4 {a missing parity fails} -body {
+    failure {stage_delay::single_estimates $case_single $typical [single_tables {rise {0 1e-5} fall {0 4e-5}}]}
+} -result {key "1" not known in dictionary}
+
 #----------------------------------------------------------------------
 # Largest gap
 #----------------------------------------------------------------------
@@ -342,8 +430,65 @@ test netlist-5.6 {a carry output that the cell lacks fails} -body {
     failure {stage_delay::chain $extracted scaddle_fa_1 X}
 } -result {scaddle_fa_1 has no output X}
 
+set single_chain [stage_delay::chain $cases case_majority Y 1 case_majority]
+
+test netlist-5.10 {a cell of one stage has only its carry output stage on the path, and odd bits invert the sides} -body {
+    list [dict get $single_chain path] [dict exists $single_chain inner_net] [stage_delay::parities $single_chain] \
+        [stage_delay::side_of $single_chain 0] [stage_delay::side_of $single_chain 1] \
+        [stage_delay::side_of $single_chain 2] [dict get $single_chain sum name]
+} -result {Y 0 2 {A 1 B 0} {A 0 B 1} {A 1 B 0} case_majority}
+
+test netlist-5.11 {side inputs that stop the carry fail} -body {
+    set saved $stage_delay::side
+    set stage_delay::side {A 0 B 0}
+    try {
+        failure {stage_delay::chain $cases case_majority Y 1 {}}
+    } finally {
+        set stage_delay::side $saved
+    }
+} -result {case_majority: with A at VSS and B at VSS the carry output Y is 1 at C=1, so the carry does not propagate}
+
+test netlist-5.12 {an odd bit whose inverted sides stop the carry fails, though the even bits propagate} -body {
+    list [dict get [stage_delay::chain $cases case_nand Y 0 {}] path] \
+        [failure {stage_delay::chain $cases case_nand Y 1 {}}]
+} -result {Y {case_nand: with A at VSS and B at VDD the carry output Y is 1 at C=1, so the carry does not propagate}}
+
+test netlist-5.13 {a sum cell without the carry input fails} -body {
+    failure {stage_delay::chain $cases case_majority Y 1 case_buffer}
+} -result {case_buffer has no input C}
+
+test netlist-5.14 {the chain of one stage alternates its sides and loads every carry with a sum cell} -body {
+    set text [lindex [stage_delay::transient_deck $single_chain $typical] 0]
+    list [regexp -line {^xbit1 c2 VSS VDD c1 VDD VSS case_majority$} $text] \
+        [regexp -line {^xsum1 sum1_Y VSS VDD c1 VDD VSS case_majority$} $text] \
+        [regexp -line {^xload c5 VDD VSS c4 VDD VSS case_majority$} $text] \
+        [regexp -line {^xsum4 sum4_Y VDD VSS c4 VDD VSS case_majority$} $text] \
+        [regexp -line {^meas tran rise_c1_t when v\(c1\)=0.6 fall=last } $text] \
+        [regexp -line {^meas tran fall_c2_t when v\(c2\)=0.6 fall=last } $text] \
+        [regexp -all -line {^meas tran \S+_m} $text]
+} -result {1 1 1 1 1 1 0}
+
+test netlist-5.15 {the charge and current benches of one stage hold each parity with the next bit's sides} -body {
+    set charges  [lindex [stage_delay::charges_deck $single_chain $typical] 0]
+    set currents [lindex [stage_delay::currents_deck $single_chain $typical] 0]
+    list [regexp -line {^xqo1_rise lqo1_rise VSS VDD VSS VDD VSS rqo1_rise iso_outer$} $charges] \
+        [regexp -line {^xlqo1_rise lqo1_rise_Y VDD VSS lqo1_rise VDD VSS case_majority$} $charges] \
+        [regexp -line {^xlso1_rise lso1_rise_Y VDD VSS lqo1_rise VDD VSS case_majority$} $charges] \
+        [regexp -line {^xio0_fall io0_fall_Y VDD VSS VDD VDD VSS VDD kio0_fall cut_outer$} $currents]
+} -result {1 1 1 1}
+
 # ngspice exits 0 when a measure fails, so every echoed value must be
 # one the reader expects and every expected value echoed
+foreach {number kind} {5.16 transient 5.17 charges 5.18 currents} {
+    test netlist-$number "the $kind deck of one stage a bit echoes exactly the values expected" -body {
+        lassign [stage_delay::${kind}_deck $single_chain $typical] text expected
+        set echoed [regexp -all -inline -line {^echo value (\S+) \$&\1$} $text]
+        set names [lmap {line name} $echoed {set name}]
+        list [expr {[llength $names] == [llength $expected]}] [expr {[lsort $names] eq [lsort $expected]}] \
+            [expr {[llength $expected] > 0}]
+    } -result {1 1 1}
+}
+
 foreach {number kind} {5.7 transient 5.8 charges 5.9 currents} {
     test netlist-$number "the $kind deck echoes exactly the values expected" -body {
         lassign [stage_delay::${kind}_deck $fa_chain $typical] text expected
@@ -368,7 +513,7 @@ test command-6.1 {an unknown option fails} -body {
 
 test command-6.2 {an unknown chain fails} -body {
     run_study {} -out $report -data $data -work $work -chains scaddle_xor2_2
-} -result {1 {stage_delay: no chain of scaddle_xor2_2 (known: scaddle_fa_1, scaddle_maj3_1)}}
+} -result {1 {stage_delay: no chain of scaddle_xor2_2 (known: scaddle_fa_1, scaddle_maj3_1, scaddle_maji3_1)}}
 
 test command-6.3 {a missing netlist fails} -body {
     run_study {} -out $report -data $data -work $work -extracted [file join $scratch nokit]
@@ -407,12 +552,15 @@ test run-7.3 {the data hold every bit, stage and edge once, in numbers} -body {
     list [llength $rows] [llength $keys] [lsort -unique $numeric]
 } -result {24 24 1}
 
-proc report_section {title} {
+proc report_section {title {path {}}} {
     global report
-    set text [slurp $report]
+    if {$path eq {}} {
+        set path $report
+    }
+    set text [slurp $path]
     set start [string first $title $text]
     if {$start < 0} {
-        error "no section $title in $report"
+        error "no section $title in $path"
     }
     set end [string first "\n## " $text $start]
     string range $text $start [expr {$end < 0 ? "end" : $end}]
@@ -500,6 +648,116 @@ test hand-8.2 {the estimate of an inverter matches a trapezoid sum by hand} -bod
     }
     set off
 } -result {}
+
+#----------------------------------------------------------------------
+# Alternating chain of one stage a bit
+#----------------------------------------------------------------------
+
+set single_report [file join $scratch single stage_delay.md]
+set single_data   [file join $scratch single stage_delay.tsv]
+
+proc single_rows {} {
+    lrange [split [string trim [slurp $::single_data]] \n] 1 end
+}
+
+test run-7.5 {the alternating maji3_1 chain at one temperature runs} -body {
+    run_study {} -out $single_report -data $single_data -work [file join $scratch single work] \
+        -chains scaddle_maji3_1 -corners typ_1p20V_27C -temps 27
+} -result {0 {}}
+
+test run-7.6 {its data hold every bit once as its stage and once whole, on both edges} -body {
+    set rows [single_rows]
+    list [llength $rows] [lsort -unique [lmap row $rows {lindex [split $row \t] 2}]] \
+        [llength [lsort -unique [lmap row $rows {join [lrange [split $row \t] 0 5] { }}]]]
+} -result {16 {Y bit} 16}
+
+test run-7.7 {every maji3_1 bit's estimate is within a factor of two of its transient} -body {
+    set outside {}
+    foreach row [single_rows] {
+        lassign [split $row \t] chain bit stage corner temp edge estimate transient
+        if {$estimate > 2.0 * $transient || $estimate < 0.5 * $transient} {
+            lappend outside $row
+        }
+    }
+    set outside
+} -result {}
+
+test run-7.8 {the report sets the per-bit transient delay of maji3_1 beside its estimate at bits 0, 1 and 2} -body {
+    set section [report_section "Estimate Against Transient" $single_report]
+    list [regexp -all -line {^\| typ_1p20V_27C \| 27 \| (rise|fall)( \| [0-9.]+ / [0-9.]+){3} \|$} $section] \
+        [regexp -line {^\| Corner \| Temp \(C\) \| Edge \| Bit 0 \| Bit 1 \| Bit 2 \|$} $section]
+} -result {2 1}
+
+# Hand check of the estimate of bit 1 of the maji3_1 chain at
+# typ_1p20V_27C and 27 C, from the values that the report's worked
+# section printed, C in fF and I in uA every 0.12 V. The input part
+# runs over carry c1 as bit 0 drives it, on the edge opposite to the
+# bit's, and the output part over c2. The coarse sum misses the fine
+# one by up to a tenth at the Miller peak of c1; 15% leaves room for
+# that and fails a factor of two or an input part taken on the bit's
+# own edge, which is 1.55 times larger on the rise edge.
+set single_hand [dict create \
+    rise_input  [expr {0.12 * (27.08 / 235.96 / 2 + 18.24 / 223.73 + 14.93 / 201.29 + 14.77 / 159.68 \
+                               + 14.76 / 92.41 / 2) * 1e3}] \
+    rise_output [expr {0.12 * (14.36 / 195.73 / 2 + 14.77 / 192.82 + 14.78 / 189.49 + 14.89 / 185.44 \
+                               + 15.95 / 180.07 + 24.81 / 172.11 / 2) * 1e3}] \
+    fall_input  [expr {0.12 * (26.13 / 170.41 / 2 + 22.38 / 157.21 + 14.69 / 135.40 + 14.47 / 101.89 \
+                               + 14.49 / 56.28 / 2) * 1e3}] \
+    fall_output [expr {0.12 * (14.37 / 256.66 / 2 + 14.65 / 253.46 + 14.62 / 249.83 + 14.81 / 245.60 \
+                               + 15.83 / 240.31 + 28.62 / 233.01 / 2) * 1e3}]]
+
+test hand-8.3 {the estimate of a bit of one stage matches a trapezoid sum by hand} -body {
+    set section [report_section "Worked Values of scaddle_maji3_1" $single_report]
+    set off {}
+    foreach edge {rise fall} {
+        if {![regexp "On the $edge edge the input part is (\[0-9.\]+) ps and the output part (\[0-9.\]+) ps" \
+            $section - input output]} {
+            error "no parts of the $edge edge in the worked values"
+        }
+        set row [lsearch -inline -glob [single_rows] "scaddle_maji3_1\t1\tbit\ttyp_1p20V_27C\t27\t$edge\t*"]
+        if {$row eq {}} {
+            error "no row of bit 1 on the $edge edge in $single_data"
+        }
+        set estimate [lindex [split $row \t] 6]
+        set by_hand [list [dict get $single_hand ${edge}_input] [dict get $single_hand ${edge}_output]]
+        lappend by_hand [expr {[lindex $by_hand 0] + [lindex $by_hand 1]}]
+        foreach part {input output bit} value [list $input $output $estimate] reference $by_hand {
+            if {abs($value / $reference - 1.0) > 0.15} {
+                lappend off [format "%s %s %.1f ps against %.1f ps by hand" $edge $part $value $reference]
+            }
+        }
+    }
+    set off
+} -result {}
+
+# Hand check of the input shares of the alternating chain's carries,
+# the carry input of a maji3_1 and the C input of its sum cell, against
+# the Liberty pin capacitance of C, with the 20% of hand-8.1
+test hand-8.4 {the carry and sum input shares of the maji3_1 chain match the Liberty pin capacitance of C} -body {
+    set section [report_section "Node Capacitance" $single_report]
+    set library [liberty_read::parse_file [file join $root lib scaddle_typ_1p20V_27C.lib]]
+    set off {}
+    set count 0
+    foreach cell {scaddle_maji3_1 scaddle_xor3_1} column {1 2} {
+        set pin [lindex [lmap pin [liberty_read::children [liberty_read::cell $library $cell] pin] {
+            if {[dict get $pin args] ne "C"} continue
+            set pin
+        }] 0]
+        foreach edge {rise fall} {
+            set pattern "^\\| even \\| typ_1p20V_27C \\| 27 \\| $edge \\| \[0-9.\]+ \\| \[0-9.\]+ \\| (\[0-9.\]+) \\| (\[0-9.\]+) \\|\$"
+            if {![regexp -line $pattern $section - carry sum]} {
+                error "no carry of the even bits on the $edge edge in $single_report"
+            }
+            set share [expr {$column == 1 ? $carry : $sum}]
+            set reference [expr {1e3 * [liberty_read::attribute $pin ${edge}_capacitance]}]
+            incr count
+            if {abs($share / $reference - 1.0) > 0.20} {
+                lappend off [format "%s %s %s fF against %.2f fF" $cell $edge $share $reference]
+            }
+        }
+    }
+    list $count $off
+} -result {4 {}}
 
 file delete -force $scratch
 cleanupTests

@@ -105,8 +105,9 @@ test netlist-2.1 {the structural block keeps its Scaddle instances and gets kit 
     lassign [synthesise structural] status - netlist
     list $status [instances $netlist scaddle_fa_1] [instances $netlist scaddle_ha_1] \
         [instances $netlist scaddle_maj3_1] [instances $netlist scaddle_xor2_2] \
+        [instances $netlist scaddle_maji3_1] [instances $netlist scaddle_xor3_1] \
         [instances $netlist sg13g2_dfrbpq_1]
-} -result {0 15 4 1 2 42}
+} -result {0 11 4 1 2 4 4 42}
 
 test netlist-2.2 {the kit equivalents leave no Scaddle cell and no hierarchy} -body {
     lassign [synthesise kit SYNTH_CELL_LIBERTY "" \
@@ -118,14 +119,16 @@ test netlist-2.2 {the kit equivalents leave no Scaddle cell and no hierarchy} -b
 } -result {0 0 1 42}
 
 # The behavioural block's adder is an ALU, which only the ripple form
-# maps, and its multiplier a tree of $fa cells, which both forms map
-foreach {number form full half} {3 carry_save 3 7 4 ripple 15 9} {
-    test netlist-2.$number "the $form form gives the behavioural block $full full and $half half adders" -body {
+# maps onto a chain of maji3_1 and xor3_1, and its multiplier a tree of
+# $fa cells, which both forms map
+foreach {number form full half chain} {3 carry_save 3 7 0 4 ripple 3 9 12} {
+    test netlist-2.$number "the $form form gives the behavioural block $full full adders, $half half adders and $chain chain bits" -body {
         lassign [synthesise behavioural_$form \
             SYNTH_SOURCES [list [file join $root block scaddle_block.v] [file join $root block behavioural.v]] \
             SYNTH_ADDER_MAP $map SYNTH_MAP_FORM $form] status - netlist
-        list $status [instances $netlist scaddle_fa_1] [instances $netlist scaddle_ha_1]
-    } -result [list 0 $full $half]
+        list $status [instances $netlist scaddle_fa_1] [instances $netlist scaddle_ha_1] \
+            [instances $netlist scaddle_maji3_1] [instances $netlist scaddle_xor3_1]
+    } -result [list 0 $full $half $chain $chain]
 }
 
 test netlist-2.5 {an unset map form is the carry-save form} -body {

@@ -109,6 +109,27 @@ module \alu_subtract
     connect \CO \co
   end
 end
+module \alu_zeros
+  wire width 4 input 1 \a
+  wire width 4 input 2 \b
+  wire width 8 output 4 \x
+  wire width 8 output 5 \y
+  wire width 8 output 6 \co
+  cell $alu \u
+    parameter \A_SIGNED 0
+    parameter \B_SIGNED 0
+    parameter \A_WIDTH 8
+    parameter \B_WIDTH 8
+    parameter \Y_WIDTH 8
+    connect \A { 1'0 \a [3] \a [2] \a [1] 1'0 \a [0] 1'0 1'0 }
+    connect \B { \b [3] \b [2] \b [1] 1'0 1'0 \b [0] 1'0 1'0 }
+    connect \CI 1'0
+    connect \BI 1'0
+    connect \X \x
+    connect \Y \y
+    connect \CO \co
+  end
+end
 module \fa_constants
   wire width 4 input 1 \a
   wire width 4 input 2 \b

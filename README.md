@@ -4,7 +4,7 @@
 
 Scaddle is an add-on library of arithmetic standard cells for the IHP SG13G2 process. Its cells abut the kit's sg13g2_stdcell library in the same 3.78 um rows, so a block can place both libraries side by side.
 
-The library holds four cells today: scaddle_xor2_2, a two-input XOR with drive strength 2, scaddle_ha_1, a half adder, scaddle_maj3_1, a three-input majority gate that serves as a carry cell, and scaddle_fa_1, a mirror full adder. The other cells of the library are listed in signoff/pending.
+The library holds six cells today: scaddle_xor2_2, a two-input XOR with drive strength 2, scaddle_ha_1, a half adder, scaddle_maj3_1, a three-input majority gate that serves as a carry cell, scaddle_fa_1, a mirror full adder, scaddle_maji3_1, an inverting majority gate for carry chains of alternating polarity, and scaddle_xor3_1, a three-input XOR for the sums of such a chain. The other cells of the library are listed in signoff/pending.
 
 ## 2. Required tools
 
@@ -40,11 +40,11 @@ Two commands, each run from the repository's root, cover normal use.
 
 The test run fails when any test fails or is skipped, when a test file stops before its summary, and when no test file is found. A test that fails today stays in and is listed in tests/misses with its reason. Such a listed miss is counted apart and does not fail the run, and a listed test that passes again fails the run until its line is removed.
 
-`make block` builds the test block of an 8-bit ripple adder and a 4 by 4 multiplier into build/block/. It synthesises the block with Yosys, places and routes it through OpenROAD-flow-scripts, found under FLOW_HOME (default /opt/orfs/flow), from the committed LEF and Liberty, runs every input vector on the synthesised and routed netlists in Icarus Verilog, and compares the block with the same netlist on kit cells alone. `make commit-block` rewrites the comparison tables of the datasheet after a change of the block or of the committed views. It synthesises the block's behavioural adder and multiplier through both forms of the adder map as well and runs every vector on them.
+`make block` builds the test block of an 8-bit ripple adder and a 4 by 4 multiplier into build/block/. It synthesises the block with Yosys, places and routes it through OpenROAD-flow-scripts, found under FLOW_HOME (default /opt/orfs/flow), from the committed LEF and Liberty, runs every input vector on the synthesised and routed netlists in Icarus Verilog, compares the block with the same netlist on kit cells alone and times the carry of each chain of its adder bit by bit. `make commit-block` rewrites the comparison and carry tables of the datasheet after a change of the block or of the committed views. It synthesises the block's behavioural adder and multiplier through both forms of the adder map as well and runs every vector on them.
 
 `make bench` synthesises the arithmetic kernels of benchmark/ on kit cells alone and through both forms of the adder map under both synthesis scripts, times each netlist at both CI corners with OpenSTA, checks each against its RTL in Icarus Verilog and writes the comparison into build/bench/benchmark.md. `make commit-bench` rewrites its tables in the datasheet. `make bench-route` places and routes the mac16x16 kernel through the recipe of section 4, beside the same kernel on kit cells alone, and runs the routed check of signoff/mac16x16.toml on it. CI leaves that target out for its time.
 
-`make study` runs the study of section 12 of the datasheet. It sweeps the transfer curve of every inverting stage of every cell at both CI corners and four temperatures, estimates the stage delays of the fa_1 and maj3_1 carry chains against their transient delays, gives a CV/I figure for every output, sets each cell beside its nearest kit cells, writes the reports to build/study and draws the figures in doc/figures with gnuplot. `make commit-study` copies the reports to study/reports and rewrites the study tables of the datasheet. The sign-off runs the noise-margin benches itself on its own extraction.
+`make study` runs the study of section 14 of the datasheet. It sweeps the transfer curve of every inverting stage of every cell at both CI corners and four temperatures, estimates the stage delays of the fa_1, maj3_1 and maji3_1 carry chains against their transient delays, gives a CV/I figure for every output, sets each cell beside its nearest kit cells, writes the reports to build/study and draws the figures in doc/figures with gnuplot. `make commit-study` copies the reports to study/reports and rewrites the study tables of the datasheet. The sign-off runs the noise-margin benches itself on its own extraction.
 
 A few more targets serve the work on cells. `make lib` characterises both CI corners into build/lib/ and prints the time of each corner, `make verilog` writes the Verilog models from the typical Liberty, and `make commit-views` copies the fresh Liberty and Verilog into lib/ and verilog/ and rewrites the timing tables of the datasheet. Characterisation runs as many ngspice jobs at once as there are cores, or as many as SCADDLE_JOBS gives.
 
@@ -96,15 +96,15 @@ tests/recipe.test runs these commands on the test block, with its top, sources a
 
 ### 4.2 Forms of the adder map
 
-The map has two forms. The carry-save form, the default, maps the vector full adders ($fa) that Yosys's `maccmap` makes of multiplier and multi-operand trees onto scaddle_fa_1, and onto scaddle_ha_1 where an input is a constant 0. It leaves every adder, subtractor and comparator ($alu) to Yosys and ABC, which build a faster adder from kit gates than a ripple of Scaddle cells. The ripple form, chosen with SYNTH_MAP_FORM=ripple, also turns each adding $alu into a ripple of Scaddle cells. Neither form maps a subtractor or a comparator.
+The map has two forms. The carry-save form, the default, maps the vector full adders ($fa) that Yosys's `maccmap` makes of multiplier and multi-operand trees onto scaddle_fa_1, and onto scaddle_ha_1 where an input is a constant 0. It leaves every adder, subtractor and comparator ($alu) to Yosys and ABC, which build a faster adder from kit gates than a ripple of Scaddle cells. The ripple form, chosen with SYNTH_MAP_FORM=ripple, also turns each adding $alu into an alternating-polarity chain of scaddle_maji3_1 and scaddle_xor3_1, with kit inverters on the operands and sums of every other bit. Neither form maps a subtractor or a comparator.
 
-The benchmark of the Scaddle Cell Library Datasheet, section 11, measures both forms against kit cells alone, and the table below gives the choice that its figures support today.
+The benchmark of the Scaddle Cell Library Datasheet, section 13, measures both forms against kit cells alone, and the table below gives the choice that its figures support today.
 
 | Design | Setting |
 |---|---|
-| Multipliers and sums of several operands with timing margin | carry-save form: 0.67x to 0.72x the area under the speed script, but 1.11x to 1.21x the delay |
-| The same under the area script | carry-save form: smaller and faster on the 16 by 16 kernels, larger and slower on the signed 8 by 8 multiplier |
-| Designs bound by area alone | ripple form: the smallest netlist, 1.12x to 1.85x the delay |
+| Multipliers and sums of several operands with timing margin | ripple form: 0.64x to 0.69x the area under the speed script at 1.11x to 1.21x the delay, smaller than the carry-save form at the same delay |
+| The same under the area script | ripple form: faster than kit cells alone on every kernel, at 0.86x to 1.02x the area |
+| Adders alone under the speed script | ripple form for area, 0.93x the area at 1.11x the delay |
 | Designs bound by delay | SYNTH_ADDER_MAP left empty, which gives kit cells alone |
 
 ### 4.3 Place and route

@@ -7,5 +7,7 @@ Yosys synthesises each module of study/kit_functions.v and maps it onto sg13g2_s
 | Function | Kit cells | Area (um2) | Width (sites) |
 |---|---|---|---|
 | maj3 | 2 sg13g2_nand2_1, 1 sg13g2_o21ai_1 | 23.587 | 13 |
+| maji3 | 1 sg13g2_a21o_1, 1 sg13g2_o21ai_1 | 21.773 | 12 |
+| xor3 | 2 sg13g2_xnor2_1 | 29.030 | 16 |
 | half_adder | 1 sg13g2_and2_1, 1 sg13g2_xor2_1 | 23.587 | 13 |
 | full_adder | 1 sg13g2_a21o_1, 1 sg13g2_and2_1, 2 sg13g2_xor2_1 | 50.803 | 28 |

@@ -46,6 +46,22 @@ The table below gives the least margin of each cell over all its stages, inputs 
 | scaddle_fa_1 | slow_1p08V_125C | 27 | 477.2 | 88.4 | sum_bar from cob, A=0 B=1 C=1 | 483.7 | 89.6 | cob from C, A=0 B=1 |
 | scaddle_fa_1 | slow_1p08V_125C | 125 | 454.3 | 84.1 | sum_bar from cob, A=0 B=1 C=1 | 468.3 | 86.7 | cob from C, A=1 B=0 |
 | scaddle_fa_1 | slow_1p08V_125C | 150 | 448.6 | 83.1 | sum_bar from cob, A=0 B=1 C=1 | 463.4 | 85.8 | sum_bar from A, B=1 C=1 cob=0 |
+| scaddle_maji3_1 | typ_1p20V_27C | -40 | 541.2 | 90.2 | Y from C, A=1 B=0 | 526.5 | 87.8 | Y from C, A=0 B=1 |
+| scaddle_maji3_1 | typ_1p20V_27C | 27 | 526.9 | 87.8 | Y from C, A=1 B=0 | 523.3 | 87.2 | Y from C, A=0 B=1 |
+| scaddle_maji3_1 | typ_1p20V_27C | 125 | 511.1 | 85.2 | Y from C, A=1 B=0 | 505.9 | 84.3 | Y from B, A=1 C=0 |
+| scaddle_maji3_1 | typ_1p20V_27C | 150 | 508.5 | 84.8 | Y from C, A=1 B=0 | 497.8 | 83.0 | Y from B, A=1 C=0 |
+| scaddle_maji3_1 | slow_1p08V_125C | -40 | 501.5 | 92.9 | Y from C, A=1 B=0 | 493.9 | 91.5 | Y from C, A=0 B=1 |
+| scaddle_maji3_1 | slow_1p08V_125C | 27 | 491.5 | 91.0 | Y from C, A=1 B=0 | 483.6 | 89.6 | Y from C, A=0 B=1 |
+| scaddle_maji3_1 | slow_1p08V_125C | 125 | 476.4 | 88.2 | Y from C, A=1 B=0 | 468.2 | 86.7 | Y from C, A=0 B=1 |
+| scaddle_maji3_1 | slow_1p08V_125C | 150 | 473.3 | 87.6 | Y from C, A=1 B=0 | 463.5 | 85.8 | Y from C, A=0 B=1 |
+| scaddle_xor3_1 | typ_1p20V_27C | -40 | 541.5 | 90.2 | xnor_ab from A, B=0 nand_ab=1 | 518.4 | 86.4 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | typ_1p20V_27C | 27 | 527.3 | 87.9 | xnor_ab from A, B=0 nand_ab=1 | 511.1 | 85.2 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | typ_1p20V_27C | 125 | 511.7 | 85.3 | xnor_ab from A, B=0 nand_ab=1 | 489.1 | 81.5 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | typ_1p20V_27C | 150 | 509.2 | 84.9 | xnor_ab from A, B=0 nand_ab=1 | 480.9 | 80.2 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | slow_1p08V_125C | -40 | 501.5 | 92.9 | xnor_ab from A, B=0 nand_ab=1 | 492.8 | 91.3 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | slow_1p08V_125C | 27 | 491.5 | 91.0 | xnor_ab from A, B=0 nand_ab=1 | 481.0 | 89.1 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | slow_1p08V_125C | 125 | 476.6 | 88.3 | xnor_ab from A, B=0 nand_ab=1 | 460.7 | 85.3 | nand_ab from A, B=1 |
+| scaddle_xor3_1 | slow_1p08V_125C | 150 | 473.5 | 87.7 | xnor_ab from A, B=0 nand_ab=1 | 454.2 | 84.1 | nand_ab from A, B=1 |
 
 ## 3. Every Stage at the Typical Corner and 27 C
 
@@ -97,3 +113,23 @@ The table below gives the four levels and both margins of every stage, swept inp
 | scaddle_fa_1 | sum_bar | cob | A=1 B=1 C=0 | 501.4 | 649.9 | 0.0 | 1200.0 | 501.4 | 550.1 |
 | scaddle_fa_1 | CO | cob | none | 529.0 | 677.9 | 0.0 | 1200.0 | 529.0 | 522.1 |
 | scaddle_fa_1 | S | sum_bar | none | 529.0 | 677.9 | 0.0 | 1200.0 | 529.0 | 522.1 |
+| scaddle_maji3_1 | Y | A | B=0 C=1 | 542.0 | 668.2 | 0.0 | 1200.0 | 542.0 | 531.8 |
+| scaddle_maji3_1 | Y | A | B=1 C=0 | 542.0 | 668.2 | 0.0 | 1200.0 | 542.0 | 531.8 |
+| scaddle_maji3_1 | Y | B | A=0 C=1 | 536.8 | 671.8 | 0.0 | 1200.0 | 536.8 | 528.2 |
+| scaddle_maji3_1 | Y | B | A=1 C=0 | 533.2 | 672.1 | 0.0 | 1200.0 | 533.2 | 527.9 |
+| scaddle_maji3_1 | Y | C | A=0 B=1 | 527.5 | 676.7 | 0.0 | 1200.0 | 527.5 | 523.3 |
+| scaddle_maji3_1 | Y | C | A=1 B=0 | 526.9 | 676.1 | 0.0 | 1200.0 | 526.9 | 523.9 |
+| scaddle_xor3_1 | nand_ab | A | B=1 | 540.0 | 688.9 | 0.0 | 1200.0 | 540.0 | 511.1 |
+| scaddle_xor3_1 | nand_ab | B | A=1 | 548.3 | 684.5 | 0.0 | 1200.0 | 548.3 | 515.5 |
+| scaddle_xor3_1 | xnor_ab | A | B=0 nand_ab=1 | 527.3 | 676.4 | 0.0 | 1200.0 | 527.3 | 523.6 |
+| scaddle_xor3_1 | xnor_ab | B | A=0 nand_ab=1 | 533.7 | 672.3 | 0.0 | 1200.0 | 533.7 | 527.7 |
+| scaddle_xor3_1 | xnor_ab | nand_ab | A=0 B=1 | 548.3 | 684.7 | 0.0 | 1200.0 | 548.3 | 515.3 |
+| scaddle_xor3_1 | xnor_ab | nand_ab | A=1 B=0 | 548.3 | 684.5 | 0.0 | 1200.0 | 548.3 | 515.5 |
+| scaddle_xor3_1 | xnor_ab | nand_ab | A=1 B=1 | 546.6 | 682.5 | 0.0 | 1200.0 | 546.6 | 517.5 |
+| scaddle_xor3_1 | nand_c | C | xnor_ab=1 | 540.0 | 688.9 | 0.0 | 1200.0 | 540.0 | 511.1 |
+| scaddle_xor3_1 | nand_c | xnor_ab | C=1 | 548.3 | 684.5 | 0.0 | 1200.0 | 548.3 | 515.5 |
+| scaddle_xor3_1 | X | C | nand_c=1 xnor_ab=0 | 527.3 | 676.4 | 0.0 | 1200.0 | 527.3 | 523.6 |
+| scaddle_xor3_1 | X | nand_c | C=0 xnor_ab=1 | 548.3 | 684.7 | 0.0 | 1200.0 | 548.3 | 515.3 |
+| scaddle_xor3_1 | X | nand_c | C=1 xnor_ab=1 | 546.6 | 682.5 | 0.0 | 1200.0 | 546.6 | 517.5 |
+| scaddle_xor3_1 | X | nand_c | C=1 xnor_ab=0 | 548.3 | 684.5 | 0.0 | 1200.0 | 548.3 | 515.5 |
+| scaddle_xor3_1 | X | xnor_ab | C=0 nand_c=1 | 533.7 | 672.3 | 0.0 | 1200.0 | 533.7 | 527.7 |
