@@ -503,7 +503,8 @@ as M1 and the findings of Scaddle Design Review, section 7, as U1 to U5.
 
 The study of step 6 read the characterisation code and the plan while its
 benches were built, and ran its benches against the kit's Liberty. The
-table below gives what it found as N1 to N5.
+table below gives what it found as N1 to N5, and N6, which came when
+scaddle_maji3_1 joined the study in step 7.
 
 .. list-table::
    :header-rows: 1
@@ -566,4 +567,16 @@ table below gives what it found as N1 to N5.
      - A MACRO line counts only with the macro's name alone after it, and a
        SIZE line inside a SITE is passed over.
      - Test area-3.9 of tests/characterise.test.
+     - Fixed.
+   * - N6
+     - The nearest-kit study compared the switching energy of each output
+       edge. scaddle_maji3_1 is one stage driven straight from its pins, and
+       on a falling output its rising input returns more charge to VDD
+       through the gates than the supply gives, so its A to Y fall at 1 fF
+       came out at -2.59 fJ at typ_1p20V_27C against 8.63 fJ for the kit
+       mapping, and the study refused the ratio and stopped.
+     - minor
+     - Energy is compared over one cycle of the output, the sum of its
+       rising and falling edges, for every cell.
+     - Tests cycle-3.10 to cycle-3.13 of tests/nearest_kit.test.
      - Fixed.

@@ -142,6 +142,14 @@ test arrival-1.9 {a carry net with no driver on the path fails} -body {
     fails_with {carry_report::arrival $report rise {adder.carry[6]} $path} {the rise path has 0 drivers of adder.carry[6], and one is needed}
 } -result {CARRY 1}
 
+test arrival-1.10 {a carry net with two drivers on the path fails} -body {
+    set path [file join $scratch two_drivers.rpt]
+    spill $path [string map {{adder.carry[5] 0.6} {adder.carry[6] 0.6}} \
+                     [report_text kit_speed typ {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}]]
+    set report [carry_report::read_report $path]
+    fails_with {carry_report::arrival $report rise {adder.carry[6]} $path} {the rise path has 2 drivers of adder.carry[6]}
+} -result {CARRY 1}
+
 #----------------------------------------------------------------------
 # Figures
 #----------------------------------------------------------------------
@@ -169,6 +177,13 @@ test figure-2.4 {a chain that arrives no later at its end than at its start fail
     spill [file join $folder kit_speed_slow.rpt] \
         [report_text kit_speed slow {0.9 0.8 0.7 0.6 0.5 0.4 0.3 0.2 0.1}]
     fails_with {carry_report::collect $folder} {kit_speed_slow.rpt: the rise path reaches adder.carry[8] at 100.0 ps, not after adder.carry[4] at 500.0 ps}
+} -result {CARRY 1}
+
+test figure-2.6 {a chain that reaches its end at the time of its start fails} -body {
+    set folder [report_folder still $plain_steps]
+    spill [file join $folder kit_speed_typ.rpt] \
+        [report_text kit_speed typ {0.1 0.2 0.3 0.4 0.5 0.5 0.5 0.5 0.5}]
+    fails_with {carry_report::collect $folder} {kit_speed_typ.rpt: the rise path reaches adder.carry[8] at 500.0 ps, not after adder.carry[4] at 500.0 ps}
 } -result {CARRY 1}
 
 test figure-2.5 {a missing report fails} -body {

@@ -779,12 +779,10 @@ test run-10.3 {a second run gives the same report and data byte for byte} -body 
     expr {[list [slurp $report] [slurp $table]] eq $first}
 } -result 1
 
-# The inverting carry cell at the typical corner, with the LEF of the
-# build, which holds its macro before the committed one does
 test run-10.4 {the comparison of maji3_1 at the typical corner writes its report} -body {
     set maji3_report [file join $scratch run maji3.md]
     set status [run_study {} -out $maji3_report -data [file join $scratch run maji3.tsv] \
-        -work [file join $scratch run work] -lef [file join $root build lef scaddle.lef] \
+        -work [file join $scratch run work] \
         -comparisons kit_maji3 -corners typ_1p20V_27C]
     if {[lindex $status 0] != 0} {
         return $status

@@ -941,6 +941,6 @@ The verdict rests on the single greatest ratio of each kind, so a cell named slo
 
 ## 15. Sign-off
 
-`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 10 and the timing tables of section 11 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 12 and its comparison tables, the benchmark of section 13 and the study of section 14, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 12.6, and its spec check runs the noise-margin benches of section 14.2 on its own extraction at both CI corners and four temperatures. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog, study reports and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
+`make` builds the CDL, GDS and LEF of every cell, extracts each cell with `signoff extract`, characterises both CI corners, writes the Verilog models, the pin table of section 10 and the timing tables of section 11 again, measures the kit's row edges and maps the functions of section 2 onto the kit again, builds the test block of section 12 with its comparison and carry tables, the benchmark of section 13 and the study of section 14, and then runs `signoff run signoff/scaddle.toml`. Its routed check judges the routed block of section 12.6, and its spec check runs the noise-margin benches of section 14.2 on its own extraction at both CI corners and four temperatures. Its logic, liberty and arcs checks simulate the extracted netlists again against verilog/scaddle.v and the committed Liberty of both corners, and its rebuilt check holds the committed Liberty, Verilog, study reports and datasheet equal to the fresh ones. Only a last line of SIGNOFF PASS is signed off. Every check that fails today, and every cell, corner, study item, block and fault that is not built yet, stands in signoff/pending with its reason, so the run ends with SIGNOFF OPEN.
 
 The same run plants the fault that Scaddle Specification names for the mirror adder. Its faults check applies tests/faults/fa_1_carry_bar_cut.patch to a copy of the project, which removes the wire that carries cob to its gate in the sum-bar stage, rebuilds only the GDS of scaddle_fa_1 and requires the lvs item of that cell to fail. In the run of `make` for this landing, the planted copy failed that item with 20 nets in the layout against 19 in the schematic, because the cob gate of the sum-bar stage was left on a net of its own.
