@@ -47,10 +47,12 @@ that covers it.
        budget of 25 minutes on 2 cores, and CI prints the time of each step.
      - char/characterise.tcl, whose screening feeds the default arc of each
        pin and output, and the time of each corner that CI prints from
-       build/char/CORNER/timing.txt. Under ``taskset -c 0,1 make lib`` the
-       four central cells took 1,378 transients per corner. Every sensitising
-       state also has a conditional arc of its own, so screening saves no
-       transient for these cells, and the ten-cell budget is open (see T2).
+       build/char/CORNER/timing.txt. In the run of ``.ci/run`` under
+       ``taskset -c 0,1`` for step 7's first landing, the six cells took
+       2,332 transients per corner and 8.2 minutes for both corners. Every
+       sensitising state also has a conditional arc of its own, so screening
+       saves no transient for these cells, and the ten-cell budget is open
+       (see T2).
    * - R2
      - One ngspice session for cmpr42_1 at one corner runs 82 minutes, however
        many cores the machine has.
@@ -397,11 +399,13 @@ below gives its findings, from Scaddle Design Review, section 5.
        the ten-cell budget is recomputed before step 7.
      - char/deck.tcl with a maximum step of a twentieth of the window and
        the solver settings of the sign-off's arc decks, and the time of each
-       corner that CI prints. Under ``taskset -c 0,1 make lib`` the mean was
-       0.15 s a transient for xor2_2, ha_1 and maj3_1 and 0.42 s for fa_1
-       at 27 C typical.
-     - Open. The recomputed budget does not close for cmpr42_1 with a
-       conditional arc for each side state, listed in signoff/pending.
+       corner that CI prints. In the run of ``.ci/run`` under
+       ``taskset -c 0,1`` for step 7's first landing, the mean at 27 C
+       typical was 0.10 to 0.16 s a transient for xor2_2, ha_1, maj3_1 and
+       maji3_1, 0.23 s for xor3_1 and 0.34 s for fa_1.
+     - Open. The recomputed budget, 29 to 53 minutes for both corners on 2
+       cores with cmpr42_1 at the plan's estimate, does not close, listed
+       in signoff/pending.
 
 
 

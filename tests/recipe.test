@@ -119,7 +119,7 @@ test synth-2.1 {the synthesis recipe runs as given on the block} -body {
 test synth-2.2 {the recipe's netlist holds every cell of the map} -body {
     run_script [file join $root block map_check.tcl] -map [file join $root yosys scaddle_map.v] -stat $stem.stat \
         -form carry_save
-} -match glob -result "0 {map_check: cells of * in *\n  scaddle_fa_1 *\n  scaddle_ha_1 *}"
+} -match regexp -result {^0 \{map_check: cells of the carry_save form of \S+ in \S+\n  scaddle_fa_1 +[1-9][0-9]*\n  scaddle_ha_1 +[1-9][0-9]*\}$}
 
 test synth-2.3 {the recipe's netlist passes every vector of the block} -body {
     run_script [file join $root block kit_models.tcl] -out $models

@@ -522,16 +522,18 @@ Leakage, in pW as the mean over the input states with the least and greatest sta
 
 ### 11.3 Run Time
 
-Characterising the four cells took 191 s at typ_1p20V_27C and 200 s at slow_1p08V_125C, 6.5 minutes for both corners, in one run of `taskset -c 0,1 make lib` on this machine with two workers. Each corner ran 1,378 transients. The mean wall time of a transient, session start and model loading included, is given for each cell in the table below.
+Characterising the six cells took 258.3 s at typ_1p20V_27C and 233.4 s at slow_1p08V_125C, 8.2 minutes for both corners with two workers, in the run of `.ci/run` under `taskset -c 0,1` on a fresh clone for this landing. Each corner ran 2,332 transients. The mean wall time of a transient, session start and model loading included, is given for each cell in the table below.
 
 | Cell | Transients per corner | typ_1p20V_27C (s) | slow_1p08V_125C (s) |
 |---|---|---|---|
-| scaddle_xor2_2 | 212 | 0.148 | 0.164 |
-| scaddle_ha_1 | 212 | 0.158 | 0.198 |
-| scaddle_maj3_1 | 318 | 0.152 | 0.145 |
-| scaddle_fa_1 | 636 | 0.416 | 0.426 |
+| scaddle_xor2_2 | 212 | 0.134 | 0.131 |
+| scaddle_ha_1 | 212 | 0.155 | 0.142 |
+| scaddle_maj3_1 | 318 | 0.097 | 0.125 |
+| scaddle_fa_1 | 636 | 0.338 | 0.287 |
+| scaddle_maji3_1 | 318 | 0.156 | 0.130 |
+| scaddle_xor3_1 | 636 | 0.230 | 0.209 |
 
-Every sensitising side state of these cells has a conditional arc of its own, so each runs the full grid and screening removes no transient. The first release would not fit its budget of 25 minutes on 2 cores in this form. Taking xor2_4 and xnor2_2 like xor2_2, maji3_1 like maj3_1, xor3_1 like the sum of fa_1 and fa_2 like fa_1, its other nine cells come to about 16 minutes for both corners. cmpr42_1 has 16 side states for each of its five inputs, about 4,200 transients per corner, which at the plan's estimate of 0.8 s a transient adds about 57 minutes. The grouping of its conditional arcs is decided before step 7, and the open budget is a row of signoff/pending.
+Every sensitising side state of these cells has a conditional arc of its own, so each runs the full grid and screening removes no transient. Taking xor2_4 and xnor2_2 like xor2_2 and fa_2 like fa_1, the nine cells of the first release other than cmpr42_1 come to about 3,400 transients a corner and 12.5 minutes for both corners on 2 cores at this run's rate. cmpr42_1 is planned at 1,100 to 2,700 transients a corner at about 0.9 s each, which adds 16.5 to 40.5 minutes, so the first release would take 29 to 53 minutes against its budget of 25. The open budget is a row of signoff/pending.
 
 ### 11.4 Verilog Models
 
