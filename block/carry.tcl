@@ -6,6 +6,7 @@ namespace eval carry {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+namespace eval timing {variable library 1}
 source [file join $carry::root block timing.tcl]
 
 proc carry::fail {message} {

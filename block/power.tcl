@@ -19,6 +19,7 @@ namespace eval power {
     variable figures {internal switching leakage total}
 }
 
+namespace eval timing {variable library 1}
 source [file join $power::root block timing.tcl]
 
 proc power::fail {message} {

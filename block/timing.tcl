@@ -200,8 +200,9 @@ proc timing::main {} {
 }
 
 # OpenSTA names itself in argv0, so the script runs when OpenSTA is the
-# interpreter, unless power.tcl or carry.tcl sources it for its procedures.
-if {[namespace exists ::sta] && ![namespace exists ::power] && ![namespace exists ::carry]} {
+# interpreter, unless a script that sources it for its procedures sets
+# timing::library first.
+if {[namespace exists ::sta] && ![info exists ::timing::library]} {
     if {[catch {timing::main} message]} {
         puts stderr "timing: $message"
         exit 1

@@ -171,6 +171,16 @@ proc benches::ramp_tran {} {
     format "tran %s %s 0 %s" [deck::seconds $ramp_step] [deck::seconds [ramp_stop]] [deck::seconds $ramp_step]
 }
 
+# Source lines, measures and expected keys of a bench part, appended
+# to the deck's three lists in the caller
+proc benches::append_part {part lines_name measures_name expected_name} {
+    upvar 1 $lines_name lines $measures_name measures $expected_name expected
+    lassign $part source part_measures keys
+    lappend lines {*}$source
+    lappend measures {*}$part_measures
+    lappend expected {*}$keys
+}
+
 # Source that sweeps node from rail to rail, and the charge it gives
 # in a window of one step around each grid point, clipped at the rails
 proc benches::charge_lines {tag node edge vdd} {

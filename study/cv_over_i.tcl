@@ -139,10 +139,7 @@ proc cv_over_i::deck {cell condition} {
             lappend lines \
                 [benches::instance q_$tag $cell iso_$output $state [dict create $output l_$tag node r_$tag] node] \
                 [benches::instance l_$tag $cell $name [dict get $cell side] [dict create [dict get $cell load] l_$tag]]
-            lassign [benches::charge_lines $tag r_$tag $edge $vdd] source measures keys
-            lappend lines {*}$source
-            lappend charges {*}$measures
-            lappend expected {*}$keys
+            benches::append_part [benches::charge_lines $tag r_$tag $edge $vdd] lines charges expected
 
             # Current
             set input  [dict get $entry input]

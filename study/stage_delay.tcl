@@ -294,10 +294,7 @@ proc stage_delay::charges_deck {chain condition} {
         # Ramps
         foreach tag [list m_$edge o_$edge p_$edge] node [list rqm_$edge rqo_$edge rqp_$edge] \
             direction [list [opposite $edge] $edge $edge] {
-            lassign [benches::charge_lines $tag $node $direction $vdd] source lines_of keys
-            lappend lines {*}$source
-            lappend measures {*}$lines_of
-            lappend expected {*}$keys
+            benches::append_part [benches::charge_lines $tag $node $direction $vdd] lines measures expected
         }
     }
     lappend lines ".control" [benches::ramp_tran] {*}$measures ".endc" ".end"
@@ -336,10 +333,7 @@ proc stage_delay::currents_deck {chain condition} {
 
         # Sweeps
         foreach tag [list m_$edge o_$edge] node [list kim_$edge kio_$edge] {
-            lassign [benches::current_lines $tag $node $vdd] source lines_of keys
-            lappend lines {*}$source
-            lappend measures {*}$lines_of
-            lappend expected {*}$keys
+            benches::append_part [benches::current_lines $tag $node $vdd] lines measures expected
         }
     }
     lappend lines ".control" {*}$measures ".endc" ".end"
@@ -414,10 +408,7 @@ proc stage_delay::single_charges_deck {chain condition} {
 
             # Ramps
             foreach {key node} $ramps {
-                lassign [benches::charge_lines $key $node $edge $vdd] source lines_of keys
-                lappend lines {*}$source
-                lappend measures {*}$lines_of
-                lappend expected {*}$keys
+                benches::append_part [benches::charge_lines $key $node $edge $vdd] lines measures expected
             }
         }
     }
@@ -443,10 +434,7 @@ proc stage_delay::single_currents_deck {chain condition} {
             set state [dict merge [side_of $chain $p] [dict create $carry_in $final]]
             lappend lines [benches::instance io$tag $chain cut_outer $state \
                 [dict create sweep [benches::level $final] stage_out kio$tag] {sweep stage_out}]
-            lassign [benches::current_lines o$tag kio$tag $vdd] source lines_of keys
-            lappend lines {*}$source
-            lappend measures {*}$lines_of
-            lappend expected {*}$keys
+            benches::append_part [benches::current_lines o$tag kio$tag $vdd] lines measures expected
         }
     }
     lappend lines ".control" {*}$measures ".endc" ".end"
