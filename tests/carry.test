@@ -124,15 +124,21 @@ test read-1.6 {a report without its corner line fails} -body {
 
 test read-1.7 {a point line with a word missing fails} -body {
     set path [file join $scratch short.rpt]
-    spill $path "netlist kit_speed\ncorner typ\nnets a b\npoint rise u1/Y a 0.1\n"
-    lindex [failure {carry_report::read_report $path}] 0
-} -result CARRY
+    spill $path [string map {{0.4000 cell_3} {0.4000}} [report_text kit_speed typ {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}]]
+    fails_with {carry_report::read_report $path} {short.rpt:7: "point rise u3/Y adder.chain[2].carry_bar 0.4000" is not a point}
+} -result {CARRY 1}
+
+test read-1.9 {a point line with a word too many fails} -body {
+    set path [file join $scratch long.rpt]
+    spill $path [string map {{0.4000 cell_3} {0.4000 cell_3 extra}} [report_text kit_speed typ {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}]]
+    fails_with {carry_report::read_report $path} {long.rpt:7: "point rise u3/Y adder.chain[2].carry_bar 0.4000 cell_3 extra" is not a point}
+} -result {CARRY 1}
 
 test read-1.8 {an edge other than rise or fall fails} -body {
     set path [file join $scratch edge.rpt]
     spill $path [string map {{point fall} {point drop}} [report_text kit_speed typ {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9}]]
-    lindex [failure {carry_report::read_report $path}] 0
-} -result CARRY
+    fails_with {carry_report::read_report $path} {edge.rpt:13: "point drop u0/Y adder.carry[0] 0.1000 sg13g2_dfrbpq_1" is not a point of a rise or fall path}
+} -result {CARRY 1}
 
 test arrival-1.9 {a carry net with no driver on the path fails} -body {
     set path [file join $scratch missing_net.rpt]
@@ -170,6 +176,12 @@ test figure-2.3 {a report of another netlist under the expected name fails} -bod
     set folder [report_folder swapped $plain_steps]
     file copy -force [file join $folder kit_speed_typ.rpt] [file join $folder scaddle_speed_typ.rpt]
     fails_with {carry_report::collect $folder} {scaddle_speed_typ.rpt holds kit_speed at typ, not scaddle_speed at typ}
+} -result {CARRY 1}
+
+test figure-2.7 {a report of another corner under the expected name fails} -body {
+    set folder [report_folder corner_swapped $plain_steps]
+    file copy -force [file join $folder kit_speed_typ.rpt] [file join $folder kit_speed_slow.rpt]
+    fails_with {carry_report::collect $folder} {kit_speed_slow.rpt holds kit_speed at typ, not kit_speed at slow}
 } -result {CARRY 1}
 
 test figure-2.4 {a chain that arrives no later at its end than at its start fails} -body {
