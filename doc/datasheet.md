@@ -404,7 +404,7 @@ The tables use the 7 by 7 grid of the kit's typical Liberty, from 18.6 ps to 2.5
 
 An arc from a pin to an output whose function is switched by one side state alone is written without a condition. Where several side states switch it, each state conducts through different transistors, so the arc is written once for each state with its own `when` and `sdf_cond`, beside a default arc that holds the slowest state at every grid point. scaddle_fa_1 shows why. With B = C its carry-bar stage stays still and S follows A through two stages, while with B unequal to C the carry-bar switches first and S follows through three. A single table would hold only the three-stage delay, which OpenSTA would also take as the least delay of a hold check. The default arc's states are screened at the four corner points of the grid, and the full grid is run for the slowest state of each edge and every state within 5% of it. In these six cells every sensitising state also has its own conditional arc, so every such state runs the full grid.
 
-Internal energy is the energy that VDD delivers within the window of an output edge, less the leakage over the window and less the charge that the supply puts on the loads, shared equally by the outputs that switch in that window and averaged over the arc's states. Leakage is the power of every source, inputs included, at the operating point of each input vector. Pin capacitance is the charge that the input takes over the swing, averaged over the screening points of every side state, with the least and greatest value as its range.
+Internal energy is the energy that VDD delivers within the window of an output edge, less the leakage over the window and less the charge that the supply puts on the loads, shared equally by the outputs that switch in that window and averaged over the arc's states. Leakage is the power of every source, inputs included, at the operating point of each input vector. Pin capacitance is the charge that the input takes over the swing, averaged over the screening points of every side state in which the pin switches an output, with the least and greatest value as its range. In the side states that switch no output, the pins of scaddle_maj3_1 and scaddle_maji3_1 can take less charge than the range's low end.
 
 ### 11.2 Figures
 
